@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# guard_ring.py   p+ substrate guard ring
+# ----------------------------------------------------------------------------
+"""A p+ tap ring on li and met1, the substrate tie of an NMOS cell."""
+
+from dataclasses import dataclass
+
+from licop import tech
+from licop.draw import DrawError, snap_down, snap_up
+
+# tap ring width: licon centred, tap.licon enclosure 0.06 across the ring
+WIDTH = 0.29
+# ndiff to ring: ndiff.ptap_space with the HV tip implant's spacing
+DIFF_CLEARANCE = 0.40
+# poly, npc and li to ring
+CLEARANCE = 0.30
+
+
+@dataclass
+class Ring:
+    outer: tuple
+    inner: tuple
+    met1: list
+    li: list
+
+
+def around(diff_boxes, extent):
+    """Inner edge of a ring that clears every diffusion and the drawn extent."""
+    x1 = min(min(box[0] for box in diff_boxes) - DIFF_CLEARANCE, extent[0] - CLEARANCE)
+    y1 = min(min(box[1] for box in diff_boxes) - DIFF_CLEARANCE, extent[1] - CLEARANCE)
+    x2 = max(max(box[2] for box in diff_boxes) + DIFF_CLEARANCE, extent[2] + CLEARANCE)
+    y2 = max(max(box[3] for box in diff_boxes) + DIFF_CLEARANCE, extent[3] + CLEARANCE)
+    return (snap_down(x1), snap_down(y1), snap_up(x2), snap_up(y2))
+
+
+def draw(canvas, inner, net=None):
+    """Draw a ring whose inner edge is the box inner; label it net on met1."""
+    x1, y1, x2, y2 = inner
+    if x2 - x1 < 1.0 or y2 - y1 < 1.0:
+        raise DrawError(f"a guard ring needs at least 1 um inside, got "
+                        f"{x2 - x1:.3f} um by {y2 - y1:.3f} um")
+    w = WIDTH
+    outer = (x1 - w, y1 - w, x2 + w, y2 + w)
+    sides = [
+        (x1 - w, y1 - w, x2 + w, y1),     # bottom
+        (x1 - w, y2, x2 + w, y2 + w),     # top
+        (x1 - w, y1, x1, y2),             # left
+        (x2, y1, x2 + w, y2),             # right
+    ]
+    for side in sides:
+        canvas.box("tap", *side)
+
+    # licons along each side, corners left to the horizontal sides
+    size = tech.rule("licon.size")
+    space = tech.rule("licon.space")
+    end = tech.rule("licon.tap_enclosure")
+    half = size / 2
+    cx1, cx2 = x1 - w / 2, x2 + w / 2
+    cy1, cy2 = y1 - w / 2, y2 + w / 2
+    for cy in (cy1, cy2):
+        canvas.cuts("licon", x1 - w + end, cy - half, x2 + w - end, cy + half, size, space)
+    for cx in (cx1, cx2):
+        canvas.cuts("licon", cx - half, y1 + end, cx + half, y2 - end, size, space)
+
+    # li and met1 rings, mcons clear of the corners
+    li = [
+        canvas.box("li", cx1 - half, cy1 - half, cx2 + half, cy1 + half),
+        canvas.box("li", cx1 - half, cy2 - half, cx2 + half, cy2 + half),
+        canvas.box("li", cx1 - half, cy1 - half, cx1 + half, cy2 + half),
+        canvas.box("li", cx2 - half, cy1 - half, cx2 + half, cy2 + half),
+    ]
+    msize = tech.rule("mcon.size")
+    mspace = tech.rule("mcon.space")
+    for cy in (cy1, cy2):
+        canvas.cuts("mcon", cx1 - half, cy - half, cx2 + half, cy + half, msize, mspace)
+    for cx in (cx1, cx2):
+        canvas.cuts("mcon", cx - half, cy1 + half + mspace, cx + half, cy2 - half - mspace,
+                    msize, mspace)
+    m = half + tech.rule("met1.mcon_enclosure")
+    met1 = [
+        canvas.box("met1", cx1 - m, cy1 - m, cx2 + m, cy1 + m),
+        canvas.box("met1", cx1 - m, cy2 - m, cx2 + m, cy2 + m),
+        canvas.box("met1", cx1 - m, cy1 - m, cx1 + m, cy2 + m),
+        canvas.box("met1", cx2 - m, cy1 - m, cx2 + m, cy2 + m),
+    ]
+
+    # implant and marker
+    sdm = tech.rule("sdm.diff_enclosure")
+    ox1, oy1, ox2, oy2 = outer
+    canvas.box("psdm", ox1 - sdm, oy1 - sdm, ox2 + sdm, y1 + sdm)
+    canvas.box("psdm", ox1 - sdm, y2 - sdm, ox2 + sdm, oy2 + sdm)
+    canvas.box("psdm", ox1 - sdm, y1 + sdm, x1 + sdm, y2 - sdm)
+    canvas.box("psdm", x2 - sdm, y1 + sdm, ox2 + sdm, y2 - sdm)
+    hvi = tech.rule("hvi.diff_enclosure")
+    canvas.box("hvi", outer[0] - hvi, outer[1] - hvi, outer[2] + hvi, outer[3] + hvi)
+    if net:
+        m = met1[0]
+        canvas.pin("met1", net, m[0], m[1], m[2], m[3])
+    return Ring(outer, inner, met1, li)

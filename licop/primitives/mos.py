@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# mos.py   thick-oxide MOS transistor drawing
+# ----------------------------------------------------------------------------
+"""One MOS device of one or more fingers, with its implants and contacts.
+
+The diffusion runs along x and the gate fingers along y. Source and drain
+strips are numbered from the left; strip 0 is the source of finger 0. The
+gates are joined by a poly bar on the gate side, contacted on li.
+"""
+
+from dataclasses import dataclass, field
+
+from licop import tech
+from licop.draw import DrawError, check_min, on_grid, snap_up
+
+# source or drain strip along x, licon to gate included
+SD = 0.29
+# contacted poly bar, licon centred
+BAR = 0.33
+# diffusion edge to bar, so the bar's licon clears diff by licon.poly_diff_space
+BAR_GAP = 0.26
+
+
+@dataclass
+class Mos:
+    """Drawn geometry of one device, in um."""
+    device: str
+    w: float
+    l: float
+    nf: int
+    diff: tuple
+    gates: list
+    strips: list = field(default_factory=list)
+    bar: tuple = None
+    bar_li: tuple = None
+    extent: tuple = None
+
+    @property
+    def kind(self):
+        return tech.device(self.device)["type"]
+
+
+def check_size(device, w, l, nf=1):
+    """Reject a device or size that the kit's 5 V rules cannot draw."""
+    limits = tech.device(device)
+    on_grid(w, "w")
+    on_grid(l, "l")
+    check_min(w, limits["min_w"], "w", f"minimum width of {device}")
+    check_min(l, limits["min_l"], "l", f"minimum length of {device}")
+    if not isinstance(nf, int) or nf < 1:
+        raise DrawError(f"nf = {nf!r} must be a whole number of fingers, at least 1")
+
+
+def finger_pitch(l):
+    return round(l + SD, 6)
+
+
+def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
+         implants=True):
+    """Draw a device with its diffusion's lower-left corner at (x, y)."""
+    check_size(device, w, l, nf)
+    if gate_side not in ("top", "bottom"):
+        raise DrawError(f"gate_side = {gate_side!r} must be 'top' or 'bottom'")
+    flip = gate_side == "bottom"
+
+    def ybox(layer, x1, y1, x2, y2):
+        # y measured up from the diffusion's lower edge, mirrored for a bottom gate
+        if flip:
+            y1, y2 = w - y1, w - y2
+        return canvas.box(layer, x1, y + y1, x2, y + y2)
+
+    pitch = finger_pitch(l)
+    length = 2 * SD + nf * l + (nf - 1) * SD
+    diff = canvas.box("diff", x, y, x + length, y + w)
+    mos = Mos(device, w, l, nf, diff, [])
+
+    # source and drain strips
+    size = tech.rule("licon.size")
+    enclosure = tech.rule("licon.diff_enclosure")
+    end = tech.rule("li.licon_enclosure_end")
+    for strip in range(nf + 1):
+        centre = x + SD / 2 + strip * pitch
+        count = int((w - 2 * enclosure + tech.rule("licon.space")) //
+                    (size + tech.rule("licon.space")))
+        span = count * size + (count - 1) * tech.rule("licon.space")
+        bottom = snap_up((w - span) / 2)
+        canvas.cuts("licon", centre - size / 2, y + bottom,
+                    centre + size / 2, y + bottom + span,
+                    size, tech.rule("licon.space"))
+        li = canvas.box("li", centre - size / 2, y + min(0.0, bottom - end),
+                        centre + size / 2, y + max(w, bottom + span + end))
+        mos.strips.append(li)
+
+    # gates, endcap on the far side, bar on the gate side
+    bar_bottom = w + BAR_GAP
+    bar_top = bar_bottom + BAR
+    for finger in range(nf):
+        left = x + SD + finger * pitch
+        far = -tech.rule("poly.endcap")
+        near = bar_top if bar else w + tech.rule("poly.endcap")
+        mos.gates.append(ybox("poly", left, far, left + l, near))
+    if bar:
+        left = x + SD
+        right = x + SD + nf * l + (nf - 1) * SD
+        mos.bar = ybox("poly", left, bar_bottom, right, bar_top)
+        poly_end = tech.rule("licon.poly_enclosure_end")
+        inner = (left + poly_end, right - poly_end)
+        cut_bottom = bar_bottom + (BAR - size) / 2
+        window = ybox("li", left, cut_bottom, right, cut_bottom + size)
+        canvas.cuts("licon", inner[0], window[1], inner[1], window[3], size,
+                    tech.rule("licon.space"))
+        mos.bar_li = window
+        npc = tech.rule("npc.licon_enclosure")
+        ybox("npc", inner[0] - npc, cut_bottom - npc, inner[1] + npc, cut_bottom + size + npc)
+
+    # implants and thick-oxide marker
+    if implants:
+        draw_implants(canvas, mos)
+    top = bar_top if bar else w + tech.rule("poly.endcap")
+    lo = -tech.rule("poly.endcap")
+    mos.extent = (x, min(y + lo, y + w - top) if flip else y + lo,
+                  x + length, y + (w - lo) if flip else y + top)
+    return mos
+
+
+def draw_implants(canvas, mos):
+    """Select implant, thick-oxide marker and, for an NMOS, the HV tip implant."""
+    x1, y1, x2, y2 = mos.diff
+    sdm = tech.rule("sdm.diff_enclosure")
+    layer = "nsdm" if mos.kind == "n" else "psdm"
+    canvas.box(layer, x1 - sdm, y1 - sdm, x2 + sdm, y2 + sdm)
+    hvi = tech.rule("hvi.diff_enclosure")
+    canvas.box("hvi", x1 - hvi, y1 - hvi, x2 + hvi, y2 + hvi)
+    if mos.kind == "n":
+        tip = tech.rule("hvntm.diff_enclosure")
+        canvas.box("hvntm", x1 - tip, y1 - tip, x2 + tip, y2 + tip)
+
+
+def junctions(w, l, nf):
+    """Drawn ad, as, pd and ps of a device as this module draws it, in um."""
+    check_size("sky130_fd_pr__nfet_g5v0d10v5", w, l, nf)
+    strips = nf + 1
+    drains = strips // 2
+    sources = strips - drains
+    area = w * SD
+    perimeter = 2 * (w + SD)
+    return {
+        "as": round(sources * area, 6), "ad": round(drains * area, 6),
+        "ps": round(sources * perimeter, 6), "pd": round(drains * perimeter, 6),
+    }
