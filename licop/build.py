@@ -8,25 +8,79 @@ import sys
 from pathlib import Path
 
 from licop import draw, schematic
-from licop.primitives import moscap as moscap_module
+from licop.primitives import fingers, guard_ring, moscap, sf_stack, strap, switch_pair
+
+# gap between the strap chains of two rail groups
+STRAP_GAP = 0.5
+
+
+def _size(device):
+    return device.model, device.size("w"), device.size("l")
 
 
 def build_moscap(layout, name):
     cap = schematic.load(name).device("XM1")
-    canvas, _ = moscap_module.moscap(layout, name, cap.size("w"), cap.size("l"))
+    canvas, _ = moscap.moscap(layout, name, cap.size("w"), cap.size("l"))
     return canvas
 
 
+def build_switch_pair(layout, name):
+    cell = schematic.load(name)
+    first, second = cell.device("XRST"), cell.device("XTG")
+    if _size(first) != _size(second):
+        raise schematic.SchematicError(f"{name}: XRST and XTG must be identical")
+    return switch_pair.switch_pair(layout, name, *_size(first))
+
+
+def build_sf_stack(layout, name):
+    cell = schematic.load(name)
+    return sf_stack.sf_stack(layout, name, _size(cell.device("XSF1")), _size(cell.device("XPC")))
+
+
+def build_fingers(layout, name):
+    cell = schematic.load(name)
+    active = [device for device in cell.devices if device.name.upper().startswith("XM")]
+    sizes = {_size(device) for device in active}
+    if len(sizes) != 1:
+        raise schematic.SchematicError(f"{name}: the fingers differ in size")
+    canvas, _ = fingers.fingers(layout, name, *sizes.pop(), nf=len(active))
+    return canvas
+
+
+def build_guard_ring(layout, name):
+    return guard_ring.guarded_nmos(layout, name, *_size(schematic.load(name).device("XM1")))
+
+
+def build_strap(layout, name):
+    cell = schematic.load(name)
+    segments = [device for device in cell.devices if device.model == strap.DEVICE]
+    if len(segments) != 2 or segments[0].params != segments[1].params:
+        raise schematic.SchematicError(f"{name}: a strap holds two identical segments")
+    width = segments[0].size("w")
+    length = segments[0].size("l") + 2 * strap.PAD
+    return strap.strap(layout, name, round(length, 6), width, STRAP_GAP,
+                       joined=len(cell.ports) == 3, nets=tuple(cell.ports))
+
+
 BUILDERS = {
-    "prim_moscap": build_moscap,
+    "prim_moscap":       build_moscap,
+    "prim_switch_pair":  build_switch_pair,
+    "prim_sf_stack":     build_sf_stack,
+    "prim_fingers_n":    build_fingers,
+    "prim_fingers_p":    build_fingers,
+    "prim_guard_ring":   build_guard_ring,
+    "prim_strap_split":  build_strap,
+    "prim_strap_joined": build_strap,
 }
 
 
 def build(name, folder):
     layout = draw.new_layout()
     canvas = BUILDERS[name](layout, name)
-    for layer in ("hvi", "nsdm", "psdm", "hvntm", "tap", "li", "met1", "poly", "diff"):
+    for layer in ("nsdm", "psdm", "tap", "li", "met1", "poly", "diff"):
         canvas.merge_layer(layer)
+    for layer, gap in (("npc", 0.27), ("hvi", 0.7), ("hvntm", 0.7), ("nwell", 1.27)):
+        canvas.close_gaps(layer, gap)
     path = Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     draw.write(canvas, path)

@@ -134,6 +134,16 @@ class Canvas:
         self.cell.shapes(index).insert(merged)
 
 
+    def close_gaps(self, layer, gap):
+        """Merge a layer and fill every notch or space narrower than gap."""
+        index = self.layer(layer)
+        half = on_grid(snap_up(gap / 2), "gap")
+        region = db.Region(self.cell.shapes(index)).merged()
+        closed = region.sized(half).sized(-half)
+        self.cell.shapes(index).clear()
+        self.cell.shapes(index).insert(closed.merged())
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
@@ -162,3 +172,10 @@ def li_to_met1(canvas, x1, y1, x2, y2):
     if x2 - x1 >= y2 - y1:
         return canvas.box("met1", x1 - end, y1 - side, x2 + end, y2 + side)
     return canvas.box("met1", x1 - side, y1 - end, x2 + side, y2 + end)
+
+
+def li_pin(canvas, net, box):
+    """Bring a li box up to met1 and label it as a port."""
+    met1 = li_to_met1(canvas, *box)
+    canvas.pin("met1", net, *met1)
+    return met1

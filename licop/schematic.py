@@ -75,7 +75,7 @@ def parse(text, name):
             found = Subckt(words[1], words[2:])
         elif head == ".ends" and found is not None:
             return found
-        elif found is not None and head[0] == "x":
+        elif found is not None and head[0] in "xr":
             params = {}
             positional = []
             for word in words[1:]:

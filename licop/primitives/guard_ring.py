@@ -6,7 +6,8 @@
 from dataclasses import dataclass
 
 from licop import tech
-from licop.draw import DrawError, snap_down, snap_up
+from licop.draw import Canvas, DrawError, li_pin, snap_down, snap_up
+from licop.primitives import mos
 
 # tap ring width: licon centred, tap.licon enclosure 0.06 across the ring
 WIDTH = 0.29
@@ -33,8 +34,14 @@ def around(diff_boxes, extent):
     return (snap_down(x1), snap_down(y1), snap_up(x2), snap_up(y2))
 
 
-def draw(canvas, inner, net=None):
-    """Draw a ring whose inner edge is the box inner; label it net on met1."""
+def draw(canvas, inner, net=None, kind="p"):
+    """Draw a ring whose inner edge is the box inner; label it net on met1.
+
+    A p ring is a substrate tie; an n ring is the n+ tie of an n-well that
+    covers the ring and everything inside it.
+    """
+    if kind not in ("p", "n"):
+        raise DrawError(f"ring kind = {kind!r} must be 'p' or 'n'")
     x1, y1, x2, y2 = inner
     if x2 - x1 < 1.0 or y2 - y1 < 1.0:
         raise DrawError(f"a guard ring needs at least 1 um inside, got "
@@ -57,8 +64,10 @@ def draw(canvas, inner, net=None):
     half = size / 2
     cx1, cx2 = x1 - w / 2, x2 + w / 2
     cy1, cy2 = y1 - w / 2, y2 + w / 2
+    li_end = tech.rule("li.licon_enclosure_end")
     for cy in (cy1, cy2):
-        canvas.cuts("licon", x1 - w + end, cy - half, x2 + w - end, cy + half, size, space)
+        canvas.cuts("licon", cx1 - half + li_end, cy - half, cx2 + half - li_end, cy + half,
+                    size, space)
     for cx in (cx1, cx2):
         canvas.cuts("licon", cx - half, y1 + end, cx + half, y2 - end, size, space)
 
@@ -71,8 +80,10 @@ def draw(canvas, inner, net=None):
     ]
     msize = tech.rule("mcon.size")
     mspace = tech.rule("mcon.space")
+    m1_end = tech.rule("met1.mcon_enclosure_end") - tech.rule("met1.mcon_enclosure")
     for cy in (cy1, cy2):
-        canvas.cuts("mcon", cx1 - half, cy - half, cx2 + half, cy + half, msize, mspace)
+        canvas.cuts("mcon", cx1 - half + m1_end, cy - half, cx2 + half - m1_end, cy + half,
+                    msize, mspace)
     for cx in (cx1, cx2):
         canvas.cuts("mcon", cx - half, cy1 + half + mspace, cx + half, cy2 - half - mspace,
                     msize, mspace)
@@ -87,13 +98,43 @@ def draw(canvas, inner, net=None):
     # implant and marker
     sdm = tech.rule("sdm.diff_enclosure")
     ox1, oy1, ox2, oy2 = outer
-    canvas.box("psdm", ox1 - sdm, oy1 - sdm, ox2 + sdm, y1 + sdm)
-    canvas.box("psdm", ox1 - sdm, y2 - sdm, ox2 + sdm, oy2 + sdm)
-    canvas.box("psdm", ox1 - sdm, y1 + sdm, x1 + sdm, y2 - sdm)
-    canvas.box("psdm", x2 - sdm, y1 + sdm, ox2 + sdm, y2 - sdm)
+    implant = "psdm" if kind == "p" else "nsdm"
+    canvas.box(implant, ox1 - sdm, oy1 - sdm, ox2 + sdm, y1 + sdm)
+    canvas.box(implant, ox1 - sdm, y2 - sdm, ox2 + sdm, oy2 + sdm)
+    canvas.box(implant, ox1 - sdm, y1 + sdm, x1 + sdm, y2 - sdm)
+    canvas.box(implant, x2 - sdm, y1 + sdm, ox2 + sdm, y2 - sdm)
+    if kind == "n":
+        well = tech.rule("nwell.ntap_enclosure")
+        canvas.box("nwell", ox1 - well, oy1 - well, ox2 + well, oy2 + well)
     hvi = tech.rule("hvi.diff_enclosure")
+    if kind == "n":
+        hvi = max(hvi, tech.rule("nwell.ntap_enclosure"))
     canvas.box("hvi", outer[0] - hvi, outer[1] - hvi, outer[2] + hvi, outer[3] + hvi)
     if net:
         m = met1[0]
         canvas.pin("met1", net, m[0], m[1], m[2], m[3])
     return Ring(outer, inner, met1, li)
+
+
+def connect_down(canvas, ring, strip):
+    """Run a li strip straight down onto the ring's bottom side."""
+    canvas.box("li", strip[0], ring.li[0][1], strip[2], strip[3])
+
+
+def connect_up(canvas, ring, strip):
+    """Run a li strip straight up onto the ring's top side."""
+    canvas.box("li", strip[0], strip[1], strip[2], ring.li[1][3])
+
+
+
+def guarded_nmos(layout, name, device, w, l, nets=("D", "G", "S"), body="VSS"):
+    """One NMOS inside a p+ ring that is the cell's only substrate tie."""
+    canvas = Canvas(layout, name)
+    transistor = mos.draw(canvas, device, w, l)
+    ring = draw(canvas, around([transistor.diff], transistor.extent))
+    drain, gate, source = nets
+    li_pin(canvas, drain, transistor.strips[0])
+    li_pin(canvas, source, transistor.strips[1])
+    li_pin(canvas, gate, transistor.bar_li)
+    canvas.pin("met1", body, *ring.met1[0])
+    return canvas

@@ -56,8 +56,12 @@ def finger_pitch(l):
 
 
 def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
-         implants=True):
-    """Draw a device with its diffusion's lower-left corner at (x, y)."""
+         implants=True, skip=()):
+    """Draw a device with its diffusion's lower-left corner at (x, y).
+
+    Strips listed in skip get no contacts, because a neighbour that shares the
+    diffusion already contacts them.
+    """
     check_size(device, w, l, nf)
     if gate_side not in ("top", "bottom"):
         raise DrawError(f"gate_side = {gate_side!r} must be 'top' or 'bottom'")
@@ -80,6 +84,9 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
     end = tech.rule("li.licon_enclosure_end")
     for strip in range(nf + 1):
         centre = x + SD / 2 + strip * pitch
+        if strip in skip:
+            mos.strips.append(None)
+            continue
         count = int((w - 2 * enclosure + tech.rule("licon.space")) //
                     (size + tech.rule("licon.space")))
         span = count * size + (count - 1) * tech.rule("licon.space")
