@@ -1,0 +1,232 @@
+# ----------------------------------------------------------------------------
+# spice.py   batch ngspice runner
+# ----------------------------------------------------------------------------
+"""Runs one ngspice deck in batch mode in its own folder and reads its figures.
+
+A figure is a line "name = number" in the log. A run fails loudly rather than
+return a partial result, because the project's checks compare what it returns.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+BENCHES = ROOT / "benches"
+
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# ============================================================================
+# Run settings
+# ============================================================================
+
+SEED       = 1
+TIMEOUT    = 600
+OPTIONS    = "gmin=1e-15"
+ITERATIONS = "itl1=100 itl2=50 itl4=10"
+
+# The kit needs ngbehavior=hsa so that nf and w are read as in HSPICE, and
+# every run uses one thread because runs share the cores in CI.
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set norefvalue
+set numdgt=10
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
+TRAILER = re.compile(r"^(?:\s+\w+=\s*\S+)*$")
+ERROR = re.compile(r"\berror\b|\baborted\b|timestep too small", re.IGNORECASE)
+FAILED_MEASURE = re.compile(r"^\s*\.?meas\S*\s.*\bfailed\b", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """A simulation that did not run, or whose figures cannot be trusted."""
+
+
+# ============================================================================
+# Deck pieces
+# ============================================================================
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    library = Path(root) / LIBRARY
+    if not library.is_file():
+        raise SpiceError(f"the sky130 model library {library} is missing")
+    return Path(root)
+
+
+def models(corner):
+    """Return the .lib line of the kit's combined library for a corner."""
+    library = pdk_root() / LIBRARY
+    sections = re.findall(r"^\.lib\s+(\S+)\s*$", library.read_text(), re.MULTILINE)
+    if corner not in sections:
+        raise SpiceError(f"the model library has no section {corner!r}")
+    return f".lib {library} {corner}"
+
+
+def cell(name):
+    """Return the .include line of cells/NAME.spice."""
+    path = CELLS / f"{name}.spice"
+    if not path.is_file():
+        raise SpiceError(f"no schematic {path}")
+    return f".include {path}"
+
+
+def compose(deck, corner="tt", temp=27, cells=(), params=None, options=OPTIONS):
+    """Put models, cells, temperature and parameters under the deck's title.
+
+    The default options follow the [spice] options of the signoff
+    configurations, so a run here matches a signoff run of the same deck.
+    """
+    lines = deck.splitlines()
+    if not lines:
+        raise SpiceError("empty deck")
+
+    header = [models(corner)]
+    header += [cell(name) for name in cells]
+    header.append(f".temp {temp}")
+    for name, value in (params or {}).items():
+        header.append(f".param {name}={value}")
+    if options:
+        header.append(f".option {options}")
+
+    return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
+
+
+def bench(name):
+    """Return the text of benches/NAME.sp."""
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise SpiceError(f"no bench {path}")
+    return path.read_text()
+
+
+# ============================================================================
+# Reading the log
+# ============================================================================
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"cannot read {text!r} as a number") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"the value {text!r} is not finite")
+    return value
+
+
+def parse(log, figures=()):
+    """Return every "name = number" of a log as a dict.
+
+    Raises on an ngspice error, a failed measure, a garbled or repeated
+    figure line, and a requested figure that is absent.
+    """
+    values = {}
+    for line in log.splitlines():
+        if FAILED_MEASURE.search(line):
+            raise SpiceError(f"a measure failed: {line.strip()}")
+        if ERROR.search(line):
+            raise SpiceError(f"ngspice reported: {line.strip()}")
+
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, rest = match.groups()
+        if rest.lower().startswith("failed"):
+            raise SpiceError(f"the measure {name} failed")
+
+        # A meas with trig and targ appends "targ= ... trig= ..." to its value.
+        words = rest.split(None, 1)
+        if not words:
+            raise SpiceError(f"the figure {name} has no value: {line.strip()}")
+        value = number(words[0])
+        if len(words) > 1 and not TRAILER.match(" " + words[1]):
+            raise SpiceError(f"garbled figure line: {line.strip()}")
+
+        if name in values:
+            raise SpiceError(f"the figure {name} is printed twice")
+        values[name] = value
+
+    missing = [name for name in figures if name not in values]
+    if missing:
+        raise SpiceError(f"figures not printed: {', '.join(missing)}")
+    return values
+
+
+# ============================================================================
+# Running
+# ============================================================================
+
+def run(deck, figures=(), folder=None, seed=SEED, ngspice="ngspice", timeout=TIMEOUT):
+    """Run a deck with ngspice -b and return its figures.
+
+    The folder is made if needed and holds run.sp, .spiceinit and run.log.
+    Without a folder, each run gets a fresh one under the system's temporary
+    directory.
+    """
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise SpiceError(f"ngspice not found: {ngspice}")
+
+    lines = deck.splitlines()
+    if not lines:
+        raise SpiceError("empty deck")
+
+    if folder is None:
+        folder = Path(tempfile.mkdtemp(prefix="licop-spice-"))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # The seed must be a netlist option. ngspice ignores rndseed and option
+    # seed from .spiceinit for agauss in parameters.
+    settings = f".option seed={seed} {ITERATIONS}"
+    text = "\n".join([lines[0], settings, *lines[1:]]) + "\n"
+    (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    try:
+        result = subprocess.run(
+            [executable, "-b", "run.sp"],
+            cwd=folder,
+            stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=timeout,
+        )
+    except FileNotFoundError:
+        raise SpiceError(f"ngspice not found: {executable}") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
+
+    log = result.stdout
+    (folder / "run.log").write_text(log)
+
+    if result.returncode != 0:
+        tail = "\n".join(log.splitlines()[-10:])
+        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
+
+    return parse(log, figures)
+
+
+# ============================================================================
+# Comparison
+# ============================================================================
+
+def agrees(value, reference, tolerance):
+    """True if value is within a relative tolerance of a non-zero reference."""
+    for quantity in (value, reference, tolerance):
+        if not math.isfinite(quantity):
+            raise ValueError(f"cannot compare the non-finite value {quantity}")
+    if reference == 0:
+        raise ValueError("the reference is zero")
+    return abs(value - reference) <= tolerance * abs(reference)
