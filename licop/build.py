@@ -15,12 +15,27 @@ STRAP_GAP = 0.5
 
 
 def _size(device):
+    """Model, w and l of a single-finger device; nf and mult must be 1."""
+    for key in ("nf", "mult", "m"):
+        if device.params.get(key, 1) != 1:
+            raise schematic.SchematicError(
+                f"device {device.name} has {key}={device.params[key]:g}; "
+                "this generator draws one finger of each device line")
     return device.model, device.size("w"), device.size("l")
 
 
+def _ports(cell, count):
+    if len(cell.ports) != count:
+        raise schematic.SchematicError(
+            f"{cell.name} needs {count} ports, its schematic has {len(cell.ports)}")
+    return cell.ports
+
+
 def build_moscap(layout, name):
-    cap = schematic.load(name).device("XM1")
-    canvas, _ = moscap.moscap(layout, name, cap.size("w"), cap.size("l"))
+    cell = schematic.load(name)
+    model, w, l = _size(cell.device("XM1"))
+    top, bottom = _ports(cell, 2)
+    canvas, _ = moscap.moscap(layout, name, w, l, top=top, bottom=bottom, device=model)
     return canvas
 
 
@@ -29,26 +44,37 @@ def build_switch_pair(layout, name):
     first, second = cell.device("XRST"), cell.device("XTG")
     if _size(first) != _size(second):
         raise schematic.SchematicError(f"{name}: XRST and XTG must be identical")
-    return switch_pair.switch_pair(layout, name, *_size(first))
+    ports = _ports(cell, 6)
+    return switch_pair.switch_pair(layout, name, *_size(first), nets=tuple(ports[:5]),
+                                   body=ports[5])
 
 
 def build_sf_stack(layout, name):
     cell = schematic.load(name)
-    return sf_stack.sf_stack(layout, name, _size(cell.device("XSF1")), _size(cell.device("XPC")))
+    ports = _ports(cell, 5)
+    return sf_stack.sf_stack(layout, name, _size(cell.device("XSF1")), _size(cell.device("XPC")),
+                             nets=tuple(ports[:4]), body=ports[4])
 
 
 def build_fingers(layout, name):
     cell = schematic.load(name)
     active = [device for device in cell.devices if device.name.upper().startswith("XM")]
+    if not active:
+        raise schematic.SchematicError(f"{name}: no finger devices (XM...) in the schematic")
     sizes = {_size(device) for device in active}
     if len(sizes) != 1:
         raise schematic.SchematicError(f"{name}: the fingers differ in size")
-    canvas, _ = fingers.fingers(layout, name, *sizes.pop(), nf=len(active))
+    drain, gate, tie = _ports(cell, 3)
+    canvas, _ = fingers.fingers(layout, name, *sizes.pop(), nf=len(active), nets=(drain, gate),
+                                tie=tie)
     return canvas
 
 
 def build_guard_ring(layout, name):
-    return guard_ring.guarded_nmos(layout, name, *_size(schematic.load(name).device("XM1")))
+    cell = schematic.load(name)
+    ports = _ports(cell, 4)
+    return guard_ring.guarded_nmos(layout, name, *_size(cell.device("XM1")),
+                                   nets=tuple(ports[:3]), body=ports[3])
 
 
 def build_strap(layout, name):

@@ -48,7 +48,10 @@ def _number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.lower())
     if not match:
         raise SchematicError(f"cannot read the number {text!r}")
-    value = float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise SchematicError(f"cannot read the number {text!r}") from None
     return value * scale[match.group(2)] if match.group(2) else value
 
 
@@ -71,6 +74,8 @@ def parse(text, name):
     for line in _lines(text):
         words = line.split()
         head = words[0].lower()
+        if head == ".subckt" and found is not None:
+            raise SchematicError(f"subcircuit {name} has no .ends before {words[1]}")
         if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             found = Subckt(words[1], words[2:])
         elif head == ".ends" and found is not None:

@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 """Runs one ngspice deck in batch mode in its own folder and reads its figures.
 
-A figure is a line "name = number" in the log. A run fails loudly rather than
-return a partial result, because the project's checks compare what it returns.
+A figure is a line "name = number" in the log. A run that cannot be trusted
+raises SpiceError rather than return part of its figures.
 """
 
 import math
@@ -30,8 +30,13 @@ TIMEOUT    = 600
 OPTIONS    = "gmin=1e-15"
 ITERATIONS = "itl1=100 itl2=50 itl4=10"
 
-# The kit needs ngbehavior=hsa so that nf and w are read as in HSPICE, and
-# every run uses one thread because runs share the cores in CI.
+# The Newton limits are written into every run so that a hard point ends by
+# count. ngspice has no cap on transient points, so a deck bounds them with
+# its step and tmax, and the subprocess timeout is only the last guard.
+
+# These follow the .spiceinit that signoff writes, so both read the kit alike.
+# The kit needs ngbehavior=hsa for its nf and w, and one thread is used
+# because runs share the cores in CI.
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
@@ -41,7 +46,7 @@ set numdgt=10
 """
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
-TRAILER = re.compile(r"^(?:\s+\w+=\s*\S+)*$")
+VALUE = re.compile(r"^(\S+)((?:\s+\w+=\s*\S+)*)$")
 ERROR = re.compile(r"\berror\b|\baborted\b|timestep too small", re.IGNORECASE)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\S*\s.*\bfailed\b", re.IGNORECASE)
 
@@ -127,16 +132,22 @@ def number(text):
 def parse(log, figures=()):
     """Return every "name = number" of a log as a dict.
 
-    Raises on an ngspice error, a failed measure, a garbled or repeated
+    Raises on a failed measure, an ngspice error, a garbled or repeated
     figure line, and a requested figure that is absent.
     """
-    values = {}
-    for line in log.splitlines():
+    lines = log.splitlines()
+
+    # A failed meas also prints an error line, so it is looked for first to
+    # give the more useful message.
+    for line in lines:
         if FAILED_MEASURE.search(line):
             raise SpiceError(f"a measure failed: {line.strip()}")
+    for line in lines:
         if ERROR.search(line):
             raise SpiceError(f"ngspice reported: {line.strip()}")
 
+    values = {}
+    for line in lines:
         match = FIGURE.match(line)
         if not match:
             continue
@@ -144,17 +155,18 @@ def parse(log, figures=()):
         if rest.lower().startswith("failed"):
             raise SpiceError(f"the measure {name} failed")
 
+        # ngspice closes a batch run with lines such as "Stack = 0 bytes.",
+        # so a line of another shape is garbled only under a requested name.
         # A meas with trig and targ appends "targ= ... trig= ..." to its value.
-        words = rest.split(None, 1)
-        if not words:
-            raise SpiceError(f"the figure {name} has no value: {line.strip()}")
-        value = number(words[0])
-        if len(words) > 1 and not TRAILER.match(" " + words[1]):
-            raise SpiceError(f"garbled figure line: {line.strip()}")
+        value = VALUE.match(rest)
+        if not value:
+            if name in figures:
+                raise SpiceError(f"garbled figure line: {line.strip()}")
+            continue
 
         if name in values:
             raise SpiceError(f"the figure {name} is printed twice")
-        values[name] = value
+        values[name] = number(value.group(1))
 
     missing = [name for name in figures if name not in values]
     if missing:

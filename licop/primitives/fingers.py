@@ -16,6 +16,8 @@ from licop.primitives import guard_ring, mos
 def fingers(layout, name, device, w, l, nf, nets=("D", "G"), tie=None):
     """Draw nf active fingers between two dummies."""
     kind = tech.device(device)["type"]
+    if len(nets) != 2:
+        raise DrawError(f"fingers needs two nets (drain, gate), got {nets!r}")
     if nf < 2 or nf % 2:
         raise DrawError(f"nf = {nf} must be even and at least 2, so both ends are sources")
     tie = tie or ("VSS" if kind == "n" else "VDD")

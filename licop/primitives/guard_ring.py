@@ -27,6 +27,8 @@ class Ring:
 
 def around(diff_boxes, extent):
     """Inner edge of a ring that clears every diffusion and the drawn extent."""
+    if not diff_boxes:
+        raise DrawError("a guard ring needs at least one diffusion to enclose")
     x1 = min(min(box[0] for box in diff_boxes) - DIFF_CLEARANCE, extent[0] - CLEARANCE)
     y1 = min(min(box[1] for box in diff_boxes) - DIFF_CLEARANCE, extent[1] - CLEARANCE)
     x2 = max(max(box[2] for box in diff_boxes) + DIFF_CLEARANCE, extent[2] + CLEARANCE)
@@ -43,7 +45,7 @@ def draw(canvas, inner, net=None, kind="p"):
     if kind not in ("p", "n"):
         raise DrawError(f"ring kind = {kind!r} must be 'p' or 'n'")
     x1, y1, x2, y2 = inner
-    if x2 - x1 < 1.0 or y2 - y1 < 1.0:
+    if x2 - x1 < 1.0 - 1e-9 or y2 - y1 < 1.0 - 1e-9:
         raise DrawError(f"a guard ring needs at least 1 um inside, got "
                         f"{x2 - x1:.3f} um by {y2 - y1:.3f} um")
     w = WIDTH
@@ -129,6 +131,9 @@ def connect_up(canvas, ring, strip):
 
 def guarded_nmos(layout, name, device, w, l, nets=("D", "G", "S"), body="VSS"):
     """One NMOS inside a p+ ring that is the cell's only substrate tie."""
+    mos.require_type(device, "n", "guarded_nmos")
+    if len(nets) != 3:
+        raise DrawError(f"guarded_nmos needs three nets (D G S), got {nets!r}")
     canvas = Canvas(layout, name)
     transistor = mos.draw(canvas, device, w, l)
     ring = draw(canvas, around([transistor.diff], transistor.extent))

@@ -47,7 +47,7 @@ def check_size(device, w, l, nf=1):
     on_grid(l, "l")
     check_min(w, limits["min_w"], "w", f"minimum width of {device}")
     check_min(l, limits["min_l"], "l", f"minimum length of {device}")
-    if not isinstance(nf, int) or nf < 1:
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 1:
         raise DrawError(f"nf = {nf!r} must be a whole number of fingers, at least 1")
 
 
@@ -63,6 +63,8 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
     diffusion already contacts them.
     """
     check_size(device, w, l, nf)
+    on_grid(x, "x")
+    on_grid(y, "y")
     if gate_side not in ("top", "bottom"):
         raise DrawError(f"gate_side = {gate_side!r} must be 'top' or 'bottom'")
     flip = gate_side == "bottom"
@@ -141,6 +143,16 @@ def draw_implants(canvas, mos):
     if mos.kind == "n":
         tip = tech.rule("hvntm.diff_enclosure")
         canvas.box("hvntm", x1 - tip, y1 - tip, x2 + tip, y2 + tip)
+    if tech.device(mos.device).get("native"):
+        low = tech.rule("lvtn.gate_enclosure")
+        canvas.box("lvtn", x1 - low, y1 - low, x2 + low, y2 + low)
+
+
+def require_type(device, kind, generator):
+    """Fail when a generator that draws one polarity is given the other."""
+    if tech.device(device)["type"] != kind:
+        polarity = "NMOS" if kind == "n" else "PMOS"
+        raise DrawError(f"{generator} draws {polarity} only, got {device}")
 
 
 def junctions(w, l, nf):

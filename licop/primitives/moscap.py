@@ -9,10 +9,11 @@ from licop.primitives import guard_ring, mos
 DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 
 
-def moscap(layout, name, w, l, top="TOP", bottom="BOT"):
+def moscap(layout, name, w, l, top="TOP", bottom="BOT", device=DEVICE):
     """Draw a w by l capacitor inside its own bottom-plate guard ring."""
+    mos.require_type(device, "n", "moscap")
     canvas = draw.Canvas(layout, name)
-    device = mos.draw(canvas, DEVICE, w, l, nf=1)
+    device = mos.draw(canvas, device, w, l, nf=1)
     ring = guard_ring.draw(canvas, guard_ring.around([device.diff], device.extent))
 
     # source and drain strips down to the ring

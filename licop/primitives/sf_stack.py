@@ -4,6 +4,7 @@
 """Source follower and its sink on one diffusion, sharing the output node."""
 
 from licop import draw
+from licop.draw import DrawError
 from licop.primitives import guard_ring, mos
 
 # The sink's gate stands this far past the follower's wider diffusion, so its
@@ -13,6 +14,10 @@ JOG = 0.12
 
 def sf_stack(layout, name, follower, sink, nets=("VDD", "FD", "X", "PC"), body="VSS"):
     """follower and sink are (device, w, l); the sink's source is the body net."""
+    if len(nets) != 4:
+        raise DrawError(f"sf_stack needs four nets (supply, gate, output, bias), got {nets!r}")
+    for part, role in ((follower, "follower"), (sink, "sink")):
+        mos.require_type(part[0], "n", f"sf_stack {role}")
     supply, gate, output, bias = nets
     canvas = draw.Canvas(layout, name)
     top = mos.draw(canvas, *follower)

@@ -13,6 +13,7 @@ def switch_pair(layout, name, device, w, l, nets=("VDD", "RST", "FD", "TG", "PD"
     """Draw A-GA-COM-GB-B as two single-finger switches sharing COM."""
     if len(nets) != 5:
         raise DrawError(f"a switch pair needs five nets (A GA COM GB B), got {nets!r}")
+    mos.require_type(device, "n", "switch_pair")
     first_drain, first_gate, common, second_gate, second_source = nets
     canvas = draw.Canvas(layout, name)
     first = mos.draw(canvas, device, w, l)

@@ -1,0 +1,354 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   review findings and what covers them
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Design
+========
+
+licop draws the blocks of a voltage-domain global-shutter sensor in SKY130
+from a library of layout primitives. The 8T pixel samples the reset and the
+signal level of SF1 onto two MOS capacitors (C1 on N1, C2 on N2) through
+M_S1 and M_S2, and reads N2 onto the column through SF2 and SEL. A 16-row
+row-driver column drives the six pixel lines of each row from shared or split
+ground rails, following Section 4 of *Analysis of signal attenuation in global
+shutter CMOS image sensor* (the attenuation study). A charge pump lifts the
+high level of the RST and TG lines to VBOOST (3.9 V to 4.1 V).
+
+The architecture plan was reviewed before any design work. The first review
+worked concrete cases by reading, hand calculation and short single-device
+ngspice runs. A second review found three more cases by reading alone, and
+nothing was simulated for it. No requirement or limit was eased after either
+review.
+
+The blocks are built in steps. The primitives step is the current one, and
+the pixel, M_S2 model, row-driver and pump steps follow it. A finding whose
+cover belongs to a later step names the bench or fault that will cover it.
+
+2 Findings of the first review
+==============================
+
+The findings of the first review, their fixes in the architecture plan and
+the items that cover them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - S1 opening on a ns edge, with PC falling at the same time, pulls a
+       saturated N1 below 0 V (-0.08 V to -0.16 V). The 0.3 V pulse on S2
+       then turns M_S2 on, and the held differential moves by 1.0 mV to
+       7 mV against a 1 mV limit, mostly at 85 C.
+     - serious
+     - S1 and S2 open on 50 ns edges, PC falls 100 ns after S1, and M_S2 is
+       0.42/5. An RST low level near 2.1 V that clamps N1 above 0.25 V is
+       kept as the repair if the extracted pixel misses the row.
+     - pixel bench disturb at every corner and temperature, and fault
+       s2_low_vt (pixel step, not built yet)
+   * - R2
+     - Read from the held values, the gain figure carries the S2 pedestal
+       on N2 minus the S1 pedestal on N1, so a true A1 of 0.815 to 0.83
+       reads 0.72 to 0.80.
+     - serious
+     - sfgain.a1 is taken from V(N1) and V(FD) while S1 is still closed.
+       S2 opens on a slow edge, because its pedestal takes up to 68 mV off
+       the range at ss, -40 C.
+     - row sf_gain of the primitives configuration (bench
+       benches/sfstack.sp, figure sfstack.gain, cell prim_sf_stack);
+       pixel bench sfgain and a test of the A1 reading against the DC slope
+       of SF1 (pixel step, not built yet)
+   * - R3
+     - The conduction model misses the extracted transient by 16 % to 44 %.
+       The channel charge of M_S2 lifts both nodes by 59 mV to 90 mV during
+       the gate edge, and its resistance falls from 135 kohm to 87 kohm as
+       VDS goes to zero.
+     - serious
+     - The model starts at the end of the S2 edge, and R_S2 is taken from a
+       lone device at mid-swing bias. Nothing is fitted to the transient
+       under comparison.
+     - s2model bench of the pixel configuration, and model tests against
+       the Fig. 10 circuit and Table III of the attenuation study (M_S2
+       model step, not built yet)
+   * - R4
+     - With ideal rails the S1 and PC fall alone moves a saturated N1 by
+       110 mV to 130 mV, so the split-rail figure measures the pixel's
+       pedestals and fails at every corner.
+     - serious
+     - Every row carries a twin pixel whose S2 is on an ideal 0 V source,
+       and the figures are the difference of the two, 1 us after the edge.
+     - row-driver benches psc_split and psc_shared, and fault rail_merge
+       (row-driver step, not built yet)
+   * - R5
+     - The shared strap also holds the RST, TG, SEL and S2 lines low, which
+       caps the S2 rise at about 0.7 V. The loss reaches only 0.24 % to
+       1.6 % at ff, 85 C against a 10 % minimum, and no M_S2 size reaches
+       it without failing the disturbance row.
+     - serious
+     - None in the design. The row keeps its 10 % and is carried with three
+       recorded attempts and its best figure printed as unmet. The bench
+       hangs the rest of a 2000-row column at the pad end, so the route
+       carries the whole current.
+     - row-driver bench psc_shared, pending with its attempts (row-driver
+       step, not built yet)
+   * - R6
+     - PD is reset through RST and TG in series and FD through RST alone,
+       so the dark level carries about half of their threshold difference,
+       about 3.7 mV sigma at the column with 0.42/0.5 devices.
+     - serious
+     - M_RST and M_TG are 0.42/6, at least 2.5 um2 of gate each, for about
+       1 mV.
+     - pixel bench cds, row offset_sigma over 40 mismatch samples (pixel
+       step, not built yet)
+   * - R7
+     - A PMOS pull-up sourced from VPC sits at its threshold, so a 10/0.5
+       device brings a 4 pF PC line only to 0.39 V of 1.08 V within the
+       2 us reset sample at ss, -40 C.
+     - serious
+     - The PC driver pulls up through an NMOS pass device from a buffered
+       VPC rail, with its gate at VDD.
+     - row-driver benches run with the real drivers (row-driver step, not
+       built yet)
+   * - R8
+     - Measured at mid-scale the droop figure misses the saturated pixel,
+       which loses 169 mV to 349 mV over 10 ms at 27 C once X floats up
+       and M_S1 conducts into an N1 at -0.1 V. The same drift fails
+       split_holds on a clean column.
+     - serious
+     - droop.dv_mv is the worst of a dark, a half-range and a saturated
+       pixel. The slow S1 edge of R1 keeps N1 near -0.02 V, and the
+       row-driver figures subtract the twin pixel.
+     - pixel bench droop (pixel step, not built yet); row-driver bench
+       psc_split (row-driver step, not built yet)
+   * - R9
+     - The low-threshold fault stops ngspice at 0.42/3, where the native
+       device has no model bin, and counts as a crash. At ff, 85 C a native
+       M_S2 equalises the pulsed and the unpulsed pixel before the pulse,
+       so a pulsed-minus-twin figure reads zero.
+     - serious
+     - The patch uses the binned size 0.42/1 and draws LVTN over it in the
+       copy, so LVS still matches. disturb.dv_mv is read from the sampled
+       value without a twin.
+     - fault s2_low_vt on the pixel disturb row (pixel step, not built yet)
+   * - M1
+     - At ss, -40 C and VBOOST 3.9 V, X resets to about 1.35 V, which leaves
+       about 0.45 V down to the 0.9 V capacitor knee. A fixed 0.5 V test
+       signal is then full scale, and COL falls to 0.14 V, where the sink
+       leaves saturation.
+     - minor
+     - Benches take half the range measured at their corner as the signal,
+       the column sink is sized for about 0.1 V of saturation voltage, and
+       the datasheet states the range per corner.
+     - MOS capacitor AC test (tests/test_moscap_capacitance.py) against a
+       hand calculation from the kit's oxide thickness, for the knee
+       (primitives step); pixel benches redist and sfgain (pixel step, not
+       built yet)
+   * - M2
+     - .noise of a fully-on nfet_g5v0d10v5 onto 26.5 fF reads 0.20 mV to
+       0.34 mV against the 0.395 mV of a resistor, and nan at some biases.
+     - minor
+     - The static .noise case replaces each conducting switch by a resistor
+       of its operating-point resistance, and trnoise sources sized from it
+       run in the transient.
+     - pixel bench ktc (stretch row) and item ktc_method (pixel step, not
+       built yet)
+   * - M3
+     - A DC load never shows the line charge that VBOOST delivers within a
+       1 us phase (256 pC for one global edge, twice that at PD reset).
+     - minor
+     - The stated load is the switched line charge of the timing table plus
+       the driver current, and VBOOST must be at 3.9 V or above at the end
+       of each phase.
+     - pump bench, row boost (pump step, not built yet); see case 2 in
+       Section 3
+   * - M4
+     - Two planned faults would not catch. The shorted flying capacitor must
+       fail both LVS and the output row, and a merged rail only shows when
+       group B (S2) joins group C (PC, S1) with the port list kept.
+     - minor
+     - Two named entries for the pump short (lvs and spec:boost), and the
+       merge of group B into group C with both ports on the merged net.
+     - faults pump_cap_short (pump step, not built yet) and rail_merge
+       (row-driver step, not built yet)
+   * - M5
+     - A 3.3 V logic high leaves the VBOOST-side PMOS of an RST or TG
+       driver at a VGS of -0.8 V, which leaks about 3 uA per um of width at
+       ff, 85 C.
+     - minor
+     - RST and TG drivers get a level shifter.
+     - row-driver benches at ff, 85 C, and the driver current in the pump's
+       stated load (row-driver and pump steps, not built yet)
+   * - M6
+     - Devices without AD, AS, PD and PS take BSIM4's default junction
+       current of 1e-14 A, which gave about 4 mV of droop on the schematic
+       stand-in whatever the gmin.
+     - minor
+     - Every MOS device in a schematic carries ad, as, pd and ps.
+     - the schematics of the primitives carry ad, as, pd and ps (primitives
+       step); pixel bench droop (pixel step, not built yet)
+
+3 Cases from the second review
+==============================
+
+The second review found the three cases below by reading the architecture
+plan. Nothing was simulated for the review. Its figures were checked
+afterwards by hand calculation and, for case 1, by an ngspice run of an RC
+(Section 4). The cases are listed in the following table.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 6 28 7 25 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - case 1
+     - In the 2000-row column S2 cannot fall before transfer. The 8 nF of
+       S2 lines discharge through group B's 54.6 ohm route with a 0.44 us
+       time constant, so S2 stays above the M_S2 threshold (0.74 V) until
+       about 0.65 us while transfer has already started. N2 then follows N1
+       down, and a saturated pixel reads dark.
+     - serious
+     - Transfer starts only once the loaded S2 line is below 50 mV, about
+       2 us after it starts to fall. The psc benches simulate the S2 fall
+       and the transfer at full column load.
+     - row-driver benches psc_shared and psc_split with the S2 fall and
+       transfer at full column load (row-driver step, not built yet)
+     - Open. The row-driver column is not built yet, and the rule is
+       carried on the pending rows rowdrv:spec:split_holds* and
+       rowdrv:spec:shared_attenuates*.
+   * - case 2
+     - The pump's stated load is half of what the PD reset phase takes.
+       RST and TG rise together there, which draws 512 pC within 1 us and
+       not 256 pC.
+     - serious
+     - The stated load is both edges of the PD reset phase, and pump.vout_v
+       is measured at the end of every boosted phase of the timing
+       sequence.
+     - pump bench, row boost (pump step, not built yet)
+     - Open. The pump is not built yet, and the rule is carried on the
+       pending row pump:spec:boost*.
+   * - case 3
+     - Nothing holds the row drivers to the 50 ns S1 and S2 falling edge
+       that the pixel relies on. A fast S1 fall puts a saturated N1 at
+       about -0.1 V and fails the disturbance row at 85 C.
+     - serious
+     - S1 and S2 fall in no less than 50 ns at 4 pF over corners and trim
+       codes, measured in the row-driver benches, and the pixel bench
+       disturb runs with the edge of the extracted driver.
+     - row-driver benches psc_shared and psc_split, and the pixel bench
+       disturb with the driver's edge (row-driver and slope-trim steps,
+       not built yet)
+     - Open. The drivers are not built yet, and the rule is carried on the
+       pending rows rowdrv:spec:split_holds* and item:slope_trim.
+
+4 Checks of the second review's figures
+=======================================
+
+4.1 Case 1
+----------
+
+The S2 lines of the column are 2000 rows of 4 pF each, and the pad route of
+Eq. (5) in Section 3.2 of the attenuation study, redrawn on met1, is 54.6 ohm
+(the architecture plan, Section 5.2). Driver and strap resistance are left
+out, so the times are a lower bound. The hand calculation gives the
+following figures.
+
+=====================================  ===================================  ===========
+quantity                               expression                           value
+=====================================  ===================================  ===========
+S2 load of the column                  2000 x 4 pF                          8 nF
+time constant                          8 nF x 54.6 ohm                      0.437 us
+peak route current                     3.3 V / 54.6 ohm                     60 mA
+time to fall below 0.74 V              0.437 us x ln(3.3 / 0.74)            0.653 us
+time to fall below 50 mV               0.437 us x ln(3.3 / 0.05)            1.83 us
+=====================================  ===================================  ===========
+
+An ngspice run of an RC confirms both times. The deck is a 3.3 V step
+through 54.6 ohm into 8 nF.
+
+::
+
+   S2 line fall of a 2000-row column through the group B route
+   vstep in 0 pwl(0 3.3 1p 0)
+   rroute in s2 54.6
+   cline s2 0 8n ic=3.3
+   .tran 1n 4u uic
+   .control
+   run
+   meas tran t_vth  when v(s2)=0.74 fall=1
+   meas tran t_50mv when v(s2)=0.05 fall=1
+   .endc
+   .end
+
+With the deck saved as rc_s2_fall.sp, the run ``ngspice -b rc_s2_fall.sp``
+(ngspice-45) printed the following.
+
+======  ==========  ==========
+figure  hand        ngspice
+======  ==========  ==========
+t_vth   0.653 us    0.6530 us
+t_50mv  1.830 us    1.8300 us
+======  ==========  ==========
+
+Note that M_S2 conducts whenever S2 exceeds V(N1) by its threshold. A
+saturated N1 falls towards 0 V during transfer, so the 0.74 V crossing is the
+bound for that pixel, and the 50 mV rule leaves margin for subthreshold
+conduction.
+
+4.2 Case 2
+----------
+
+The line charge is taken at VBOOST 4 V and 4 pF per line, as in Section 6 of
+the architecture plan. The hand calculation gives the following figures.
+
+=====================================  ===================================  ===========
+quantity                               expression                           value
+=====================================  ===================================  ===========
+one line edge                          4 pF x 4 V                           16 pC
+one global edge of 16 rows             16 x 4 pF x 4 V                      256 pC
+PD reset, RST and TG together          2 x 256 pC                           512 pC
+mean current over the 1 us phase       512 pC / 1 us                        0.51 mA
+output capacitor alone, 0.1 V droop    512 pC / 0.1 V                       5.1 nF
+MIM area at 2 fF/um2                   5.1 nF / 2 fF/um2                    2.6 mm2
+=====================================  ===================================  ===========
+
+The same two figures for one edge are the 2.5 nF and 1.25 mm2 of the
+architecture plan, so the PD reset phase doubles both.
+
+4.3 Case 3
+----------
+
+The pull of a fast S1 fall on a saturated N1 is bracketed by the channel
+charge of M_S1 (0.42/0.5). The oxide thickness is the toxe of the kit's
+nfet_g5v0d10v5 model (11.1 nm to 11.6 nm), and C1 is about 13 fF near 0 V
+(the architecture plan, Section 3.1). The hand calculation gives the
+following figures.
+
+=====================================  ===================================  ==============
+quantity                               expression                           value
+=====================================  ===================================  ==============
+gate oxide capacitance                 3.9 eps0 / 11.1 nm                   3.1 fF/um2
+gate capacitance of M_S1               3.1 fF/um2 x 0.42 um x 0.5 um        0.65 fF
+channel charge, N1 at 0 V              0.65 fF x (3.3 V - 0.74 V)           1.7 fC
+N1 step, half the charge to N1         0.84 fC / 13 fF                      -0.064 V
+N1 step, all the charge to N1          1.7 fC / 13 fF                       -0.13 V
+M_S2 VGS under the 0.3 V pulse         0.3 V + 0.1 V                        0.4 V
+mean pull-down of a 50 ns fall         4 pF x 3.3 V / 50 ns                 0.26 mA
+=====================================  ===================================  ==============
+
+Overlap feed-through after the channel has pinched off adds about 7 mV
+(0.12 fF of overlap over the last 0.74 V of the gate swing). The
+bracket of -0.06 V to -0.13 V agrees with the -0.1 V of the case and with the
+-0.08 V to -0.16 V of R1.

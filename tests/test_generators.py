@@ -1,0 +1,624 @@
+# ----------------------------------------------------------------------------
+# test_generators.py   primitive generators and cell builders
+# ----------------------------------------------------------------------------
+import re
+
+import klayout.db as db
+import pytest
+
+from licop import build, draw, schematic, tech
+from licop.draw import DrawError
+from licop.primitives import fingers, guard_ring, mos, moscap, sf_stack, strap, switch_pair
+from licop.schematic import SchematicError
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
+
+CELLS = schematic.CELLS
+NAMES = sorted(build.BUILDERS)
+
+
+@pytest.fixture
+def layout():
+    return draw.new_layout()
+
+
+@pytest.fixture
+def canvas(layout):
+    return draw.Canvas(layout, "top")
+
+
+def region(canvas, layer):
+    return db.Region(canvas.cell.begin_shapes_rec(canvas.layer(layer))).merged()
+
+
+# ============================================================================
+# MOS size limits
+# ============================================================================
+
+def test_mos_minimum_size_passes():
+    mos.check_size(NFET, 0.42, 0.5)
+    mos.check_size(PFET, 0.42, 0.5, nf=4)
+    mos.check_size(NATIVE, 0.42, 0.9)
+
+
+def test_mos_draws_at_minimum_size(canvas):
+    device = mos.draw(canvas, NFET, 0.42, 0.5)
+    x1, y1, x2, y2 = device.diff
+    assert round(y2 - y1, 6) == 0.42
+    assert [round(gate[2] - gate[0], 6) for gate in device.gates] == [0.5]
+
+
+def test_mos_width_below_minimum_fails(canvas):
+    message = rf"^w = 0\.415 um .*minimum width of {NFET}"
+    with pytest.raises(DrawError, match=message):
+        mos.check_size(NFET, 0.415, 0.5)
+    with pytest.raises(DrawError, match=message):
+        mos.draw(canvas, NFET, 0.415, 0.5)
+
+
+def test_mos_length_below_minimum_fails(canvas):
+    message = rf"^l = 0\.495 um .*minimum length of {NFET}"
+    with pytest.raises(DrawError, match=message):
+        mos.check_size(NFET, 0.42, 0.495)
+    with pytest.raises(DrawError, match=message):
+        mos.draw(canvas, NFET, 0.42, 0.495)
+
+
+def test_native_length_below_minimum_fails():
+    with pytest.raises(DrawError, match="minimum length"):
+        mos.check_size(NATIVE, 0.42, 0.895)
+
+
+@pytest.mark.parametrize("w, l, name", [(0.4225, 0.5, "w"), (0.42, 0.5025, "l")])
+def test_mos_off_grid_size_fails(canvas, w, l, name):
+    with pytest.raises(DrawError, match=f"^{name} = .* off the"):
+        mos.check_size(NFET, w, l)
+    with pytest.raises(DrawError, match=f"^{name} = .* off the"):
+        mos.draw(canvas, NFET, w, l)
+
+
+def test_mos_unknown_device_fails(canvas):
+    with pytest.raises(ValueError, match="nokit_nfet"):
+        mos.check_size("nokit_nfet", 1.0, 1.0)
+    with pytest.raises(ValueError, match="nokit_nfet"):
+        mos.draw(canvas, "nokit_nfet", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("nf", [0, -1, 1.5, 2.0, "2", None])
+def test_mos_bad_finger_count_fails(canvas, nf):
+    with pytest.raises(DrawError, match="nf = .* whole number of fingers"):
+        mos.check_size(NFET, 1.0, 0.5, nf)
+    with pytest.raises(DrawError, match="nf = .* whole number of fingers"):
+        mos.draw(canvas, NFET, 1.0, 0.5, nf=nf)
+
+
+def test_mos_gate_side_fails(canvas):
+    with pytest.raises(DrawError, match="gate_side = 'left'"):
+        mos.draw(canvas, NFET, 1.0, 0.5, gate_side="left")
+
+
+def test_mos_bottom_gate_mirrors(layout):
+    top = mos.draw(draw.Canvas(layout, "up"), NFET, 1.0, 0.5)
+    bottom = mos.draw(draw.Canvas(layout, "down"), NFET, 1.0, 0.5, gate_side="bottom")
+    assert top.diff == bottom.diff
+    assert bottom.bar[3] < bottom.diff[1]
+    assert top.bar[1] > top.diff[3]
+    assert round(top.extent[3] - top.diff[3], 6) == round(bottom.diff[1] - bottom.extent[1], 6)
+
+
+def test_mos_off_grid_origin_fails(canvas):
+    with pytest.raises(DrawError):
+        mos.draw(canvas, NFET, 0.425, 0.5, x=0.0025, y=0.0025)
+
+
+def test_native_device_gets_lvtn_over_its_gates(canvas):
+    mos.draw(canvas, NATIVE, 1.0, 0.9)
+    gates = region(canvas, "poly") & region(canvas, "diff")
+    assert not gates.is_empty()
+    assert (gates - region(canvas, "lvtn")).is_empty()
+
+
+# ============================================================================
+# Junctions
+# ============================================================================
+
+# one SD strip is 0.29 um by w, its perimeter 2 * (w + 0.29)
+@pytest.mark.parametrize("w, nf, expected", [
+    (1.0,  1, {"as": 0.29,   "ad": 0.29,   "ps": 2.58,  "pd": 2.58}),
+    (1.0,  4, {"as": 0.87,   "ad": 0.58,   "ps": 7.74,  "pd": 5.16}),
+    (0.42, 1, {"as": 0.1218, "ad": 0.1218, "ps": 1.42,  "pd": 1.42}),
+    (3.0,  4, {"as": 2.61,   "ad": 1.74,   "ps": 19.74, "pd": 13.16}),
+])
+def test_junctions_by_hand(w, nf, expected):
+    assert mos.junctions(w, 0.5, nf) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("nf", [1, 2, 4])
+def test_junctions_match_drawn_diffusion(canvas, nf):
+    w, l = 1.5, 0.6
+    mos.draw(canvas, NFET, w, l, nf=nf)
+    bare = region(canvas, "diff") - region(canvas, "poly")
+    junction = mos.junctions(w, l, nf)
+    assert bare.area() * draw.DBU ** 2 == pytest.approx(junction["as"] + junction["ad"])
+    assert bare.count() == nf + 1
+
+
+def test_junctions_reject_a_bad_size():
+    with pytest.raises(DrawError):
+        mos.junctions(0.415, 0.5, 1)
+    with pytest.raises(DrawError):
+        mos.junctions(1.0, 0.5, 0)
+
+
+@pytest.mark.parametrize("name", ["prim_guard_ring", "prim_moscap"])
+def test_single_device_cells_match_junctions(name):
+    device = schematic.load(name).device("XM1")
+    expected = mos.junctions(device.size("w"), device.size("l"), 1)
+    for key, value in expected.items():
+        assert device.size(key) == pytest.approx(value)
+
+
+# ============================================================================
+# Guard ring
+# ============================================================================
+
+def test_ring_minimum_inside_passes(canvas):
+    ring = guard_ring.draw(canvas, (0.0, 0.0, 1.0, 1.0))
+    assert ring.inner == (0.0, 0.0, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("inner", [(0.0, 0.0, 0.995, 1.0), (0.0, 0.0, 1.0, 0.995)])
+def test_ring_inside_below_minimum_fails(canvas, inner):
+    with pytest.raises(DrawError, match="at least 1 um inside"):
+        guard_ring.draw(canvas, inner)
+
+
+def test_ring_minimum_inside_passes_off_origin(canvas):
+    guard_ring.draw(canvas, (0.005, 0.005, 1.005, 1.005))
+
+
+def test_ring_kind_fails(canvas):
+    with pytest.raises(DrawError, match="ring kind = 'x'"):
+        guard_ring.draw(canvas, (0.0, 0.0, 2.0, 2.0), kind="x")
+
+
+def test_n_ring_sits_in_nwell(canvas):
+    ring = guard_ring.draw(canvas, (0.0, 0.0, 2.0, 2.0), kind="n")
+    well = region(canvas, "nwell")
+    assert (db.Region(db.Box(*[draw.on_grid(value) for value in ring.outer])) - well).is_empty()
+    assert region(canvas, "psdm").is_empty()
+
+
+def test_ring_labels_its_net(canvas):
+    guard_ring.draw(canvas, (0.0, 0.0, 2.0, 2.0), net="VSS")
+    texts = [shape.text.string for shape in canvas.cell.shapes(canvas.layer("met1_label")).each()]
+    assert texts == ["VSS"]
+
+
+BIG = (0.0, 0.0, 3.0, 1.0)
+TALL = (1.0, -1.0, 2.0, 2.5)
+
+
+# the bounds are a min and max over every box, so order must not matter
+def test_around_is_the_same_in_either_order():
+    extent = (-0.5, -2.0, 3.5, 3.0)
+    forward = guard_ring.around([BIG, TALL], extent)
+    backward = guard_ring.around([TALL, BIG], extent)
+    assert forward == backward
+
+
+@pytest.mark.parametrize("boxes", [[BIG, TALL], [TALL, BIG]])
+def test_around_clears_every_box(boxes):
+    extent = (-0.1, -1.1, 3.1, 2.6)
+    x1, y1, x2, y2 = guard_ring.around(boxes, extent)
+    for box in boxes:
+        assert x1 <= box[0] - guard_ring.DIFF_CLEARANCE + 1e-9
+        assert y1 <= box[1] - guard_ring.DIFF_CLEARANCE + 1e-9
+        assert x2 >= box[2] + guard_ring.DIFF_CLEARANCE - 1e-9
+        assert y2 >= box[3] + guard_ring.DIFF_CLEARANCE - 1e-9
+    assert (x1, y1, x2, y2) == pytest.approx((-0.4, -1.4, 3.4, 2.9))
+    for value in (x1, y1, x2, y2):
+        draw.on_grid(value)
+
+
+@pytest.mark.parametrize("boxes", [[BIG, TALL], [TALL, BIG]])
+def test_around_clears_a_larger_extent(boxes):
+    extent = (-1.0, -3.0, 5.0, 4.0)
+    inner = guard_ring.around(boxes, extent)
+    assert inner == pytest.approx((-1.3, -3.3, 5.3, 4.3))
+
+
+def test_around_snaps_outwards():
+    inner = guard_ring.around([(0.0012, 0.0012, 1.0012, 1.0012)], (0.0, 0.0, 1.0, 1.0))
+    assert inner == pytest.approx((-0.4, -0.4, 1.405, 1.405))
+
+
+def test_around_without_boxes_fails():
+    with pytest.raises(DrawError):
+        guard_ring.around([], (0.0, 0.0, 1.0, 1.0))
+
+
+def test_guarded_nmos_labels(layout):
+    canvas = guard_ring.guarded_nmos(layout, "gn", NFET, 1.0, 0.5)
+    texts = sorted(shape.text.string
+                   for shape in canvas.cell.shapes(canvas.layer("met1_label")).each())
+    assert texts == ["D", "G", "S", "VSS"]
+
+
+def test_guarded_nmos_wrong_net_count_fails(layout):
+    with pytest.raises(DrawError):
+        guard_ring.guarded_nmos(layout, "gn", NFET, 1.0, 0.5, nets=("D", "G"))
+
+
+# ============================================================================
+# Finger array
+# ============================================================================
+
+def test_fingers_two_pass(layout):
+    canvas, pitch = fingers.fingers(layout, "f", NFET, 1.0, 0.5, nf=2)
+    assert pitch == pytest.approx(0.79)
+    gates = region(canvas, "poly") & region(canvas, "diff")
+    assert gates.count() == 4
+
+
+@pytest.mark.parametrize("nf", [0, 1, 3, 5, -2])
+def test_fingers_odd_or_too_few_fail(layout, nf):
+    with pytest.raises(DrawError, match=f"nf = {nf} must be even and at least 2"):
+        fingers.fingers(layout, "f", NFET, 1.0, 0.5, nf=nf)
+
+
+def test_fingers_unknown_device_fails(layout):
+    with pytest.raises(ValueError, match="nokit_nfet"):
+        fingers.fingers(layout, "f", "nokit_nfet", 1.0, 0.5, nf=2)
+
+
+def test_pmos_fingers_sit_in_nwell(layout):
+    canvas, _ = fingers.fingers(layout, "f", PFET, 1.0, 0.5, nf=2)
+    assert (region(canvas, "diff") - region(canvas, "nwell")).is_empty()
+    texts = sorted(shape.text.string
+                   for shape in canvas.cell.shapes(canvas.layer("met1_label")).each())
+    assert texts == ["D", "G", "VDD"]
+
+
+def test_fingers_wrong_net_count_fails(layout):
+    with pytest.raises(DrawError):
+        fingers.fingers(layout, "f", NFET, 1.0, 0.5, nf=2, nets=("D", "G", "S"))
+
+
+# ============================================================================
+# Switch pair and SF stack
+# ============================================================================
+
+def test_switch_pair_five_nets_pass(layout):
+    canvas = switch_pair.switch_pair(layout, "sp", NFET, 0.42, 6.0)
+    assert (region(canvas, "poly") & region(canvas, "diff")).count() == 2
+
+
+@pytest.mark.parametrize("nets", [("A", "GA", "COM", "GB"), ("A", "GA", "COM", "GB", "B", "C")])
+def test_switch_pair_wrong_net_count_fails(layout, nets):
+    with pytest.raises(DrawError, match="needs five nets"):
+        switch_pair.switch_pair(layout, "sp", NFET, 0.42, 6.0, nets=nets)
+
+
+def test_switch_pair_below_minimum_fails(layout):
+    with pytest.raises(DrawError, match=r"^w = 0\.415"):
+        switch_pair.switch_pair(layout, "sp", NFET, 0.415, 6.0)
+
+
+# the follower is drawn first, so try the wider device on each side
+@pytest.mark.parametrize("follower, sink", [
+    ((NFET, 1.5, 0.6), (NFET, 0.42, 2.0)),
+    ((NFET, 0.42, 0.6), (NFET, 1.5, 2.0)),
+])
+def test_sf_stack_ring_encloses_both_devices(layout, follower, sink):
+    canvas = sf_stack.sf_stack(layout, "sf", follower, sink)
+    tap = region(canvas, "tap")
+    holes = db.Region(tap.bbox()) - tap
+    assert holes.count() == 1
+    assert (region(canvas, "diff") - tap - holes).is_empty()
+    assert (region(canvas, "poly") - holes).is_empty()
+
+
+def test_sf_stack_wrong_net_count_fails(layout):
+    with pytest.raises(DrawError):
+        sf_stack.sf_stack(layout, "sf", (NFET, 1.5, 0.6), (NFET, 0.42, 2.0), nets=("A", "B"))
+
+
+def test_moscap_below_minimum_fails(layout):
+    with pytest.raises(DrawError, match=r"^l = 0\.495"):
+        moscap.moscap(layout, "mc", 3.0, 0.495)
+
+
+# ============================================================================
+# Strap
+# ============================================================================
+
+def test_strap_minimum_width_and_gap_pass(layout):
+    canvas = strap.strap(layout, "st", 2.0, 0.14, 0.14, joined=False)
+    assert region(canvas, "met1").count() == 2
+
+
+def test_strap_width_below_minimum_fails(layout):
+    with pytest.raises(DrawError, match=r"^width = 0\.135 um .*met1 minimum width"):
+        strap.strap(layout, "st", 2.0, 0.135, 0.5, joined=False)
+
+
+def test_strap_gap_below_minimum_fails(layout):
+    with pytest.raises(DrawError, match=r"^gap = 0\.135 um .*met1 minimum spacing"):
+        strap.strap(layout, "st", 2.0, 1.0, 0.135, joined=False)
+
+
+def test_strap_shortest_segment(layout):
+    strap.strap(layout, "st", 2.0, 1.0, 0.5, joined=False)
+    with pytest.raises(DrawError, match=r"length = 1\.995 um is too short"):
+        strap.strap(layout, "st2", 1.995, 1.0, 0.5, joined=False)
+
+
+@pytest.mark.parametrize("field, values", [
+    ("length", (2.0025, 1.0, 0.5)),
+    ("width",  (2.0, 0.1425, 0.5)),
+    ("gap",    (2.0, 1.0, 0.1425)),
+])
+def test_strap_off_grid_fails(layout, field, values):
+    with pytest.raises(DrawError, match=f"^{field} = .* off the"):
+        strap.strap(layout, "st", *values, joined=False)
+
+
+@pytest.mark.parametrize("joined, nets", [
+    (False, ("A1", "A2", "B1")),
+    (True,  ("A1", "A2", "B1", "B2")),
+])
+def test_strap_wrong_net_count_fails(layout, joined, nets):
+    with pytest.raises(DrawError, match="strap needs"):
+        strap.strap(layout, "st", 2.0, 1.0, 0.5, joined=joined, nets=nets)
+
+
+def test_strap_squares():
+    assert strap.segment_squares(15.0, 1.0) == pytest.approx(14.0)
+
+
+# ============================================================================
+# Cell builders
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    return {name: build.build(name, folder) for name in NAMES}
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def labels(layout, cell):
+    index = layout.find_layer(*tech.LAYERS["met1_label"])
+    if index is None:
+        return {}
+    return {shape.text.string: db.Point(shape.text.x, shape.text.y)
+            for shape in cell.shapes(index).each() if shape.is_text()}
+
+
+def met1_polygons(layout, cell):
+    index = layout.find_layer(*tech.LAYERS["met1"])
+    return list(db.Region(cell.begin_shapes_rec(index)).merged().each())
+
+
+def owner(polygons, point):
+    found = [number for number, polygon in enumerate(polygons) if polygon.inside(point)]
+    assert len(found) == 1
+    return found[0]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builder_has_one_top_cell(built, name):
+    layout = read(built[name])
+    assert [cell.name for cell in layout.top_cells()] == [name]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builder_labels_every_port_on_met1(built, name):
+    layout = read(built[name])
+    top = layout.top_cell()
+    found = labels(layout, top)
+    polygons = met1_polygons(layout, top)
+    for port in schematic.load(name).ports:
+        assert port in found, f"{name}: no met1 label {port}"
+        owner(polygons, found[port])
+
+
+def test_split_strap_halves_are_apart(built):
+    layout = read(built["prim_strap_split"])
+    top = layout.top_cell()
+    found = labels(layout, top)
+    polygons = met1_polygons(layout, top)
+    assert owner(polygons, found["A2"]) != owner(polygons, found["B1"])
+    assert owner(polygons, found["A1"]) == owner(polygons, found["A2"])
+    assert owner(polygons, found["B1"]) == owner(polygons, found["B2"])
+
+
+def test_joined_strap_is_one_piece(built):
+    layout = read(built["prim_strap_joined"])
+    top = layout.top_cell()
+    found = labels(layout, top)
+    polygons = met1_polygons(layout, top)
+    ports = schematic.load("prim_strap_joined").ports
+    assert len(ports) == 3
+    assert len({owner(polygons, found[port]) for port in ports}) == 1
+
+
+def test_build_command_line(tmp_path):
+    assert build.main(["prim_guard_ring", "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "prim_guard_ring.gds").exists()
+
+
+def test_build_command_line_rejects_an_unknown_cell(tmp_path):
+    with pytest.raises(SystemExit):
+        build.main(["prim_nothing", "--out", str(tmp_path)])
+
+
+# ============================================================================
+# Builders on bad schematics
+# ============================================================================
+
+# Builders take no folder and call schematic.load(name), which reads
+# schematic.CELLS, so the tests point that at tmp_path.
+@pytest.fixture
+def cells(tmp_path, monkeypatch):
+    monkeypatch.setattr(schematic, "CELLS", tmp_path)
+
+    def variant(name, old, new, pattern=False):
+        text = (CELLS / f"{name}.spice").read_text()
+        changed = re.sub(old, new, text) if pattern else text.replace(old, new)
+        assert changed != text, f"{old!r} is not in {name}.spice"
+        (tmp_path / f"{name}.spice").write_text(changed)
+
+    return variant
+
+
+def build_into(tmp_path, name):
+    return build.build(name, tmp_path / "gds")
+
+
+def test_builders_read_the_patched_folder(cells, tmp_path):
+    cells("prim_guard_ring", "w=1 l=0.5", "w=2 l=0.5")
+    path = build_into(tmp_path, "prim_guard_ring")
+    layout = read(path)
+    diff = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(65, 20)))
+    assert diff.bbox().height() == 2000
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builder_missing_file_fails(cells, tmp_path, name):
+    with pytest.raises(SchematicError, match="no schematic"):
+        build_into(tmp_path, name)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builder_missing_ends_fails(cells, tmp_path, name):
+    cells(name, ".ends\n", "")
+    with pytest.raises(SchematicError, match="has no .ends"):
+        build_into(tmp_path, name)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builder_missing_subcircuit_fails(cells, tmp_path, name):
+    cells(name, f".subckt {name} ", f".subckt {name}_old ")
+    with pytest.raises(SchematicError, match=f"no subcircuit {name}"):
+        build_into(tmp_path, name)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builder_garbled_width_fails(cells, tmp_path, name):
+    cells(name, r"\bw=[0-9.]+", "w=abc", pattern=True)
+    with pytest.raises(SchematicError, match="cannot read the number 'abc'"):
+        build_into(tmp_path, name)
+
+
+BELOW_MINIMUM = {
+    "prim_moscap":       ("w=3 ", "w=0.415 ", r"^w = 0\.415"),
+    "prim_switch_pair":  ("w=0.42 ", "w=0.415 ", r"^w = 0\.415"),
+    "prim_sf_stack":     ("w=0.42 ", "w=0.415 ", r"^w = 0\.415"),
+    "prim_fingers_n":    ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
+    "prim_fingers_p":    ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
+    "prim_guard_ring":   ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
+    "prim_strap_split":  ("w=1 ", "w=0.135 ", r"^width = 0\.135"),
+    "prim_strap_joined": ("w=1 ", "w=0.135 ", r"^width = 0\.135"),
+}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builder_below_minimum_fails(cells, tmp_path, name):
+    old, new, message = BELOW_MINIMUM[name]
+    cells(name, old, new)
+    with pytest.raises(DrawError, match=message):
+        build_into(tmp_path, name)
+
+
+@pytest.mark.parametrize("name, old, new, error, message", [
+    ("prim_moscap",       "XM1 ",       "XM9 ",  SchematicError, "no device XM1"),
+    ("prim_switch_pair",  "XTG FD TG PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42",
+                          "XTG FD TG PD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5",
+                          SchematicError, "XRST and XTG must be identical"),
+    ("prim_switch_pair",  "XRST VDD RST FD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6",
+                          "XRST VDD RST FD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5",
+                          SchematicError, "XRST and XTG must be identical"),
+    ("prim_switch_pair",  "XRST VDD RST FD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42",
+                          "XRST VDD RST FD VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5",
+                          SchematicError, "XRST and XTG must be identical"),
+    ("prim_sf_stack",     "XPC ",       "XP2 ",  SchematicError, "no device XPC"),
+    ("prim_sf_stack",     "XSF1 ",      "XSF2 ", SchematicError, "no device XSF1"),
+    ("prim_fingers_n",    "XM4 D G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1",
+                          "XM4 D G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2",
+                          SchematicError, "fingers differ in size"),
+    ("prim_fingers_p",    "XM4 ",       "XQ4 ",  DrawError, "nf = 3 must be even"),
+    ("prim_guard_ring",   "XM1 ",       "XQ1 ",  SchematicError, "no device XM1"),
+    ("prim_strap_split",  "RB B1 B2 sky130_fd_pr__res_generic_m1 w=1",
+                          "RB B1 B2 sky130_fd_pr__res_generic_m1 w=2",
+                          SchematicError, "two identical segments"),
+    ("prim_strap_joined", "RB J B2 sky130_fd_pr__res_generic_m1",
+                          "RB J B2 sky130_fd_pr__res_generic_m2",
+                          SchematicError, "two identical segments"),
+    ("prim_strap_split",  ".subckt prim_strap_split A1 A2 B1 B2",
+                          ".subckt prim_strap_split A1 A2 B1 B2 B3",
+                          DrawError, "split strap needs 4 nets"),
+])
+def test_builder_bad_schematic_fails(cells, tmp_path, name, old, new, error, message):
+    cells(name, old, new)
+    with pytest.raises(error, match=message):
+        build_into(tmp_path, name)
+
+
+# ============================================================================
+# Builder checks that are missing
+# ============================================================================
+
+@pytest.mark.parametrize("model", [PFET, "nokit_nfet"])
+def test_moscap_builder_rejects_another_model(cells, tmp_path, model):
+    cells("prim_moscap", NFET, model)
+    with pytest.raises(ValueError):
+        build_into(tmp_path, "prim_moscap")
+
+
+@pytest.mark.parametrize("name", ["prim_guard_ring", "prim_switch_pair", "prim_sf_stack"])
+def test_nmos_builder_rejects_a_pmos(cells, tmp_path, name):
+    cells(name, NFET, PFET)
+    with pytest.raises(ValueError):
+        build_into(tmp_path, name)
+
+
+@pytest.mark.parametrize("old, new, count", [("nf=1", "nf=2", 2), ("nf=1", "nf=1 mult=2", 2)])
+def test_builder_never_drops_fingers_or_multiplier(cells, tmp_path, old, new, count):
+    cells("prim_guard_ring", old, new)
+    try:
+        path = build_into(tmp_path, "prim_guard_ring")
+    except ValueError:
+        return
+    layout = read(path)
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.find_layer(66, 20)))
+    diff = db.Region(top.begin_shapes_rec(layout.find_layer(65, 20)))
+    assert (poly & diff).count() == count
+
+
+def rename_port(name, new):
+    text = (CELLS / f"{name}.spice").read_text()
+    port = schematic.load(name, CELLS).ports[0]
+    lines = [line if line.startswith("*") else re.sub(rf"\b{port}\b", new, line)
+             for line in text.splitlines(keepends=True)]
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_builder_labels_follow_the_schematic_ports(tmp_path, monkeypatch, name):
+    monkeypatch.setattr(schematic, "CELLS", tmp_path)
+    (tmp_path / f"{name}.spice").write_text(rename_port(name, "RENAMED"))
+    ports = schematic.load(name).ports
+    assert "RENAMED" in ports
+
+    layout = read(build_into(tmp_path, name))
+    assert set(ports) <= set(labels(layout, layout.top_cell()))

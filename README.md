@@ -1,0 +1,42 @@
+# licop
+
+licop is a Python library of SKY130 layout primitives and the blocks of a voltage-domain global-shutter image sensor that are drawn from it: an 8T pixel with two in-pixel MOS sample-and-hold capacitors, a 16-row row-driver column with shared or split supply rails, and the charge pump that boosts the RST and TG high level. Every layout is drawn with klayout.db from the device sizes in its hand-written SPICE schematic in cells/, and every block is signed off on its extracted netlist over corners.
+
+## Use
+
+After a fresh clone, two commands build and check everything.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout into build/gds/ and runs `signoff run` on every configuration in signoff/ |
+| `make check` | runs the pytest suite in tests/ |
+
+`make gds` builds the layouts alone. `.ci/run` installs the Python packages into build/venv, then runs `make check` and `make`, and prints signoff/pending.
+
+## Tools
+
+The project needs the following tools on the machine. They are not installed by pip.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction and the specification benches |
+| ngspice | benches and the project's own simulations |
+| Magic, netgen, KLayout | called by signoff |
+| sky130A under $PDK_ROOT | models, rules and technology files |
+
+Only a configuration whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that still fails is listed in signoff/pending, the one list of unbuilt rows, cells and faults.
+
+## Layout
+
+The repository holds sources only. GDS, extraction output and logs go to build/.
+
+| path | content |
+|---|---|
+| licop/tech.py, licop/draw.py | sky130A layers and rules, klayout.db drawing helpers |
+| licop/primitives/ | MOS device, MOS capacitor, switch pair, source-follower stack, finger arrays, guard ring, strap segments |
+| licop/build.py | builds the GDS of every cell from its schematic |
+| cells/ | one SPICE subcircuit per cell |
+| benches/ | ngspice decks of the specification rows |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest suite, with own inputs in tests/cases and fault patches in tests/faults |
+| doc/ | datasheets and the design review |
