@@ -106,8 +106,9 @@ the items that cover them are listed in the following table.
      - serious
      - M_RST and M_TG are 0.42/6, at least 2.5 um2 of gate each, for about
        1 mV.
-     - pixel bench cds, row offset_sigma over 40 mismatch samples (pixel
-       step, not built yet)
+     - gate area of prim_switch_pair's devices in tests/test_review.py
+       (primitives step); pixel bench cds, row offset_sigma over 40
+       mismatch samples (pixel step, not built yet)
    * - R7
      - A PMOS pull-up sourced from VPC sits at its threshold, so a 10/0.5
        device brings a 4 pF PC line only to 0.39 V of 1.08 V within the
@@ -352,3 +353,45 @@ Overlap feed-through after the channel has pinched off adds about 7 mV
 (0.12 fF of overlap over the last 0.74 V of the gate swing). The
 bracket of -0.06 V to -0.13 V agrees with the -0.1 V of the case and with the
 -0.08 V to -0.16 V of R1.
+
+
+5 Findings of the primitives step
+=================================
+
+Two more cases were found by reading while the primitives were built. Nothing
+was simulated for them. They are listed in the following table.
+
+.. list-table:: Findings of the primitives step
+   :header-rows: 1
+   :widths: 6 28 7 25 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - P1
+     - The S1 lines of a 2000-row column discharge through group C's
+       54.6 ohm route with the same 0.44 us time constant as the S2 lines
+       of case 1. At full column load S1 cannot fall in 50 ns and PC
+       cannot follow it 100 ns later within the 0.2 us end-of-sampling
+       phase.
+     - serious
+     - None yet. The end-of-sampling phase must be timed from the loaded
+       S1 line, as case 1 does for S2, once the psc benches run at full
+       column load.
+     - row-driver benches psc_shared and psc_split at full column load
+       (row-driver step, not built yet)
+     - Open, listed with case 1 on the pending rows of the row-driver
+       column.
+   * - P2
+     - Magic shorts ground rails that all tap the substrate, so the three
+       VSS rails of rowdrv16_split would extract as one net, and LVS and the
+       split_holds row would see a merged rail.
+     - serious
+     - Only one VSS rail of the split column taps the substrate, or the
+       others are marked with the substrate cut layer (GDS 81/53).
+     - rowdrv LVS of rowdrv16_split (row-driver step, not built yet)
+     - Open, carried on the pending row rowdrv:lvs.
+
