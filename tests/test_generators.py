@@ -50,20 +50,15 @@ def test_mos_draws_at_minimum_size(canvas):
     assert [round(gate[2] - gate[0], 6) for gate in device.gates] == [0.5]
 
 
-def test_mos_width_below_minimum_fails(canvas):
-    message = rf"^w = 0\.415 um .*minimum width of {NFET}"
+@pytest.mark.parametrize("w, l, message", [
+    (0.415, 0.5, rf"^w = 0\.415 um .*minimum width of {NFET}"),
+    (0.42, 0.495, rf"^l = 0\.495 um .*minimum length of {NFET}"),
+])
+def test_mos_size_below_minimum_fails(canvas, w, l, message):
     with pytest.raises(DrawError, match=message):
-        mos.check_size(NFET, 0.415, 0.5)
+        mos.check_size(NFET, w, l)
     with pytest.raises(DrawError, match=message):
-        mos.draw(canvas, NFET, 0.415, 0.5)
-
-
-def test_mos_length_below_minimum_fails(canvas):
-    message = rf"^l = 0\.495 um .*minimum length of {NFET}"
-    with pytest.raises(DrawError, match=message):
-        mos.check_size(NFET, 0.42, 0.495)
-    with pytest.raises(DrawError, match=message):
-        mos.draw(canvas, NFET, 0.42, 0.495)
+        mos.draw(canvas, NFET, w, l)
 
 
 def test_native_length_below_minimum_fails():

@@ -36,6 +36,17 @@ def around(diff_boxes, extent):
     return (snap_down(x1), snap_down(y1), snap_up(x2), snap_up(y2))
 
 
+def _band(canvas, layer, centre, half):
+    """Four sides of a band of width 2 * half about a centre line: bottom, top, left, right."""
+    x1, y1, x2, y2 = centre
+    return [
+        canvas.box(layer, x1 - half, y1 - half, x2 + half, y1 + half),
+        canvas.box(layer, x1 - half, y2 - half, x2 + half, y2 + half),
+        canvas.box(layer, x1 - half, y1 - half, x1 + half, y2 + half),
+        canvas.box(layer, x2 - half, y1 - half, x2 + half, y2 + half),
+    ]
+
+
 def draw(canvas, inner, net=None, kind="p"):
     """Draw a ring whose inner edge is the box inner; label it net on met1.
 
@@ -74,12 +85,8 @@ def draw(canvas, inner, net=None, kind="p"):
         canvas.cuts("licon", cx - half, y1 + end, cx + half, y2 - end, size, space)
 
     # li and met1 rings, mcons clear of the corners
-    li = [
-        canvas.box("li", cx1 - half, cy1 - half, cx2 + half, cy1 + half),
-        canvas.box("li", cx1 - half, cy2 - half, cx2 + half, cy2 + half),
-        canvas.box("li", cx1 - half, cy1 - half, cx1 + half, cy2 + half),
-        canvas.box("li", cx2 - half, cy1 - half, cx2 + half, cy2 + half),
-    ]
+    centre = (cx1, cy1, cx2, cy2)
+    li = _band(canvas, "li", centre, half)
     msize = tech.rule("mcon.size")
     mspace = tech.rule("mcon.space")
     m1_end = tech.rule("met1.mcon_enclosure_end") - tech.rule("met1.mcon_enclosure")
@@ -89,13 +96,7 @@ def draw(canvas, inner, net=None, kind="p"):
     for cx in (cx1, cx2):
         canvas.cuts("mcon", cx - half, cy1 + half + mspace, cx + half, cy2 - half - mspace,
                     msize, mspace)
-    m = half + tech.rule("met1.mcon_enclosure")
-    met1 = [
-        canvas.box("met1", cx1 - m, cy1 - m, cx2 + m, cy1 + m),
-        canvas.box("met1", cx1 - m, cy2 - m, cx2 + m, cy2 + m),
-        canvas.box("met1", cx1 - m, cy1 - m, cx1 + m, cy2 + m),
-        canvas.box("met1", cx2 - m, cy1 - m, cx2 + m, cy2 + m),
-    ]
+    met1 = _band(canvas, "met1", centre, half + tech.rule("met1.mcon_enclosure"))
 
     # implant and marker
     sdm = tech.rule("sdm.diff_enclosure")

@@ -125,10 +125,12 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
     # implants and thick-oxide marker
     if implants:
         draw_implants(canvas, mos)
-    top = bar_top if bar else w + tech.rule("poly.endcap")
-    lo = -tech.rule("poly.endcap")
-    mos.extent = (x, min(y + lo, y + w - top) if flip else y + lo,
-                  x + length, y + (w - lo) if flip else y + top)
+    near = bar_top if bar else w + tech.rule("poly.endcap")
+    far = -tech.rule("poly.endcap")
+    if flip:
+        mos.extent = (x, y + w - near, x + length, y + w - far)
+    else:
+        mos.extent = (x, y + far, x + length, y + near)
     return mos
 
 
@@ -155,9 +157,9 @@ def require_type(device, kind, generator):
         raise DrawError(f"{generator} draws {polarity} only, got {device}")
 
 
-def junctions(w, l, nf):
-    """Drawn ad, as, pd and ps of a device as this module draws it, in um."""
-    check_size("sky130_fd_pr__nfet_g5v0d10v5", w, l, nf)
+def junctions(w, l, nf, device="sky130_fd_pr__nfet_g5v0d10v5"):
+    """Drawn ad, as, pd and ps of an unshared device as this module draws it, in um."""
+    check_size(device, w, l, nf)
     strips = nf + 1
     drains = strips // 2
     sources = strips - drains
