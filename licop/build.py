@@ -35,8 +35,7 @@ def build_moscap(layout, name):
     cell = schematic.load(name)
     model, w, l = _size(cell.device("XM1"))
     top, bottom = _ports(cell, 2)
-    canvas, _ = moscap.moscap(layout, name, w, l, top=top, bottom=bottom, device=model)
-    return canvas
+    return moscap.moscap(layout, name, w, l, top=top, bottom=bottom, device=model)
 
 
 def build_switch_pair(layout, name):
@@ -65,9 +64,8 @@ def build_fingers(layout, name):
     if len(sizes) != 1:
         raise schematic.SchematicError(f"{name}: the fingers differ in size")
     drain, gate, tie = _ports(cell, 3)
-    canvas, _ = fingers.fingers(layout, name, *sizes.pop(), nf=len(active), nets=(drain, gate),
-                                tie=tie)
-    return canvas
+    return fingers.fingers(layout, name, *sizes.pop(), nf=len(active), nets=(drain, gate),
+                           tie=tie)
 
 
 def build_guard_ring(layout, name):

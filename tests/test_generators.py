@@ -252,8 +252,8 @@ def test_guarded_nmos_wrong_net_count_fails(layout):
 # ============================================================================
 
 def test_fingers_two_pass(layout):
-    canvas, pitch = fingers.fingers(layout, "f", NFET, 1.0, 0.5, nf=2)
-    assert pitch == pytest.approx(0.79)
+    canvas = fingers.fingers(layout, "f", NFET, 1.0, 0.5, nf=2)
+    assert mos.finger_pitch(0.5) == pytest.approx(0.79)
     gates = region(canvas, "poly") & region(canvas, "diff")
     assert gates.count() == 4
 
@@ -270,7 +270,7 @@ def test_fingers_unknown_device_fails(layout):
 
 
 def test_pmos_fingers_sit_in_nwell(layout):
-    canvas, _ = fingers.fingers(layout, "f", PFET, 1.0, 0.5, nf=2)
+    canvas = fingers.fingers(layout, "f", PFET, 1.0, 0.5, nf=2)
     assert (region(canvas, "diff") - region(canvas, "nwell")).is_empty()
     texts = sorted(shape.text.string
                    for shape in canvas.cell.shapes(canvas.layer("met1_label")).each())

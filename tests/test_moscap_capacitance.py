@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_moscap_capacitance.py   MOS capacitor against oxide hand value
 # ----------------------------------------------------------------------------
-import math
-
 import pytest
 
 from licop import spice
@@ -77,19 +75,3 @@ def test_wrong_readings_fail_the_comparison():
     assert not spice.agrees(hand / 2, hand, TOLERANCE)
 
 
-@pytest.mark.parametrize("factor, expected", [
-    (1 + TOLERANCE * 0.99, True),
-    (1 + TOLERANCE * 1.01, False),
-    (1 - TOLERANCE * 0.99, True),
-    (1 - TOLERANCE * 1.01, False),
-])
-def test_comparison_limit_on_both_sides(factor, expected):
-    hand = hand_capacitance()
-    assert spice.agrees(factor * hand, hand, TOLERANCE) is expected
-
-
-def test_comparison_rejects_unusable_inputs():
-    with pytest.raises(ValueError):
-        spice.agrees(1.0, 0.0, TOLERANCE)
-    with pytest.raises(ValueError):
-        spice.agrees(math.nan, 1.0, TOLERANCE)

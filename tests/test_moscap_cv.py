@@ -44,9 +44,9 @@ def spread(values):
     return max(abs(value - mean) for value in values) / mean
 
 
-@pytest.fixture(scope="module")
-def curve(tmp_path_factory):
-    return curve_at(tmp_path_factory.mktemp("cv"), FLAT_BIASES + (LOW_BIAS,))
+@pytest.fixture(scope="module", params=["tt", "ss", "ff"])
+def curve(request, tmp_path_factory):
+    return curve_at(tmp_path_factory.mktemp("cv"), FLAT_BIASES + (LOW_BIAS,), request.param)
 
 
 def test_flat_above_the_knee(curve):

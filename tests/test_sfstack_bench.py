@@ -98,13 +98,3 @@ def test_gain_matches_small_signal(bench_run, operating_points):
     gain = bench_run[0]["gain"]
     small_signal = operating_points["small_signal"]
     assert spice.agrees(gain, small_signal, TOLERANCE), f"bench {gain:.5f}, gm ratio {small_signal:.5f}"
-
-
-@pytest.mark.parametrize("factor, expected", [
-    (1 + TOLERANCE * 0.99, True),
-    (1 + TOLERANCE * 1.01, False),
-    (1 - TOLERANCE * 0.99, True),
-    (1 - TOLERANCE * 1.01, False),
-])
-def test_agreement_limit_on_both_sides(factor, expected):
-    assert spice.agrees(factor * 0.83, 0.83, TOLERANCE) is expected

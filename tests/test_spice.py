@@ -206,3 +206,28 @@ def test_compose_puts_header_under_title():
     assert lines[2].endswith(os.path.join("cells", "prim_moscap.spice"))
     assert lines[3:6] == [".temp 85", ".param vdd=3.3", ".option gmin=1e-15"]
     assert lines[6] == "R1 a 0 1"
+
+
+# ============================================================================
+# Comparison
+# ============================================================================
+
+# the tolerances of the MOS capacitor and source-follower checks
+@pytest.mark.parametrize("tolerance", [0.10, 0.02])
+@pytest.mark.parametrize("share, expected", [
+    (0.99, True), (1.01, False), (-0.99, True), (-1.01, False),
+])
+def test_agreement_limit_on_both_sides(tolerance, share, expected):
+    scale = 1 + share * tolerance
+    assert spice.agrees(scale * 0.83, 0.83, tolerance) is expected
+    assert spice.agrees(scale * -0.83, -0.83, tolerance) is expected
+
+
+def test_comparison_rejects_unusable_inputs():
+    with pytest.raises(ValueError):
+        spice.agrees(1.0, 0.0, 0.1)
+    with pytest.raises(ValueError):
+        spice.agrees(math.nan, 1.0, 0.1)
+    with pytest.raises(ValueError):
+        spice.agrees(1.0, 1.0, math.inf)
+

@@ -23,7 +23,6 @@ def fingers(layout, name, device, w, l, nf, nets=("D", "G"), tie=None):
     tie = tie or ("VSS" if kind == "n" else "VDD")
     drain, gate = nets
     canvas = draw.Canvas(layout, name)
-    pitch = mos.finger_pitch(l)
 
     left = mos.draw(canvas, device, w, l, gate_side="bottom")
     main = mos.draw(canvas, device, w, l, nf=nf, x=left.diff[2] - mos.SD, skip=(0,))
@@ -44,8 +43,9 @@ def fingers(layout, name, device, w, l, nf, nets=("D", "G"), tie=None):
     # drains on met1
     drains = [draw.li_to_met1(canvas, *strip) for strip in main.strips[1::2]]
     if len(drains) > 1:
-        canvas.box("met1", drains[0][0], drains[0][1], drains[-1][2], drains[0][1] + 0.23)
+        height = tech.rule("mcon.size") + 2 * tech.rule("met1.mcon_enclosure")
+        canvas.box("met1", drains[0][0], drains[0][1], drains[-1][2], drains[0][1] + height)
     canvas.pin("met1", drain, *drains[0])
     draw.li_pin(canvas, gate, main.bar_li)
     canvas.pin("met1", tie, *ring.met1[0])
-    return canvas, pitch
+    return canvas

@@ -26,4 +26,4 @@ def moscap(layout, name, w, l, top="TOP", bottom="BOT", device=DEVICE):
     met1 = draw.li_to_met1(canvas, *bar)
     canvas.pin("met1", top, *met1)
     canvas.pin("met1", bottom, *ring.met1[0])
-    return canvas, {"top": top, "bottom": bottom}
+    return canvas
