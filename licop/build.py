@@ -4,11 +4,14 @@
 """Builds the GDS of every cell that licop signs off, sizes from cells/."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
-from licop import draw, schematic
-from licop.primitives import fingers, guard_ring, moscap, sf_stack, strap, switch_pair
+import klayout.db as db
+
+from licop import draw, schematic, tech
+from licop.primitives import fingers, guard_ring, moscap, photodiode, series_pair, strap
 
 # gap between the strap chains of two rail groups
 STRAP_GAP = 0.5
@@ -40,19 +43,66 @@ def build_moscap(layout, name):
 
 def build_switch_pair(layout, name):
     cell = schematic.load(name)
-    first, second = cell.device("XRST"), cell.device("XTG")
-    if _size(first) != _size(second):
+    first, second = _size(cell.device("XRST")), _size(cell.device("XTG"))
+    if first != second:
         raise schematic.SchematicError(f"{name}: XRST and XTG must be identical")
     ports = _ports(cell, 6)
-    return switch_pair.switch_pair(layout, name, *_size(first), nets=tuple(ports[:5]),
-                                   body=ports[5])
+    return series_pair.matched_cell(layout, name, first, second, nets=tuple(ports[:5]),
+                                    body=ports[5])
 
 
 def build_sf_stack(layout, name):
     cell = schematic.load(name)
     ports = _ports(cell, 5)
-    return sf_stack.sf_stack(layout, name, _size(cell.device("XSF1")), _size(cell.device("XPC")),
-                             nets=tuple(ports[:4]), body=ports[4])
+    return series_pair.cell(layout, name, _size(cell.device("XSF1")),
+                            _size(cell.device("XPC")), nets=tuple(ports),
+                            body=ports[4], tie=ports[4])
+
+
+def build_series_pair(layout, name):
+    cell = schematic.load(name)
+    ports = _ports(cell, 6)
+    return series_pair.cell(layout, name, _size(cell.device("XS1")),
+                            _size(cell.device("XS2")), nets=tuple(ports[:5]), body=ports[5])
+
+
+def build_cap_pair(layout, name):
+    cell = schematic.load(name)
+    first, second = cell.device("XC1"), cell.device("XC2")
+    if _size(first) != _size(second):
+        raise schematic.SchematicError(f"{name}: XC1 and XC2 must be identical")
+    model, w, l = _size(first)
+    return moscap.cap_pair(layout, name, w, l, nets=tuple(_ports(cell, 3)), device=model)
+
+
+def island(area, perimeter):
+    """Width and height, width the larger, of a rectangle of this area and perimeter."""
+    half = perimeter / 2
+    discriminant = half * half - 4 * area
+    if area <= 0 or discriminant < -1e-9:
+        raise schematic.SchematicError(
+            f"no rectangle has an area of {area} um2 and a perimeter of {perimeter} um")
+    root = math.sqrt(max(discriminant, 0.0))
+    width, height = round((half + root) / 2, 6), round((half - root) / 2, 6)
+    for value in (width, height):
+        if abs(draw.snap(value) - value) > 1e-6:
+            raise schematic.SchematicError(
+                f"area {area} um2 and perimeter {perimeter} um give a side of {value:.4f} um, "
+                f"off the {tech.GRID} um grid")
+    return draw.snap(width), draw.snap(height)
+
+
+def build_photodiode(layout, name):
+    cell = schematic.load(name)
+    diode = cell.device("XD1")
+    if diode.model != photodiode.DEVICE:
+        raise schematic.SchematicError(f"{name}: XD1 must be {photodiode.DEVICE}, "
+                                       f"got {diode.model}")
+    width, height = island(diode.size("area"), diode.size("perim"))
+    cathode, anode = _ports(cell, 2)
+    if diode.nodes != [anode, cathode]:
+        raise schematic.SchematicError(f"{name}: XD1 must run from {anode} to {cathode}")
+    return photodiode.cell(layout, name, width, height, nets=(cathode, anode))
 
 
 def build_fingers(layout, name):
@@ -88,8 +138,11 @@ def build_strap(layout, name):
 
 BUILDERS = {
     "prim_moscap":       build_moscap,
+    "prim_cap_pair":     build_cap_pair,
     "prim_switch_pair":  build_switch_pair,
     "prim_sf_stack":     build_sf_stack,
+    "prim_series_pair":  build_series_pair,
+    "prim_photodiode":   build_photodiode,
     "prim_fingers_n":    build_fingers,
     "prim_fingers_p":    build_fingers,
     "prim_guard_ring":   build_guard_ring,
@@ -98,13 +151,43 @@ BUILDERS = {
 }
 
 
+# ============================================================================
+# Clean-up of a whole block
+# ============================================================================
+
+def _grown(canvas, first, second, by=0.0):
+    """Shapes on both layers, grown by a clearance."""
+    region = (canvas.region(first) & canvas.region(second)).merged()
+    return region.sized(draw.on_grid(draw.snap_up(by), "clearance")) if by else region
+
+
+def clean(canvas):
+    """Merge the drawn layers and close the implant, marker and well gaps.
+
+    The gaps are read through the whole hierarchy, so two primitives at the
+    minimum diffusion spacing leave no notch, whether they are instances or
+    drawn into one canvas. No fill comes nearer a shape of the other kind
+    than its rule allows.
+    """
+    for layer in ("nsdm", "psdm", "tap", "li", "met1", "poly", "diff"):
+        canvas.merge_layer(layer)
+    canvas.close_gaps("nsdm", tech.rule("sdm.space"), keep_out=canvas.region("psdm"))
+    canvas.close_gaps("psdm", tech.rule("sdm.space"), keep_out=canvas.region("nsdm"))
+    canvas.close_gaps("npc", tech.rule("npc.space"),
+                      keep_out=_grown(canvas, "licon", "diff", tech.rule("licon.poly_diff_space")))
+    canvas.close_gaps("hvi", tech.rule("hvi.space"))
+    tip = tech.rule("hvntm.ptap_space")
+    canvas.close_gaps("hvntm", tech.rule("hvntm.space"),
+                      keep_out=_grown(canvas, "tap", "psdm", tip) + _grown(canvas, "diff", "psdm", tip))
+    canvas.close_gaps("nwell", tech.rule("nwell.space"),
+                      keep_out=_grown(canvas, "tap", "psdm", tech.rule("nwell.ptap_space"))
+                      + _grown(canvas, "diff", "nsdm", tech.rule("nwell.ndiff_space")))
+
+
 def build(name, folder):
     layout = draw.new_layout()
     canvas = BUILDERS[name](layout, name)
-    for layer in ("nsdm", "psdm", "tap", "li", "met1", "poly", "diff"):
-        canvas.merge_layer(layer)
-    for layer, gap in (("npc", 0.27), ("hvi", 0.7), ("hvntm", 0.7), ("nwell", 1.27)):
-        canvas.close_gaps(layer, gap)
+    clean(canvas)
     path = Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     draw.write(canvas, path)

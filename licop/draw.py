@@ -56,12 +56,21 @@ def check_min(value, limit, name, rule_name):
 # ============================================================================
 
 class Canvas:
-    """One cell of a layout, drawn in um."""
+    """One cell of a layout, drawn in um.
+
+    A canvas may be a frame of another (see at()): it draws into the same
+    cell, with its own origin and mirroring, and returns boxes in its own
+    coordinates.
+    """
 
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self._layers = {}
+        self.parent = None
+        self.origin = (0.0, 0.0)
+        self.flip_x = False
+        self.flip_y = False
 
     @property
     def name(self):
@@ -73,27 +82,67 @@ class Canvas:
             self._layers[name] = self.layout.layer(number, datatype)
         return self._layers[name]
 
+    # ------------------------------------------------------------------------
+    # Frames
+    # ------------------------------------------------------------------------
+
+    def at(self, x=0.0, y=0.0, flip_x=False, flip_y=False):
+        """A frame of this canvas with its origin at (x, y).
+
+        flip_x mirrors the frame left to right about its origin, flip_y
+        top to bottom.
+        """
+        on_grid(x, "x")
+        on_grid(y, "y")
+        frame = Canvas.__new__(Canvas)
+        frame.layout = self.layout
+        frame.cell = self.cell
+        frame._layers = self._layers
+        frame.parent = self
+        frame.origin = (x, y)
+        frame.flip_x = bool(flip_x)
+        frame.flip_y = bool(flip_y)
+        return frame
+
+    def point_out(self, x, y):
+        """A point of this frame in its parent's coordinates."""
+        sx = -1 if self.flip_x else 1
+        sy = -1 if self.flip_y else 1
+        return (round(self.origin[0] + sx * x, 6), round(self.origin[1] + sy * y, 6))
+
+    def box_out(self, box):
+        """A box of this frame in its parent's coordinates."""
+        x1, y1 = self.point_out(box[0], box[1])
+        x2, y2 = self.point_out(box[2], box[3])
+        return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+    def _to_cell(self, x, y):
+        frame = self
+        while frame.parent is not None:
+            x, y = frame.point_out(x, y)
+            frame = frame.parent
+        return x, y
+
+    # ------------------------------------------------------------------------
+    # Shapes
+    # ------------------------------------------------------------------------
+
     def box(self, layer, x1, y1, x2, y2):
-        """Draw a rectangle, corners snapped to the grid."""
+        """Draw a rectangle, corners snapped to the grid; return it in this frame."""
         left, right = sorted((snap(x1), snap(x2)))
         bottom, top = sorted((snap(y1), snap(y2)))
         if right - left <= 0 or top - bottom <= 0:
             raise DrawError(f"empty {layer} rectangle at ({x1}, {y1}) to ({x2}, {y2})")
-        shape = db.Box(on_grid(left), on_grid(bottom), on_grid(right), on_grid(top))
+        cx1, cy1 = self._to_cell(left, bottom)
+        cx2, cy2 = self._to_cell(right, top)
+        shape = db.Box(on_grid(min(cx1, cx2)), on_grid(min(cy1, cy2)),
+                       on_grid(max(cx1, cx2)), on_grid(max(cy1, cy2)))
         self.cell.shapes(self.layer(layer)).insert(shape)
         return (left, bottom, right, top)
 
     def cuts(self, cut, x1, y1, x2, y2, size, space):
         """Fill a window with a centred array of square cuts; return the count."""
-        columns = int((x2 - x1 + space + 1e-9) // (size + space))
-        rows = int((y2 - y1 + space + 1e-9) // (size + space))
-        if columns < 1 or rows < 1:
-            raise DrawError(f"a {size} um {cut} does not fit in "
-                            f"{x2 - x1:.3f} um by {y2 - y1:.3f} um")
-        width = columns * size + (columns - 1) * space
-        height = rows * size + (rows - 1) * space
-        left = snap_down((x1 + x2 - width) / 2)
-        bottom = snap_down((y1 + y2 - height) / 2)
+        left, bottom, columns, rows = cut_array(cut, x1, y1, x2, y2, size, space)
         for column in range(columns):
             for row in range(rows):
                 x = left + column * (size + space)
@@ -102,8 +151,9 @@ class Canvas:
         return columns * rows
 
     def label(self, layer, text, x, y):
+        cx, cy = self._to_cell(snap(x), snap(y))
         self.cell.shapes(self.layer(layer)).insert(
-            db.Text(text, db.Trans(on_grid(snap(x)), on_grid(snap(y)))))
+            db.Text(text, db.Trans(on_grid(cx), on_grid(cy))))
 
     def pin(self, metal, text, x1, y1, x2, y2):
         """Label a net on metal, with its pin shape, at the centre of a box."""
@@ -112,11 +162,17 @@ class Canvas:
 
     def place(self, other, x=0.0, y=0.0, mirror_x=False, rotation=0):
         """Place another canvas's cell; mirror_x flips about the x axis."""
+        if self.parent is not None:
+            raise DrawError("instances are placed on a cell's own canvas, not on a frame")
         trans = db.Trans(rotation // 90, mirror_x, on_grid(snap(x)), on_grid(snap(y)))
         self.cell.insert(db.CellInstArray(other.cell.cell_index(), trans))
 
+    # ------------------------------------------------------------------------
+    # Whole cell
+    # ------------------------------------------------------------------------
+
     def bbox(self, layer=None):
-        """Bounding box in um, of one layer or of everything."""
+        """Bounding box in um of the cell, of one layer or of everything."""
         if layer is None:
             box = self.cell.bbox()
         else:
@@ -133,15 +189,33 @@ class Canvas:
         self.cell.shapes(index).clear()
         self.cell.shapes(index).insert(merged)
 
+    def close_gaps(self, layer, gap, keep_out=None):
+        """Fill every notch or space of a layer narrower than gap.
 
-    def close_gaps(self, layer, gap):
-        """Merge a layer and fill every notch or space narrower than gap."""
+        The layer is read through the whole hierarchy, so primitives placed as
+        instances are closed up with those drawn into this cell. The fill goes
+        into this cell and never covers keep_out.
+        """
         index = self.layer(layer)
         half = on_grid(snap_up(gap / 2), "gap")
-        region = db.Region(self.cell.shapes(index)).merged()
-        closed = region.sized(half).sized(-half)
-        self.cell.shapes(index).clear()
-        self.cell.shapes(index).insert(closed.merged())
+        drawn = self.region(layer).merged()
+        fill = drawn.sized(half).sized(-half) - drawn
+        if keep_out is not None:
+            fill -= keep_out
+        self.cell.shapes(index).insert(fill.merged())
+        self.merge_layer(layer)
+
+
+def cut_array(cut, x1, y1, x2, y2, size, space):
+    """Lower-left corner, columns and rows of the centred cut array of a window."""
+    columns = int((x2 - x1 + space + 1e-9) // (size + space))
+    rows = int((y2 - y1 + space + 1e-9) // (size + space))
+    if columns < 1 or rows < 1:
+        raise DrawError(f"a {size} um {cut} does not fit in "
+                        f"{x2 - x1:.3f} um by {y2 - y1:.3f} um")
+    width = columns * size + (columns - 1) * space
+    height = rows * size + (rows - 1) * space
+    return snap_down((x1 + x2 - width) / 2), snap_down((y1 + y2 - height) / 2), columns, rows
 
 
 def new_layout():
@@ -164,14 +238,34 @@ def write(canvas, path):
 # ============================================================================
 
 def li_to_met1(canvas, x1, y1, x2, y2):
-    """Contact a li box to met1 with mcons inside it; return the met1 box."""
+    """Contact a li box to met1 with mcons inside it; return the met1 box.
+
+    The met1 encloses the mcons, not the li, so it stays clear of the li of
+    a neighbouring gate bar.
+    """
     size = tech.rule("mcon.size")
-    canvas.cuts("mcon", x1, y1, x2, y2, size, tech.rule("mcon.space"))
+    space = tech.rule("mcon.space")
+    canvas.cuts("mcon", x1, y1, x2, y2, size, space)
+    left, bottom, columns, rows = cut_array("mcon", x1, y1, x2, y2, size, space)
+    right = left + columns * size + (columns - 1) * space
+    top = bottom + rows * size + (rows - 1) * space
     side = tech.rule("met1.mcon_enclosure")
     end = tech.rule("met1.mcon_enclosure_end")
-    if x2 - x1 >= y2 - y1:
-        return canvas.box("met1", x1 - end, y1 - side, x2 + end, y2 + side)
-    return canvas.box("met1", x1 - side, y1 - end, x2 + side, y2 + end)
+    along_x = x2 - x1 >= y2 - y1
+    if along_x:
+        box = [left - end, bottom - side, right + end, top + side]
+    else:
+        box = [left - side, bottom - end, right + side, top + end]
+
+    # a short pad grows along the li to the minimum area
+    width, height = box[2] - box[0], box[3] - box[1]
+    short = tech.rule("met1.min_area") - width * height
+    if short > 1e-9:
+        grow = snap_up(short / (height if along_x else width) / 2)
+        axis = 0 if along_x else 1
+        box[axis] -= grow
+        box[axis + 2] += grow
+    return canvas.box("met1", *box)
 
 
 def li_pin(canvas, net, box):

@@ -47,6 +47,7 @@ LAYERS = {
     "nsdm":        (93, 44),
     "psdm":        (94, 20),
     "lvtn":        (125, 44),
+    "diode":       (81, 23),
     "areaid_sub_cut": (81, 53),
     "boundary":    (235, 4),
 }
@@ -62,65 +63,92 @@ CUTS = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
 
 GRID = 0.005
 
+# Each value is followed by the kit rule it comes from. Rules of the form
+# "x.y" are SkyWater periphery rules as the kit's Magic technology file
+# names them. The entries under "derived" are licop's own spacings, each
+# worked out from the kit rules that it names.
 RULES = {
     # diffusion and tap, thick oxide
-    "diff.width":             0.29,
-    "tap.width":              0.15,
-    "diff.space":             0.30,
-    "diff.tap_space":         0.27,
-    "ndiff.ptap_space":       0.37,
-    "diff.gate_overhang":     0.25,
-    "tap.min_area":           0.07011,
+    "diff.width":               0.29,    # hvdifftap.14
+    "tap.width":                0.15,    # diff/tap.1
+    "diff.space":               0.30,    # hvdifftap.15a
+    "diff.tap_space":           0.27,    # diff/tap.3
+    "ndiff.ptap_space":         0.37,    # hvdifftap.15b
+    "diff.gate_overhang":       0.25,    # poly.7
+    "tap.min_area":             0.07011, # nsd.10b
     # poly
-    "poly.width":             0.15,
-    "poly.space":             0.21,
-    "poly.endcap":            0.13,
-    "poly.diff_space":        0.075,
+    "poly.width":               0.15,    # poly.1a
+    "poly.space":               0.21,    # poly.2
+    "poly.endcap":              0.13,    # poly.8
+    "poly.diff_space":          0.075,   # poly.4
     # contacts
-    "licon.size":             0.17,
-    "licon.space":            0.17,
-    "licon.diff_enclosure":   0.04,
-    "licon.diff_enclosure_end": 0.06,
-    "licon.tap_enclosure":    0.12,
-    "licon.tap_enclosure_side": 0.0,
-    "licon.gate_space":       0.055,
-    "licon.poly_enclosure":   0.05,
-    "licon.poly_enclosure_end": 0.08,
-    "licon.poly_diff_space":  0.19,
-    "npc.licon_enclosure":    0.10,
-    "li.width":               0.17,
-    "li.space":               0.17,
-    "li.licon_enclosure_end": 0.08,
-    "mcon.size":              0.17,
-    "mcon.space":             0.19,
-    "met1.width":             0.14,
-    "met1.space":             0.14,
-    "met1.min_area":          0.083,
-    "met1.mcon_enclosure":    0.03,
-    "met1.mcon_enclosure_end": 0.06,
-    "via.size":               0.15,
-    "via.space":              0.17,
-    "met1.via_enclosure":     0.055,
-    "met1.via_enclosure_end": 0.085,
-    "met2.width":             0.14,
-    "met2.space":             0.14,
-    "met2.via_enclosure":     0.055,
-    "met2.via_enclosure_end": 0.085,
+    "licon.size":               0.17,    # licon.1
+    "licon.space":              0.17,    # licon.2
+    "licon.diff_enclosure":     0.04,    # licon.5a
+    "licon.diff_enclosure_end": 0.06,    # licon.5c
+    "licon.tap_enclosure":      0.12,    # licon.7
+    "licon.tap_enclosure_side": 0.0,     # licon.7, other direction
+    "licon.gate_space":         0.055,   # licon.11
+    "licon.poly_enclosure":     0.05,    # licon.8
+    "licon.poly_enclosure_end": 0.08,    # licon.8a
+    "licon.poly_diff_space":    0.19,    # licon.14
+    "licon.poly_pdiff_space":   0.235,   # licon.9 + psdm.5a
+    "npc.licon_enclosure":      0.10,    # licon.15
+    "npc.width":                0.27,    # npc.1
+    "npc.space":                0.27,    # npc.2
+    "li.width":                 0.17,    # li.1
+    "li.space":                 0.17,    # li.3
+    "li.licon_enclosure_end":   0.08,    # li.5
+    "mcon.size":                0.17,    # ct.1
+    "mcon.space":               0.19,    # ct.2
+    "met1.width":               0.14,    # m1.1
+    "met1.space":               0.14,    # m1.2
+    "met1.min_area":            0.083,   # m1.6
+    "met1.mcon_enclosure":      0.03,    # m1.4
+    "met1.mcon_enclosure_end":  0.06,    # m1.5
+    "via.size":                 0.15,    # via.1a
+    "via.space":                0.17,    # via.2
+    "met1.via_enclosure":       0.055,   # via.4a
+    "met1.via_enclosure_end":   0.085,   # via.5a
+    "met2.width":               0.14,    # m2.1
+    "met2.space":               0.14,    # m2.2
+    "met2.via_enclosure":       0.055,   # m2.4
+    "met2.via_enclosure_end":   0.085,   # m2.5
     # implants and wells
-    "sdm.diff_enclosure":     0.125,
-    "sdm.width":              0.38,
-    "sdm.space":              0.38,
-    "hvi.diff_enclosure":     0.18,
-    "hvi.width":              0.60,
-    "hvntm.diff_enclosure":   0.185,
-    "hvntm.width":            0.70,
-    "hvntm.ptap_space":       0.185,
-    "nwell.width":            0.84,
-    "nwell.pdiff_enclosure":  0.33,
-    "nwell.ntap_enclosure":   0.33,
-    "nwell.ndiff_space":      0.34,
-    "nwell.ptap_space":       0.13,
-    "lvtn.gate_enclosure":    0.18,
+    "sdm.diff_enclosure":       0.125,   # nsd/psd.5a
+    "sdm.width":                0.38,    # nsd/psd.1
+    "sdm.space":                0.38,    # nsd/psd.2
+    "hvi.diff_enclosure":       0.18,    # hvdifftap.22
+    "hvi.width":                0.60,    # hvi.1
+    "hvi.space":                0.70,    # hvi.2a
+    "hvntm.diff_enclosure":     0.185,   # hvntm.3
+    "hvntm.width":              0.70,    # hvntm.1
+    "hvntm.space":              0.70,    # hvntm.2
+    "hvntm.ptap_space":         0.185,   # hvntm.6a
+    "nwell.width":              0.84,    # nwell.1
+    "nwell.space":              1.27,    # nwell.2a
+    "nwell.pdiff_enclosure":    0.33,    # hvdifftap.17
+    "nwell.ntap_enclosure":     0.33,    # hvdifftap.19
+    "nwell.ndiff_space":        0.34,    # diff/tap.9
+    "nwell.ptap_space":         0.43,    # hvdifftap.20
+    "lvtn.gate_enclosure":      0.18,    # lvtn.4b
+    "ndiff.across_ptap_space":  1.07,    # hvdifftap.25, and diodes in Magic
+
+    # derived: source or drain strip, licon with 0.06 to each side, which
+    # keeps licon.11 to the gate and licon.5c at an end strip
+    "mos.sd_length":            0.29,
+    # derived: gate bar, licon with licon.8 above and below
+    "mos.bar_width":            0.27,
+    # derived: guard ring tap, as wide as its licons (licon.7 asks
+    # enclosure along the side only)
+    "ring.width":               0.17,
+    # derived: ring to NMOS diffusion, hvdifftap.15b, which with hvntm.3
+    # also keeps hvntm.6a
+    "ring.diff_space":          0.37,
+    # derived: ring to poly, poly contacts and li of a device. A bar's
+    # licon sits licon.8 inside the extent and needs licon.9 + psdm.5a to
+    # the p+ tap.
+    "ring.extent_space":        0.185,
 }
 
 # gate length and width limits of the thick-oxide devices

@@ -3,49 +3,70 @@
 # ----------------------------------------------------------------------------
 """A common-source finger array with one dummy finger at each end.
 
-The sources and the dummies sit on the tie net (VSS for an NMOS in a p+
-ring, VDD for a PMOS in an n-well with its n+ ring), so every dummy is off
-and shorted. Drains are joined on met1 and the gates by their poly bar.
+The sources and the dummies sit on the tie net (VSS for an NMOS, VDD for a
+PMOS in its n-well), so every dummy is off and shorted. Drains are joined
+on met1 and the gates by their poly bar.
 """
 
-from licop import draw, tech
-from licop.draw import DrawError
+from licop import draw as drawing
+from licop import tech
+from licop.draw import Canvas, DrawError
 from licop.primitives import guard_ring, mos
+from licop.primitives.part import Part, union
 
 
-def fingers(layout, name, device, w, l, nf, nets=("D", "G"), tie=None):
-    """Draw nf active fingers between two dummies."""
+def draw(canvas, device, w, l, nf, nets=("D", "G"), tie=None, x=0.0, y=0.0, flip_x=False,
+         flip_y=False):
+    """nf active fingers between two dummies, without a ring.
+
+    The drain is a port on met1, the gate and the tie on li.
+    """
     kind = tech.device(device)["type"]
     if len(nets) != 2:
         raise DrawError(f"fingers needs two nets (drain, gate), got {nets!r}")
-    if nf < 2 or nf % 2:
+    if not isinstance(nf, int) or nf < 2 or nf % 2:
         raise DrawError(f"nf = {nf} must be even and at least 2, so both ends are sources")
     tie = tie or ("VSS" if kind == "n" else "VDD")
     drain, gate = nets
-    canvas = draw.Canvas(layout, name)
+    frame = canvas.at(x, y, flip_x, flip_y)
 
-    left = mos.draw(canvas, device, w, l, gate_side="bottom")
-    main = mos.draw(canvas, device, w, l, nf=nf, x=left.diff[2] - mos.SD, skip=(0,))
-    right = mos.draw(canvas, device, w, l, x=main.diff[2] - mos.SD, gate_side="bottom",
+    left = mos.draw(frame, device, w, l, gate_side="bottom")
+    main = mos.draw(frame, device, w, l, nf=nf, x=left.diff[2] - mos.SD, skip=(0,))
+    right = mos.draw(frame, device, w, l, x=main.diff[2] - mos.SD, gate_side="bottom",
                      skip=(0,))
-    extent = (left.extent[0], left.extent[1], right.extent[2], main.extent[3])
-    ring = guard_ring.draw(canvas, guard_ring.around([left.diff, main.diff, right.diff],
-                                                    extent), kind="p" if kind == "n" else "n")
-    floor = ring.li[0][1]
+    part = Part(diffs=[(kind, box.diff) for box in (left, main, right)],
+                extent=union([left.extent, main.extent, right.extent]),
+                wells=[box.well for box in (left, main, right) if box.well])
 
-    # dummies and sources down to the ring
+    # each dummy's gate and strips on one li plate
     for dummy in (left, right):
-        canvas.box("li", dummy.diff[0], floor, dummy.diff[2], dummy.bar_li[3])
-    sources = [left.strips[0], left.strips[1]] + main.strips[2::2] + [right.strips[1]]
-    for strip in sources:
-        guard_ring.connect_down(canvas, ring, strip)
+        part.add_port(tie, "li", frame.box("li", dummy.diff[0], dummy.bar_li[1],
+                                           dummy.diff[2], dummy.diff[3]))
+    for strip in main.strips[2:-1:2]:
+        part.add_port(tie, "li", strip)
 
     # drains on met1
-    drains = [draw.li_to_met1(canvas, *strip) for strip in main.strips[1::2]]
+    drains = [drawing.li_to_met1(frame, *strip) for strip in main.strips[1::2]]
     if len(drains) > 1:
         height = tech.rule("mcon.size") + 2 * tech.rule("met1.mcon_enclosure")
-        canvas.box("met1", drains[0][0], drains[0][1], drains[-1][2], drains[0][1] + height)
-    canvas.pin("met1", drain, *drains[0])
-    draw.li_pin(canvas, gate, main.bar_li)
-    canvas.pin("met1", tie, *ring.met1[0])
+        drains.append(frame.box("met1", drains[0][0], drains[0][1], drains[-1][2],
+                                drains[0][1] + height))
+    for box in drains:
+        part.add_port(drain, "met1", box)
+    part.add_port(gate, "li", main.bar_li)
+    return part.exported(frame)
+
+
+def fingers(layout, name, device, w, l, nf, nets=("D", "G"), tie=None):
+    """The array in its own ring: p+ for an NMOS, an n+ tied n-well for a PMOS."""
+    kind = tech.device(device)["type"]
+    tie = tie or ("VSS" if kind == "n" else "VDD")
+    canvas = Canvas(layout, name)
+    part = draw(canvas, device, w, l, nf, nets, tie)
+    canvas.pin("met1", nets[0], *part.port(nets[0], "met1"))
+    pins = part.boxes(nets[0]) + [drawing.li_pin(canvas, nets[1], part.port(nets[1]))]
+    ring = guard_ring.enclose(canvas, [part], kind="p" if kind == "n" else "n", metal=pins)
+    for box in part.boxes(tie):
+        guard_ring.connect_down(canvas, ring, box)
+    canvas.pin("met1", tie, *ring.band("met1", "bottom"))
     return canvas

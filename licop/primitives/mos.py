@@ -13,12 +13,14 @@ from dataclasses import dataclass, field
 from licop import tech
 from licop.draw import DrawError, check_min, on_grid, snap_up
 
-# source or drain strip along x, licon to gate included
-SD = 0.29
-# contacted poly bar, licon centred
-BAR = 0.33
-# diffusion edge to bar, so the bar's licon clears diff by licon.poly_diff_space
-BAR_GAP = 0.26
+SD = tech.rule("mos.sd_length")
+BAR = tech.rule("mos.bar_width")
+
+
+def bar_gap(kind):
+    """Diffusion edge to the gate bar, so the bar's licons keep licon.14 or licon.9."""
+    space = tech.rule("licon.poly_diff_space" if kind == "n" else "licon.poly_pdiff_space")
+    return round(space - tech.rule("licon.poly_enclosure"), 6)
 
 
 @dataclass
@@ -34,6 +36,7 @@ class Mos:
     bar: tuple = None
     bar_li: tuple = None
     extent: tuple = None
+    well: tuple = None
 
     @property
     def kind(self):
@@ -101,7 +104,7 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
         mos.strips.append(li)
 
     # gates, endcap on the far side, bar on the gate side
-    bar_bottom = w + BAR_GAP
+    bar_bottom = w + bar_gap(mos.kind)
     bar_top = bar_bottom + BAR
     for finger in range(nf):
         left = x + SD + finger * pitch
@@ -114,7 +117,7 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
         mos.bar = ybox("poly", left, bar_bottom, right, bar_top)
         poly_end = tech.rule("licon.poly_enclosure_end")
         inner = (left + poly_end, right - poly_end)
-        cut_bottom = bar_bottom + (BAR - size) / 2
+        cut_bottom = bar_bottom + tech.rule("licon.poly_enclosure")
         window = ybox("li", left, cut_bottom, right, cut_bottom + size)
         canvas.cuts("licon", inner[0], window[1], inner[1], window[3], size,
                     tech.rule("licon.space"))
@@ -135,12 +138,18 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
 
 
 def draw_implants(canvas, mos):
-    """Select implant, thick-oxide marker and, for an NMOS, the HV tip implant."""
+    """Select implant, thick-oxide marker, the HV tip implant of an NMOS and
+    the n-well of a PMOS."""
     x1, y1, x2, y2 = mos.diff
     sdm = tech.rule("sdm.diff_enclosure")
     layer = "nsdm" if mos.kind == "n" else "psdm"
     canvas.box(layer, x1 - sdm, y1 - sdm, x2 + sdm, y2 + sdm)
     hvi = tech.rule("hvi.diff_enclosure")
+    if mos.kind == "p":
+        # the thick-oxide marker covers the whole well of an HV PMOS
+        well = tech.rule("nwell.pdiff_enclosure")
+        mos.well = canvas.box("nwell", x1 - well, y1 - well, x2 + well, y2 + well)
+        hvi = max(hvi, well)
     canvas.box("hvi", x1 - hvi, y1 - hvi, x2 + hvi, y2 + hvi)
     if mos.kind == "n":
         tip = tech.rule("hvntm.diff_enclosure")

@@ -1,29 +1,73 @@
 # ----------------------------------------------------------------------------
-# moscap.py   NMOS gate capacitor
+# moscap.py   NMOS gate capacitors
 # ----------------------------------------------------------------------------
 """NMOS capacitor: the gate is the top plate, source, drain and body the bottom."""
 
-from licop import draw
+from licop import tech
+from licop.draw import Canvas, DrawError, li_pin
 from licop.primitives import guard_ring, mos
+from licop.primitives.part import Part, union
 
 DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 
 
-def moscap(layout, name, w, l, top="TOP", bottom="BOT", device=DEVICE):
-    """Draw a w by l capacitor inside its own bottom-plate guard ring."""
+def draw(canvas, w, l, nets=("TOP", "BOT"), device=DEVICE, x=0.0, y=0.0, flip_x=False,
+         flip_y=False):
+    """A w by l capacitor without a ring; the plates are ports on li."""
     mos.require_type(device, "n", "moscap")
-    canvas = draw.Canvas(layout, name)
-    device = mos.draw(canvas, device, w, l, nf=1)
-    ring = guard_ring.draw(canvas, guard_ring.around([device.diff], device.extent))
+    if len(nets) != 2:
+        raise DrawError(f"a MOS capacitor needs two nets (top, bottom), got {nets!r}")
+    top, bottom = nets
+    frame = canvas.at(x, y, flip_x, flip_y)
+    plate = mos.draw(frame, device, w, l)
+    part = Part(diffs=[("n", plate.diff)], extent=plate.extent)
+    part.add_port(top, "li", plate.bar_li)
+    for strip in plate.strips:
+        part.add_port(bottom, "li", strip)
+    return part.exported(frame)
 
-    # source and drain strips down to the ring
-    ring_li = ring.li[0]
-    for strip in device.strips:
-        canvas.box("li", strip[0], ring_li[1], strip[2], strip[3])
 
-    # top plate on met1 over the gate bar
-    bar = device.bar_li
-    met1 = draw.li_to_met1(canvas, *bar)
-    canvas.pin("met1", top, *met1)
-    canvas.pin("met1", bottom, *ring.met1[0])
+def pair(canvas, w, l, nets=("C1", "C2", "BOT"), device=DEVICE, x=0.0, y=0.0):
+    """Two identical capacitors mirrored about the line between them.
+
+    The first sits with its diffusion's lower-left corner at (x, y), the
+    second is its mirror image at the minimum diffusion spacing.
+    """
+    if len(nets) != 3:
+        raise DrawError(f"a capacitor pair needs three nets (C1, C2, bottom), got {nets!r}")
+    first_top, second_top, bottom = nets
+    left = draw(canvas, w, l, (first_top, bottom), device, x, y)
+    mirror = round(2 * left.diffs[0][1][2] + tech.rule("diff.space"), 6)
+    right = draw(canvas, w, l, (second_top, bottom), device, mirror - x, y, flip_x=True)
+    part = Part(diffs=left.diffs + right.diffs, extent=union([left.extent, right.extent]))
+    for piece in (left, right):
+        for net, boxes in piece.ports.items():
+            for layer, box in boxes:
+                part.add_port(net, layer, box)
+    return part
+
+
+# ============================================================================
+# Cells with their own ring
+# ============================================================================
+
+def _cell(layout, name, part_of, tops, bottom):
+    canvas = Canvas(layout, name)
+    part = part_of(canvas)
+    pins = [li_pin(canvas, top, part.port(top)) for top in tops]
+    ring = guard_ring.enclose(canvas, [part], net=bottom, metal=pins)
+    for strip in part.boxes(bottom):
+        guard_ring.connect_down(canvas, ring, strip)
     return canvas
+
+
+def moscap(layout, name, w, l, top="TOP", bottom="BOT", device=DEVICE):
+    """One capacitor inside its bottom-plate guard ring."""
+    return _cell(layout, name, lambda canvas: draw(canvas, w, l, (top, bottom), device),
+                 [top], bottom)
+
+
+def cap_pair(layout, name, w, l, nets=("C1", "C2", "VSS"), device=DEVICE):
+    """Two mirrored capacitors inside one bottom-plate guard ring."""
+    return _cell(layout, name, lambda canvas: pair(canvas, w, l, nets, device),
+                 nets[:2], nets[2])
