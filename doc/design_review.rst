@@ -192,9 +192,11 @@ the items that cover them are listed in the following table.
        current of 1e-14 A, which gave about 4 mV of droop on the schematic
        stand-in whatever the gmin.
      - minor
-     - Every MOS device in a schematic carries ad, as, pd and ps.
-     - the schematics of the primitives carry ad, as, pd and ps (primitives
-       step); pixel bench droop (pixel step, not built yet)
+     - Every MOS device in a schematic carries ad, as, pd and ps, equal to
+       its drawn diffusion with a shared piece split among its gates.
+     - every built cell's devices against its layout in
+       tests/test_junctions.py (primitives step); pixel bench droop (pixel
+       step, not built yet)
 
 3 Cases from the second review
 ==============================
