@@ -1,14 +1,39 @@
 # ----------------------------------------------------------------------------
 # Makefile   layouts, sign-off and tests
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
+VENV     = build/venv
 CONFIGS  = primitives pixel rowdrv pump
+
+# PYTHON given on the command line is used as it is. Otherwise the clone's
+# own venv is built on first use and its bin folder is put first on PATH, so
+# the command benches of signoff import the same licop.
+ifeq ($(origin PYTHON),command line)
+SETUP    =
+else
+PYTHON   = $(VENV)/bin/python
+SETUP    = $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
 
 .PHONY: all gds signoff check clean
 
 all: signoff
 
-gds:
+# ============================================================================
+# Python environment
+# ============================================================================
+
+# pip keeps no cache, because CI may run with an empty HOME
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ============================================================================
+# Layouts and sign-off
+# ============================================================================
+
+gds: $(SETUP)
 	$(PYTHON) -m licop.build --out build/gds
 
 # every configuration runs, then any FAIL or ERROR fails the target
@@ -26,7 +51,11 @@ signoff: gds
 	fi; \
 	exit $$status
 
-check:
+# ============================================================================
+# Tests
+# ============================================================================
+
+check: $(SETUP)
 	$(PYTHON) -m pytest -q
 
 clean:

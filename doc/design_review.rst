@@ -24,9 +24,11 @@ ngspice runs. A second review found three more cases by reading alone, and
 nothing was simulated for it. No requirement or limit was eased after either
 review.
 
-The blocks are built in steps. The primitives step is the current one, and
-the pixel, M_S2 model, row-driver and pump steps follow it. A finding whose
-cover belongs to a later step names the bench or fault that will cover it.
+The blocks are built in steps. The primitives are being reworked so that
+their ring-less forms compose into the 15 um pixel, and this comes before the
+pixel step. The M_S2 model, row-driver and pump steps follow the pixel. A
+finding whose cover belongs to a later step names the bench or fault that will
+cover it.
 
 2 Findings of the first review
 ==============================
@@ -395,3 +397,90 @@ was simulated for them. They are listed in the following table.
      - rowdrv LVS of rowdrv16_split (row-driver step, not built yet)
      - Open, carried on the pending row rowdrv:lvs.
 
+
+6 Findings of the review of the changed plan
+============================================
+
+After the primitives were built, the architecture plan changed in three
+places. The pixel is drawn from ring-less primitives inside one shared guard
+ring, the photodiode is drawn under HVI, and the pump section took its figures
+from a schematic-level feasibility run. The four findings below are taken from
+Section 3 of *Design review of the plan* (Review of the changed plan), with
+their figures as that review gives them. Nothing was simulated for them here.
+No requirement or limit was eased. The findings are listed in the following
+table.
+
+.. list-table:: Findings of the review of the changed plan
+   :header-rows: 1
+   :widths: 6 28 7 25 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - L1
+     - The pitch rows read the bounding box of every drawn layer. A ring
+       centred on a 15.00 um cell edge keeps its p+ implant (at least
+       0.38 um wide) and its HVI outside the edge, so width_um reads at
+       least 15.38 um and fails at every corner. At a 14.62 um abutment
+       step the ring leaves 13.59 um between its inner clearances, which is
+       less than the 13.62 um device band.
+     - serious
+     - The 15 um limit applies to the bounding box, and the abutment step
+       is about 14.6 um. The device band is rearranged to fit about
+       13.6 um, for example with the RST and TG pair split across two rows.
+     - the ring-less composition of the primitives with a guard ring drawn
+       on the abutment line, and pixel rows pitch_x and pitch_y (issue
+       *8T pixel through extracted sign-off*, being built)
+     - Open, carried on the pending rows pixel:spec:pitch_x* and
+       pixel:spec:pitch_y*.
+   * - L2
+     - The pump of the feasibility run fails the stress check of the plan.
+       The drain junction of its output PMOS is forward-biased by 0.7 V to
+       1.0 V on every pulse against a 0.4 V limit, and when unregulated the
+       cross-coupled NMOS sees 6.35 V to 6.57 V from gate to bulk. ngspice
+       counts the forward junction current as charge delivered, so the
+       clock, flying capacitance and reservoir of that run are optimistic.
+       The plan also gave the unregulated inner node as 5.6 V, which is the
+       VBOOST figure. The inner nodes reach about 6.6 V.
+     - serious
+     - The circuit is changed before it is sized, with the PMOS bulk
+       switched to the higher node or separately driven gates, and limited
+       driver slew. An over-voltage stop gates the clock, and the optimiser
+       takes the stress rows as constraints.
+     - stress rows stress_gate_v, stress_drain_v and junction_fwd_v on
+       every pump bench, including the enable transient and the highest
+       trim code at ff, -40 C (issue *Charge pump circuit, sizing study and
+       device stress check*, not built yet)
+     - Open. The pump is not built yet.
+   * - L3
+     - The pump's CI budget of 10 minutes on two cores cannot hold the full
+       sequence at nine corner points. An 84-device stand-in took about
+       11.5 s per simulated microsecond, which is about 155 s per corner for
+       13.5 us and over 20 minutes on one core, before the real device
+       count and extraction are added.
+     - serious
+     - The sign-off benches start from a regulated state and simulate the
+       PD reset phase and 1 us of idle. Settling has a bench of its own, the
+       pump's sign-off is timed on two cores, and the choice of clock
+       weighs the number of time points.
+     - the pump's sign-off time in the closing note of each pump issue, and
+       the CI wall time (issue *Charge pump circuit, sizing study and
+       device stress check*, not built yet)
+     - Open. The pump is not built yet.
+   * - L4
+     - The photodiode as planned neither extracts nor abuts. Without the
+       diode marker (81/23) Magic extracts no diode, the transistor accepts
+       only its own diffusion as a terminal, and the diodes of abutted
+       pixels would be 1.03 um apart where the HV tip implant rules ask for
+       1.07 um. The supplies table of the plan still named the thin-oxide
+       diode.
+     - minor
+     - The photodiode primitive draws the marker, is an island joined to
+       the source of M_TG on li, and keeps at least 0.39 um from the ring.
+       The supplies table names sky130_fd_pr__diode_pw2nd_11v0.
+     - cell prim_photodiode in the primitives sign-off (DRC and LVS), and
+       later the DRC of the 16x16 tile
+     - Open until prim_photodiode is in the primitives configuration.

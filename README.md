@@ -11,7 +11,7 @@ After a fresh clone, two commands build and check everything.
 | `make` | builds every layout into build/gds/ and runs `signoff run` on every configuration in signoff/ |
 | `make check` | runs the pytest suite in tests/ |
 
-`make gds` builds the layouts alone. `.ci/run` installs the Python packages into build/venv, then runs `make check` and `make`, and prints signoff/pending.
+On first use both commands create a venv in build/venv with `python3 -m venv` and install licop into it with its test extras. licop is installed again whenever pyproject.toml changes, and build/venv/bin is put first on PATH, so the command benches of signoff run the same Python. `make gds` builds the layouts alone. `make PYTHON=...` uses another interpreter, which must already hold licop and pytest. `.ci/run` checks the tools and PDK_ROOT, runs `make check` and `make`, and prints signoff/pending and the wall time.
 
 ## Tools
 
@@ -28,15 +28,19 @@ Only a configuration whose last line reads `SIGNOFF PASS` is signed off. `SIGNOF
 
 ## Layout
 
-The repository holds sources only. GDS, extraction output and logs go to build/.
+The repository holds sources only. The venv, GDS, extraction output and logs go to build/.
 
 | path | content |
 |---|---|
 | licop/tech.py, licop/draw.py | sky130A layers and rules, klayout.db drawing helpers |
+| licop/schematic.py, licop/spice.py | schematic reader, batch ngspice runner |
 | licop/primitives/ | MOS device, MOS capacitor, switch pair, source-follower stack, finger arrays, guard ring, strap segments |
+| licop/blocks/ | one generator per block, NAME.py |
 | licop/build.py | builds the GDS of every cell from its schematic |
-| cells/ | one SPICE subcircuit per cell |
+| cells/ | one SPICE subcircuit per cell, NAME.spice |
 | benches/ | ngspice decks of the specification rows |
-| signoff/ | sign-off configurations, the locked limits and the pending list |
+| signoff/ | sign-off configurations NAME.toml, the locked limits and the pending list |
 | tests/ | pytest suite, with own inputs in tests/cases and fault patches in tests/faults |
 | doc/ | datasheets and the design review |
+
+A block named NAME is therefore spread over cells/NAME.spice, licop/blocks/NAME.py, its decks in benches/, signoff/NAME.toml, its own test inputs in tests/cases/ and its fault patches in tests/faults/.
