@@ -91,8 +91,8 @@ def test_models_follow_nwell_and_lvtn(canvas):
 
 
 def test_gate_partly_in_nwell_fails(canvas):
-    pmos = mos.draw(canvas, PFET, 1.0, 0.5)
-    canvas.box("nwell", -1.0, -1.0, pmos.gates[0][0] + 0.2, 3.0)
+    device = mos.draw(canvas, NFET, 1.0, 0.5)
+    canvas.box("nwell", -1.0, -1.0, device.gates[0][0] + 0.2, 3.0)
     with pytest.raises(JunctionError, match="partly in nwell"):
         junctions.measure(canvas.cell)
 

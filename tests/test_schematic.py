@@ -4,7 +4,7 @@
 import pytest
 
 from licop import schematic, tech
-from licop.primitives import strap
+from licop.primitives import photodiode, strap
 from licop.schematic import SchematicError
 
 CELL_NAMES = sorted(path.stem for path in schematic.CELLS.glob("*.spice"))
@@ -202,6 +202,6 @@ def test_cell_transistors_carry_junctions(name):
 # a cell may also instantiate another cell of the library
 @pytest.mark.parametrize("name", CELL_NAMES)
 def test_cell_models_are_drawn_by_licop(name):
-    known = set(tech.DEVICES) | {strap.DEVICE} | set(CELL_NAMES)
+    known = set(tech.DEVICES) | {strap.DEVICE, photodiode.DEVICE} | set(CELL_NAMES)
     for device in schematic.load(name).devices:
         assert device.model in known, f"{name} {device.name} uses {device.model}"
