@@ -197,7 +197,9 @@ class Canvas:
         into this cell and never covers keep_out.
         """
         index = self.layer(layer)
-        half = on_grid(snap_up(gap / 2), "gap")
+        # a space of exactly gap is legal and stays open; closing it could
+        # leave a sliver where the two edges face each other only in part
+        half = math.ceil(round((gap - tech.GRID) / 2 / DBU, 6))
         drawn = self.region(layer).merged()
         fill = drawn.sized(half).sized(-half) - drawn
         if keep_out is not None:

@@ -135,11 +135,17 @@ def draw(canvas, inner=None, net=None, kind="p", sides=None, centre=None):
     half = size / 2
     li_half = max(half, tech.rule("li.width") / 2)
     li = dict.fromkeys(SIDES)
+    # A shared ring keeps its cuts half a space inside the abutment lines, so
+    # the cuts of abutted copies either coincide or keep their spacing.
+    shared = centre is not None
     tap_end = tech.rule("licon.tap_enclosure")
+    if shared:
+        row = (cx1 + space / 2, cx2 - space / 2)
+    else:
+        row = (x1 - w + tap_end, x2 + w - tap_end)
     for side, cy in (("bottom", cy1), ("top", cy2)):
         if levels[side] != "tap":
-            canvas.cuts("licon", x1 - w + tap_end, cy - half, x2 + w - tap_end,
-                        cy + half, size, space)
+            canvas.cuts("licon", row[0], cy - half, row[1], cy + half, size, space)
             li[side] = canvas.box("li", cx1 - li_half, cy - li_half, cx2 + li_half,
                                   cy + li_half)
     for side, cx in (("left", cx1), ("right", cx2)):
@@ -155,10 +161,13 @@ def draw(canvas, inner=None, net=None, kind="p", sides=None, centre=None):
     m_half = half + tech.rule("met1.mcon_enclosure")
     m1_end = tech.rule("met1.mcon_enclosure_end") - tech.rule("met1.mcon_enclosure")
     met1 = dict.fromkeys(SIDES)
+    if shared:
+        row = (cx1 + mspace / 2, cx2 - mspace / 2)
+    else:
+        row = (cx1 - half + m1_end, cx2 + half - m1_end)
     for side, cy in (("bottom", cy1), ("top", cy2)):
         if levels[side] == "met1":
-            canvas.cuts("mcon", cx1 - half + m1_end, cy - half, cx2 + half - m1_end,
-                        cy + half, msize, mspace)
+            canvas.cuts("mcon", row[0], cy - half, row[1], cy + half, msize, mspace)
             met1[side] = canvas.box("met1", cx1 - m_half, cy - m_half, cx2 + m_half,
                                     cy + m_half)
     for side, cx in (("left", cx1), ("right", cx2)):

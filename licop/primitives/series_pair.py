@@ -93,7 +93,8 @@ def switch_pair(canvas, first, second, nets=("VDD", "RST", "FD", "TG", "PD"), x=
     device, w, l = first
     frame = canvas.at(x, y, flip_x, flip_y)
     upper = mos.draw(frame, device, w, l, gate_side="top")
-    gap = tech.rule("diff.space")
+    # both gates end between the rows, so their endcaps keep poly.2
+    gap = max(tech.rule("diff.space"), 2 * tech.rule("poly.endcap") + tech.rule("poly.space"))
     lower = mos.draw(frame, device, w, l, y=round(-gap - w, 6), gate_side="bottom")
     a, gate_a, common, gate_b, b = nets
     link = union([upper.strips[1], lower.strips[1]])
