@@ -1,0 +1,134 @@
+# ----------------------------------------------------------------------------
+# test_pixel_plan.py   pixel floorplan from ring-less primitives
+# ----------------------------------------------------------------------------
+import pytest
+
+from licop import build, draw, tech
+from licop.blocks import pixel
+from licop.draw import DrawError
+from licop.primitives import guard_ring
+
+LIMIT = 15.0
+
+
+@pytest.fixture
+def canvas():
+    return draw.Canvas(draw.new_layout(), "plan")
+
+
+@pytest.fixture
+def plan(canvas):
+    found = pixel.floorplan(canvas, pixel.arch_sizes(), LIMIT)
+    build.clean(canvas)
+    return canvas, found
+
+
+def inside(box, outer, margin):
+    return (box[0] >= outer[0] + margin - 1e-9 and box[1] >= outer[1] + margin - 1e-9
+            and box[2] <= outer[2] - margin + 1e-9 and box[3] <= outer[3] - margin + 1e-9)
+
+
+# ============================================================================
+# Pitch
+# ============================================================================
+
+def test_box_limit_is_the_locked_pitch():
+    assert pixel.box_limit() == (15.0, 15.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]\nname = 'pitch_x'", "cannot read"),
+    ("[[spec]]\nname = 'pitch_x'\nmax = 15\n", "pitch_x and pitch_y"),
+    ("[[spec]]\nname = 'pitch_x'\nmax = 15\n[[spec]]\nname = 'pitch_y'\nmax = 'wide'\n",
+     "pitch_x and pitch_y"),
+])
+def test_box_limit_refuses_a_bad_file(tmp_path, text, message):
+    path = tmp_path / "pixel.limits.toml"
+    path.write_text(text)
+    with pytest.raises(DrawError, match=message):
+        pixel.box_limit(path)
+
+
+def test_box_limit_refuses_a_missing_file(tmp_path):
+    with pytest.raises(DrawError, match="cannot read"):
+        pixel.box_limit(tmp_path / "absent.toml")
+
+
+def test_pitch_by_hand():
+    # half the 0.17 um tap and the 0.18 um HVI enclosure stand past the line
+    assert pixel.ring_overhang() == pytest.approx(0.085 + 0.18)
+    assert pixel.step(LIMIT) == pytest.approx(15.0 - 0.53)
+    # 0.45 um from the ring keeps 1.07 um between neighbours' diffusions
+    assert guard_ring.diode_space() == pytest.approx(0.45)
+    assert pixel.device_room(LIMIT) == pytest.approx(14.47 - 0.17 - 0.9)
+
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+
+def test_cell_box_is_the_limit(plan):
+    canvas, _ = plan
+    x1, y1, x2, y2 = canvas.bbox()
+    assert x2 - x1 == pytest.approx(LIMIT)
+    assert y2 - y1 == pytest.approx(LIMIT)
+
+
+def test_band_fits_the_room(plan):
+    _, found = plan
+    assert found.band.width <= pixel.device_room(LIMIT) + 1e-9
+    assert found.band.width == pytest.approx(13.25)
+    assert found.band.height == pytest.approx(6.04)
+
+
+def test_every_diffusion_keeps_the_island_spacing_from_the_ring(plan):
+    _, found = plan
+    margin = guard_ring.diode_space()
+    for role, part in list(found.band.parts.items()) + [("PD", found.photodiode)]:
+        for _, box in part.diffs:
+            assert inside(box, found.ring.inner, margin), role
+        assert inside(part.extent, found.ring.inner, tech.rule("ring.extent_space")), role
+
+
+def test_photodiode_area(plan):
+    _, found = plan
+    x1, y1, x2, y2 = found.photodiode.diffs[0][1]
+    area = (x2 - x1) * (y2 - y1)
+    # 13.4 um by 7.35 um above the band
+    assert area == pytest.approx(98.49)
+    assert area >= 40
+
+
+def test_band_parts_carry_the_pixel_nets(plan):
+    _, found = plan
+    nets = set()
+    for part in found.band.parts.values():
+        nets |= set(part.ports)
+    assert {"FD", "X", "N1", "N2", "Y", "PD", "COL", "VDD", "VSS"} <= nets
+
+
+def test_band_that_does_not_fit_fails(canvas):
+    with pytest.raises(DrawError, match="room for"):
+        pixel.floorplan(canvas, pixel.arch_sizes(), 14.845)
+
+
+def test_band_just_fits(canvas):
+    # the band is 13.25 um wide, so a 14.85 um box holds it and a 14.845 um box does not
+    found = pixel.floorplan(canvas, pixel.arch_sizes(), 14.85)
+    assert found.band.width <= pixel.device_room(14.85) + 1e-9
+
+
+def test_band_needs_every_role(canvas):
+    sizes = pixel.arch_sizes()
+    del sizes["SEL"]
+    with pytest.raises(DrawError, match="SEL"):
+        pixel.device_band(canvas, sizes)
+
+
+@pytest.mark.parametrize("role", ["RST", "TG"])
+def test_band_refuses_an_unmatched_pair(canvas, role):
+    sizes = pixel.arch_sizes()
+    model, w, l = sizes[role]
+    sizes[role] = (model, w, l - 0.5)
+    with pytest.raises(DrawError, match="matched"):
+        pixel.device_band(canvas, sizes)
