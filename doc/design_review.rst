@@ -433,11 +433,13 @@ table.
      - The 15 um limit applies to the bounding box, and the abutment step
        is about 14.6 um. The device band is rearranged to fit about
        13.6 um, for example with the RST and TG pair split across two rows.
-     - the ring-less composition of the primitives with a guard ring drawn
-       on the abutment line, and pixel rows pitch_x and pitch_y (issue
-       *8T pixel through extracted sign-off*, being built)
-     - Open, carried on the pending rows pixel:spec:pitch_x* and
-       pixel:spec:pitch_y*.
+     - the pixel floorplan of licop.blocks.pixel in
+       tests/test_pixel_plan.py, and pixel rows pitch_x and pitch_y (issue
+       *8T pixel through extracted sign-off*)
+     - Fix in place for the floorplan. With a 0.17 um ring the abutment
+       step is 14.47 um, the box of the unrouted floorplan is exactly
+       15.00 um, and the 13.25 um device band has 13.40 um of room. The
+       pitch rows stay on the pending list until the pixel is drawn.
    * - L2
      - The pump of the feasibility run fails the stress check of the plan.
        The drain junction of its output PMOS is forward-biased by 0.7 V to
@@ -480,9 +482,76 @@ table.
        1.07 um. The supplies table of the plan still named the thin-oxide
        diode.
      - minor
-     - The photodiode primitive draws the marker, is an island joined to
-       the source of M_TG on li, and keeps at least 0.39 um from the ring.
+     - The photodiode primitive draws the marker, is an island to be
+       joined to the source of M_TG on li, and keeps 0.45 um from a
+       0.17 um ring, so the islands of abutted pixels are 1.07 um apart.
        The supplies table names sky130_fd_pr__diode_pw2nd_11v0.
      - cell prim_photodiode in the primitives sign-off (DRC and LVS), and
        later the DRC of the 16x16 tile
-     - Open until prim_photodiode is in the primitives configuration.
+     - Fixed for the primitive. prim_photodiode passes DRC and LVS in the
+       primitives sign-off, where Magic extracts it as
+       sky130_fd_pr__diode_pw2nd_11v0 with area 44 and perim 27. The
+       abutment is checked by the tile's DRC, not built yet.
+
+
+7 Findings of the composition step
+==================================
+
+The following cases were found while the primitives were made to compose
+into the 15 um pixel. F1 and F2 came from signoff's DRC of a throw-away
+configuration that held the unrouted pixel floorplan and a 2 by 2 array of
+it (``signoff run --only drc``), F3 from comparing Magic's extracted
+netlists with the drawn junctions, and F4 from the kit's rule table.
+
+.. list-table:: Findings of the composition step
+   :header-rows: 1
+   :widths: 6 28 7 25 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - F1
+     - close_gaps also closed a space of exactly the rule value. Where two
+       npc shapes faced each other over only part of their length, the
+       fill left a sliver under the 0.27 um npc width.
+     - minor
+     - A space of exactly the rule value is legal and is left open.
+     - tests/test_draw.py, the close_gaps cases at and just under the gap
+     - Fixed.
+   * - F2
+     - The cut rows of a ring drawn on the abutment line reached the
+       corners, so the mcons of two abutted copies overlapped into cuts
+       longer than 0.17 um (ct.1_b).
+     - serious
+     - A shared ring keeps its licon and mcon rows half a space inside the
+       abutment lines, so the cuts of abutted copies coincide or keep
+       their spacing.
+     - tests/test_pixel_plan.py, the cut positions of a shared ring; the
+       16x16 tile's DRC (not built yet)
+     - Fixed. The 2 by 2 array was DRC-clean after the change.
+   * - F3
+     - Magic lumps the diffusion of one net on one terminal where a device
+       has both terminals on it. In prim_fingers_n a dummy gets
+       as = 1.45 um2 (all five VSS strips) and the other dummy 0, and
+       prim_moscap gets ad = 0.87 um2 with as = 1.74 um2, so the extracted
+       netlist counts some diffusion twice.
+     - minor
+     - None in the layout. Those terminals sit on the body net, so the
+       extra junction has no bias and carries no current. The schematics
+       follow the drawn geometry.
+     - tests/test_junctions.py for the schematics
+     - Known, no change.
+   * - F4
+     - SkyWater's rule hvdifftap.25 asks 1.07 um between n+ diffusions
+       across a p+ tap that is not butted. It is a guideline that the DRC
+       decks do not check, and a ring 0.37 um from the diffusions of both
+       abutted pixels gives only 0.91 um.
+     - minor
+     - Every n+ diffusion of the pixel keeps 0.45 um from the shared ring,
+       as the photodiode does. The band still fits, 13.25 um in 13.40 um.
+     - tests/test_pixel_plan.py, the spacing of every diffusion from the
+       ring
+     - Fixed in the floorplan.

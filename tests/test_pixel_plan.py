@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_pixel_plan.py   pixel floorplan from ring-less primitives
 # ----------------------------------------------------------------------------
+import klayout.db as db
 import pytest
 
 from licop import build, draw, tech
@@ -132,3 +133,33 @@ def test_band_refuses_an_unmatched_pair(canvas, role):
     sizes[role] = (model, w, l - 0.5)
     with pytest.raises(DrawError, match="matched"):
         pixel.device_band(canvas, sizes)
+
+
+# ============================================================================
+# Shared ring
+# ============================================================================
+
+@pytest.mark.parametrize("cut", ["licon", "mcon"])
+def test_shared_ring_cuts_abut_cleanly(canvas, cut):
+    pitch = pixel.step(LIMIT)
+    guard_ring.draw(canvas, centre=(0.0, 0.0, pitch, pitch))
+    cuts = canvas.region(cut)
+    shift = draw.on_grid(pitch)
+    array = db.Region()
+    for dx in (0, shift):
+        for dy in (0, shift):
+            array += cuts.moved(dx, dy)
+    array.merge()
+    size = draw.on_grid(tech.rule(f"{cut}.size"))
+    assert all(polygon.bbox().width() == size and polygon.bbox().height() == size
+               for polygon in array.each())
+    assert array.space_check(draw.on_grid(tech.rule(f"{cut}.space"))).is_empty()
+
+
+def test_ring_by_inner_edge_reaches_the_corners(canvas):
+    # a ring of its own keeps its cuts up to the tap's enclosure at the ends
+    ring = guard_ring.draw(canvas, (0.0, 0.0, 5.0, 5.0))
+    left = min(polygon.bbox().left for polygon in canvas.region("licon").each()) * draw.DBU
+    first = ring.outer[0] + tech.rule("licon.tap_enclosure")
+    pitch = tech.rule("licon.size") + tech.rule("licon.space")
+    assert first - 1e-9 <= left < first + pitch

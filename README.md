@@ -34,8 +34,9 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 |---|---|
 | licop/tech.py, licop/draw.py | sky130A layers and rules, klayout.db drawing helpers |
 | licop/schematic.py, licop/spice.py | schematic reader, batch ngspice runner |
-| licop/primitives/ | MOS device, MOS capacitor, switch pair, source-follower stack, finger arrays, guard ring, strap segments |
-| licop/blocks/ | one generator per block, NAME.py |
+| licop/junctions.py | junction areas and perimeters measured from a layout, compared with the schematic |
+| licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments; each drawn in its own ring or ring-less into a block (part.py) |
+| licop/blocks/ | one generator per block, NAME.py (pixel.py holds the pixel floorplan so far) |
 | licop/build.py | builds the GDS of every cell from its schematic |
 | cells/ | one SPICE subcircuit per cell, NAME.spice |
 | benches/ | ngspice decks of the specification rows |
