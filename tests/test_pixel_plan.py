@@ -159,7 +159,9 @@ def test_shared_ring_cuts_abut_cleanly(canvas, cut):
 def test_ring_by_inner_edge_reaches_the_corners(canvas):
     # a ring of its own keeps its cuts up to the tap's enclosure at the ends
     ring = guard_ring.draw(canvas, (0.0, 0.0, 5.0, 5.0))
-    left = min(polygon.bbox().left for polygon in canvas.region("licon").each()) * draw.DBU
+    bottom_row = [polygon.bbox() for polygon in canvas.region("licon").each()
+                  if polygon.bbox().top <= 0]
+    left = min(box.left for box in bottom_row) * draw.DBU
     first = ring.outer[0] + tech.rule("licon.tap_enclosure")
     pitch = tech.rule("licon.size") + tech.rule("licon.space")
     assert first - 1e-9 <= left < first + pitch
