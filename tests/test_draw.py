@@ -9,8 +9,13 @@ from licop.draw import DrawError
 
 
 @pytest.fixture
-def canvas():
-    return draw.Canvas(draw.new_layout(), "top")
+def layout():
+    return draw.new_layout()
+
+
+@pytest.fixture
+def canvas(layout):
+    return draw.Canvas(layout, "top")
 
 
 def shapes(canvas, layer):
@@ -128,6 +133,61 @@ def test_box_keeps_one_grid_step(canvas):
 
 
 # ============================================================================
+# Frames
+# ============================================================================
+
+def cell_boxes(canvas, layer):
+    return [tuple(round(value * draw.DBU, 6) for value in (box.left, box.bottom, box.right, box.top))
+            for box in shapes(canvas, layer)]
+
+
+@pytest.mark.parametrize("flip_x, flip_y, point, box", [
+    (False, False, (1.5, 2.25), (1.0, 2.0, 2.0, 3.0)),
+    (True,  False, (0.5, 2.25), (0.0, 2.0, 1.0, 3.0)),
+    (False, True,  (1.5, 1.75), (1.0, 1.0, 2.0, 2.0)),
+    (True,  True,  (0.5, 1.75), (0.0, 1.0, 1.0, 2.0)),
+])
+def test_frame_maps_to_its_parent(canvas, flip_x, flip_y, point, box):
+    frame = canvas.at(1.0, 2.0, flip_x, flip_y)
+    assert frame.point_out(0.5, 0.25) == pytest.approx(point)
+    assert frame.box_out((0.0, 0.0, 1.0, 1.0)) == pytest.approx(box)
+
+    # the frame returns its own coordinates and draws the mapped box
+    assert frame.box("met1", 0.0, 0.0, 1.0, 1.0) == (0.0, 0.0, 1.0, 1.0)
+    assert cell_boxes(canvas, "met1") == [box]
+
+
+def test_nested_frame_maps_through_both(canvas):
+    outer = canvas.at(10.0, 0.0, flip_x=True)
+    inner = outer.at(2.0, 1.0, flip_y=True)
+    assert inner.box("met1", 0.0, 0.0, 1.0, 0.5) == (0.0, 0.0, 1.0, 0.5)
+    assert inner.box_out((0.0, 0.0, 1.0, 0.5)) == pytest.approx((2.0, 0.5, 3.0, 1.0))
+    assert outer.box_out(inner.box_out((0.0, 0.0, 1.0, 0.5))) == pytest.approx(
+        (7.0, 0.5, 8.0, 1.0))
+    assert cell_boxes(canvas, "met1") == [(7.0, 0.5, 8.0, 1.0)]
+
+
+def test_frame_labels_the_mapped_point(canvas):
+    canvas.at(1.0, 1.0, flip_x=True, flip_y=True).label("met1_label", "A", 0.25, 0.5)
+    text = next(canvas.cell.shapes(canvas.layer("met1_label")).each()).text
+    assert (text.x, text.y) == (750, 500)
+
+
+def test_frame_off_grid_origin_fails(canvas):
+    with pytest.raises(DrawError, match=r"^x = 0\.0025"):
+        canvas.at(0.0025, 0.0)
+    with pytest.raises(DrawError, match=r"^y = 0\.0025"):
+        canvas.at(0.0, 0.0025)
+
+
+def test_place_on_a_frame_fails(canvas):
+    other = draw.Canvas(canvas.layout, "other")
+    with pytest.raises(DrawError, match="not on a frame"):
+        canvas.at(1.0, 0.0).place(other)
+    assert list(canvas.cell.each_inst()) == []
+
+
+# ============================================================================
 # Cut arrays
 # ============================================================================
 
@@ -167,25 +227,72 @@ def test_pin_labels_the_centre_on_the_label_layer(canvas):
     assert shapes(canvas, "met1_pin") == [db.Box(0, 0, 1000, 500)]
 
 
-def test_li_to_met1_encloses_the_long_way(canvas):
+def mcon_span(canvas):
+    """Outline of the mcons drawn so far."""
+    box = canvas.region("mcon").bbox()
+    return tuple(round(value * draw.DBU, 6) for value in (box.left, box.bottom, box.right, box.top))
+
+
+# the met1 encloses the mcon array, not the li, ends the long way
+def test_li_to_met1_encloses_the_long_way(layout):
     side = tech.rule("met1.mcon_enclosure")
     end = tech.rule("met1.mcon_enclosure_end")
 
-    wide = canvas.box("li", 0.0, 0.0, 1.0, 0.17)
-    assert draw.li_to_met1(canvas, *wide) == pytest.approx(
-        (-end, -side, 1.0 + end, 0.17 + side))
+    wide = draw.Canvas(layout, "wide")
+    met1 = draw.li_to_met1(wide, 0.0, 0.0, 1.0, 0.17)
+    x1, y1, x2, y2 = mcon_span(wide)
+    assert (x1, x2) == pytest.approx((0.055, 0.945))
+    assert met1 == pytest.approx((x1 - end, y1 - side, x2 + end, y2 + side))
 
-    tall = canvas.box("li", 2.0, 0.0, 2.17, 1.0)
-    assert draw.li_to_met1(canvas, *tall) == pytest.approx(
-        (2.0 - side, -end, 2.17 + side, 1.0 + end))
+    tall = draw.Canvas(layout, "tall")
+    met1 = draw.li_to_met1(tall, 2.0, 0.0, 2.17, 1.0)
+    x1, y1, x2, y2 = mcon_span(tall)
+    assert (y1, y2) == pytest.approx((0.055, 0.945))
+    assert met1 == pytest.approx((x1 - side, y1 - end, x2 + side, y2 + end))
+
+
+def area(box):
+    return (box[2] - box[0]) * (box[3] - box[1])
+
+
+# one mcon with its enclosures is 0.29 by 0.23 um, short of m1.6
+@pytest.mark.parametrize("li, long_side", [
+    ((0.0, 0.0, 0.17, 0.17), 0),
+    ((0.0, 0.0, 0.5, 0.17), 0),
+    ((0.0, 0.0, 0.17, 0.5), 1),
+])
+def test_li_to_met1_pads_to_the_minimum_area(canvas, li, long_side):
+    met1 = draw.li_to_met1(canvas, *li)
+    minimum = tech.rule("met1.min_area")
+    assert area(met1) >= minimum - 1e-9
+
+    # one grid step less at each end would be below the rule
+    shorter = list(met1)
+    shorter[long_side] += tech.GRID
+    shorter[long_side + 2] -= tech.GRID
+    assert area(shorter) < minimum
+    assert canvas.region("mcon").count() == 1
+
+
+def test_li_to_met1_leaves_a_large_pad_alone(canvas):
+    met1 = draw.li_to_met1(canvas, 0.0, 0.0, 0.53, 0.17)
+    assert canvas.region("mcon").count() == 2
+    assert met1 == pytest.approx((-0.06, -0.03, 0.59, 0.2))
+
+
+def test_li_to_met1_without_room_for_an_mcon_fails(canvas):
+    with pytest.raises(DrawError, match="does not fit"):
+        draw.li_to_met1(canvas, 0.0, 0.0, 0.165, 1.0)
 
 
 def test_li_pin_labels_met1(canvas):
     met1 = draw.li_pin(canvas, "D", (0.0, 0.0, 0.17, 1.0))
     texts = [shape.text.string for shape in canvas.cell.shapes(canvas.layer("met1_label")).each()]
     assert texts == ["D"]
-    assert met1 in [tuple(value * draw.DBU for value in (box.left, box.bottom, box.right, box.top))
-                    for box in shapes(canvas, "met1")]
+    drawn = [tuple(round(value * draw.DBU, 6) for value in
+                   (box.left, box.bottom, box.right, box.top))
+             for box in shapes(canvas, "met1")]
+    assert met1 in drawn
 
 
 @pytest.mark.parametrize("space, count", [(0.5, 1), (0.7, 1), (0.705, 2), (1.0, 2)])
@@ -197,6 +304,26 @@ def test_close_gaps_at_the_gap(canvas, space, count):
     assert region.count() == count
     if count == 1:
         assert region.area() == round((2.0 + space) * 1000) * 1000
+
+
+def test_close_gaps_keeps_clear_of_keep_out(canvas):
+    canvas.box("nsdm", 0.0, 0.0, 1.0, 1.0)
+    canvas.box("nsdm", 1.3, 0.0, 2.3, 1.0)
+    keep_out = db.Region(db.Box(1100, 400, 1200, 600))
+    canvas.close_gaps("nsdm", 0.38, keep_out=keep_out)
+    region = canvas.region("nsdm")
+    assert (region & keep_out).is_empty()
+    assert region.area() == 2 * 1000 * 1000 + 300 * 1000 - 100 * 200
+
+
+def test_close_gaps_reads_instances(canvas):
+    child = draw.Canvas(canvas.layout, "child")
+    child.box("hvi", 0.0, 0.0, 1.0, 1.0)
+    canvas.place(child)
+    canvas.place(child, 1.5)
+    canvas.close_gaps("hvi", 0.7)
+    assert canvas.region("hvi").merged().count() == 1
+    assert shapes(canvas, "hvi") == [db.Box(1000, 0, 1500, 1000)]
 
 
 # ============================================================================

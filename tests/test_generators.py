@@ -8,7 +8,8 @@ import pytest
 
 from licop import build, draw, schematic, tech
 from licop.draw import DrawError
-from licop.primitives import fingers, guard_ring, mos, moscap, sf_stack, strap, switch_pair
+from licop.primitives import fingers, guard_ring, mos, moscap, photodiode, series_pair, strap
+from licop.primitives.part import Part
 from licop.schematic import SchematicError
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -31,6 +32,10 @@ def canvas(layout):
 
 def region(canvas, layer):
     return db.Region(canvas.cell.begin_shapes_rec(canvas.layer(layer))).merged()
+
+
+def dbu(box):
+    return db.Region(db.Box(*[draw.on_grid(value) for value in box]))
 
 
 # ============================================================================
@@ -115,6 +120,46 @@ def test_native_device_gets_lvtn_over_its_gates(canvas):
     assert (gates - region(canvas, "lvtn")).is_empty()
 
 
+# the bar's licons keep licon.14 to n+ diffusion, licon.9 with psdm.5a to p+
+@pytest.mark.parametrize("device, gap, licon_space", [(NFET, 0.14, 0.19), (PFET, 0.185, 0.235)])
+@pytest.mark.parametrize("gate_side", ["top", "bottom"])
+def test_mos_bar_sits_its_gap_from_the_diffusion(canvas, device, gap, licon_space, gate_side):
+    transistor = mos.draw(canvas, device, 1.0, 0.5, gate_side=gate_side)
+    assert mos.bar_gap(transistor.kind) == pytest.approx(gap)
+    x1, y1, x2, y2 = transistor.diff
+    bar = transistor.bar
+    assert max(bar[1] - y2, y1 - bar[3]) == pytest.approx(gap)
+    assert bar[3] - bar[1] == pytest.approx(tech.rule("mos.bar_width"))
+
+    bar_licons = region(canvas, "licon") & dbu(bar)
+    assert bar_licons.count() == 1
+    diff = region(canvas, "diff")
+    assert diff.separation_check(bar_licons, draw.on_grid(licon_space)).is_empty()
+    assert not diff.separation_check(bar_licons, draw.on_grid(licon_space) + 5).is_empty()
+
+
+@pytest.mark.parametrize("nf, gate_side", [(1, "top"), (2, "bottom")])
+def test_pmos_lies_in_its_own_well(canvas, nf, gate_side):
+    transistor = mos.draw(canvas, PFET, 1.0, 0.5, nf=nf, gate_side=gate_side)
+    enclosure = tech.rule("nwell.pdiff_enclosure")
+    assert enclosure == 0.33
+    x1, y1, x2, y2 = transistor.diff
+    assert transistor.well == pytest.approx(
+        (x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure))
+
+    diff, well = region(canvas, "diff"), region(canvas, "nwell")
+    grown = draw.on_grid(enclosure)
+    assert (diff.sized(grown) - well).is_empty()
+    assert not (diff.sized(grown + 5) - well).is_empty()
+    assert (well - region(canvas, "hvi")).is_empty()
+
+
+def test_nmos_draws_no_well(canvas):
+    transistor = mos.draw(canvas, NFET, 1.0, 0.5)
+    assert transistor.well is None
+    assert region(canvas, "nwell").is_empty()
+
+
 # ============================================================================
 # Junctions
 # ============================================================================
@@ -162,6 +207,8 @@ def test_single_device_cells_match_junctions(name):
 def test_ring_minimum_inside_passes(canvas):
     ring = guard_ring.draw(canvas, (0.0, 0.0, 1.0, 1.0))
     assert ring.inner == (0.0, 0.0, 1.0, 1.0)
+    assert ring.outer == pytest.approx((-0.17, -0.17, 1.17, 1.17))
+    assert ring.centre == pytest.approx((-0.085, -0.085, 1.085, 1.085))
 
 
 @pytest.mark.parametrize("inner", [(0.0, 0.0, 0.995, 1.0), (0.0, 0.0, 1.0, 0.995)])
@@ -194,45 +241,56 @@ def test_ring_labels_its_net(canvas):
 
 BIG = (0.0, 0.0, 3.0, 1.0)
 TALL = (1.0, -1.0, 2.0, 2.5)
+DIFF_SPACE = tech.rule("ring.diff_space")
+EXTENT_SPACE = tech.rule("ring.extent_space")
+
+
+def parts(extent, order=(BIG, TALL)):
+    """One part for each diffusion, the first carrying the extent."""
+    first, second = order
+    return [Part(diffs=[("n", first)], extent=extent), Part(diffs=[("n", second)])]
 
 
 # the bounds are a min and max over every box, so order must not matter
 def test_around_is_the_same_in_either_order():
     extent = (-0.5, -2.0, 3.5, 3.0)
-    forward = guard_ring.around([BIG, TALL], extent)
-    backward = guard_ring.around([TALL, BIG], extent)
+    forward = guard_ring.around(parts(extent, (BIG, TALL)))
+    backward = guard_ring.around(parts(extent, (TALL, BIG)))
     assert forward == backward
+    assert guard_ring.around(parts(extent)[::-1]) == forward
 
 
-@pytest.mark.parametrize("boxes", [[BIG, TALL], [TALL, BIG]])
-def test_around_clears_every_box(boxes):
+@pytest.mark.parametrize("order", [(BIG, TALL), (TALL, BIG)])
+def test_around_clears_every_box(order):
     extent = (-0.1, -1.1, 3.1, 2.6)
-    x1, y1, x2, y2 = guard_ring.around(boxes, extent)
-    for box in boxes:
-        assert x1 <= box[0] - guard_ring.DIFF_CLEARANCE + 1e-9
-        assert y1 <= box[1] - guard_ring.DIFF_CLEARANCE + 1e-9
-        assert x2 >= box[2] + guard_ring.DIFF_CLEARANCE - 1e-9
-        assert y2 >= box[3] + guard_ring.DIFF_CLEARANCE - 1e-9
-    assert (x1, y1, x2, y2) == pytest.approx((-0.4, -1.4, 3.4, 2.9))
+    x1, y1, x2, y2 = guard_ring.around(parts(extent, order))
+    for box in order:
+        assert x1 <= box[0] - DIFF_SPACE + 1e-9
+        assert y1 <= box[1] - DIFF_SPACE + 1e-9
+        assert x2 >= box[2] + DIFF_SPACE - 1e-9
+        assert y2 >= box[3] + DIFF_SPACE - 1e-9
+    assert (x1, y1, x2, y2) == pytest.approx((-0.37, -1.37, 3.37, 2.87))
     for value in (x1, y1, x2, y2):
         draw.on_grid(value)
 
 
-@pytest.mark.parametrize("boxes", [[BIG, TALL], [TALL, BIG]])
-def test_around_clears_a_larger_extent(boxes):
+@pytest.mark.parametrize("order", [(BIG, TALL), (TALL, BIG)])
+def test_around_clears_a_larger_extent(order):
     extent = (-1.0, -3.0, 5.0, 4.0)
-    inner = guard_ring.around(boxes, extent)
-    assert inner == pytest.approx((-1.3, -3.3, 5.3, 4.3))
+    inner = guard_ring.around(parts(extent, order))
+    assert inner == pytest.approx((-1.185, -3.185, 5.185, 4.185))
 
 
 def test_around_snaps_outwards():
-    inner = guard_ring.around([(0.0012, 0.0012, 1.0012, 1.0012)], (0.0, 0.0, 1.0, 1.0))
-    assert inner == pytest.approx((-0.4, -0.4, 1.405, 1.405))
+    part = Part(diffs=[("n", (0.0012, 0.0012, 1.0012, 1.0012))], extent=(0.0, 0.0, 1.0, 1.0))
+    assert guard_ring.around([part]) == pytest.approx((-0.37, -0.37, 1.375, 1.375))
 
 
 def test_around_without_boxes_fails():
-    with pytest.raises(DrawError):
-        guard_ring.around([], (0.0, 0.0, 1.0, 1.0))
+    with pytest.raises(DrawError, match="at least one part"):
+        guard_ring.around([])
+    with pytest.raises(DrawError, match="no diffusion"):
+        guard_ring.around([Part()])
 
 
 def test_guarded_nmos_labels(layout):
@@ -286,20 +344,26 @@ def test_fingers_wrong_net_count_fails(layout):
 # Switch pair and SF stack
 # ============================================================================
 
+SWITCH = (NFET, 0.42, 6.0)
+SWITCH_NETS = ("VDD", "RST", "FD", "TG", "PD")
+SF_NETS = ("VDD", "FD", "X", "PC", "VSS")
+
+
 def test_switch_pair_five_nets_pass(layout):
-    canvas = switch_pair.switch_pair(layout, "sp", NFET, 0.42, 6.0)
+    canvas = series_pair.matched_cell(layout, "sp", SWITCH, SWITCH, SWITCH_NETS)
     assert (region(canvas, "poly") & region(canvas, "diff")).count() == 2
 
 
 @pytest.mark.parametrize("nets", [("A", "GA", "COM", "GB"), ("A", "GA", "COM", "GB", "B", "C")])
 def test_switch_pair_wrong_net_count_fails(layout, nets):
     with pytest.raises(DrawError, match="needs five nets"):
-        switch_pair.switch_pair(layout, "sp", NFET, 0.42, 6.0, nets=nets)
+        series_pair.matched_cell(layout, "sp", SWITCH, SWITCH, nets)
 
 
 def test_switch_pair_below_minimum_fails(layout):
+    small = (NFET, 0.415, 6.0)
     with pytest.raises(DrawError, match=r"^w = 0\.415"):
-        switch_pair.switch_pair(layout, "sp", NFET, 0.415, 6.0)
+        series_pair.matched_cell(layout, "sp", small, small, SWITCH_NETS)
 
 
 # the follower is drawn first, so try the wider device on each side
@@ -308,7 +372,7 @@ def test_switch_pair_below_minimum_fails(layout):
     ((NFET, 0.42, 0.6), (NFET, 1.5, 2.0)),
 ])
 def test_sf_stack_ring_encloses_both_devices(layout, follower, sink):
-    canvas = sf_stack.sf_stack(layout, "sf", follower, sink)
+    canvas = series_pair.cell(layout, "sf", follower, sink, SF_NETS, tie="VSS")
     tap = region(canvas, "tap")
     holes = db.Region(tap.bbox()) - tap
     assert holes.count() == 1
@@ -317,13 +381,179 @@ def test_sf_stack_ring_encloses_both_devices(layout, follower, sink):
 
 
 def test_sf_stack_wrong_net_count_fails(layout):
-    with pytest.raises(DrawError):
-        sf_stack.sf_stack(layout, "sf", (NFET, 1.5, 0.6), (NFET, 0.42, 2.0), nets=("A", "B"))
+    with pytest.raises(DrawError, match="needs five nets"):
+        series_pair.cell(layout, "sf", (NFET, 1.5, 0.6), (NFET, 0.42, 2.0), nets=("A", "B"))
+
+
+@pytest.mark.parametrize("first, second", [
+    (SWITCH, (NFET, 0.5, 6.0)),
+    ((NFET, 0.5, 6.0), SWITCH),
+    (SWITCH, (NFET, 0.42, 5.0)),
+    ((NFET, 0.42, 5.0), SWITCH),
+])
+@pytest.mark.parametrize("stacked", [False, True])
+def test_matched_pair_refuses_unequal_sizes(layout, first, second, stacked):
+    canvas = draw.Canvas(layout, "sp")
+    with pytest.raises(DrawError, match="matched pair needs identical devices"):
+        series_pair.switch_pair(canvas, first, second, SWITCH_NETS, stacked=stacked)
+    with pytest.raises(DrawError, match="matched pair needs identical devices"):
+        series_pair.matched_cell(layout, "sp2", first, second, SWITCH_NETS)
+
+
+def test_stacked_switch_pair_joins_com_on_li(canvas):
+    part = series_pair.switch_pair(canvas, SWITCH, SWITCH, SWITCH_NETS, stacked=True)
+    upper, lower = (box for _, box in part.diffs)
+    assert upper[1] - lower[3] == pytest.approx(tech.rule("diff.space"))
+    link = part.port("FD")
+    assert link[1] <= lower[1] + 1e-9 and link[3] >= upper[3] - 1e-9
+    assert (dbu(link) - region(canvas, "li")).is_empty()
+
+
+# either device may be the wider, with the narrower bar below or beside it
+@pytest.mark.parametrize("first, second", [
+    ((NFET, 1.5, 0.6), (NFET, 0.42, 2.0)),
+    ((NFET, 0.42, 0.6), (NFET, 1.5, 2.0)),
+])
+@pytest.mark.parametrize("gate_sides, beside", [(None, False), (("top", "top"), True)])
+def test_series_pair_steps_the_narrower_diffusion(canvas, first, second, gate_sides, beside):
+    part = series_pair.draw(canvas, first, second, SF_NETS, gate_sides=gate_sides)
+    left, right = (box for _, box in part.diffs)
+    assert right[0] - (left[2] - mos.SD) == pytest.approx(series_pair.jog(beside))
+
+    # bar licons keep licon.14 to both diffusions, li keeps li.3
+    bar_licons = region(canvas, "licon") & region(canvas, "poly")
+    assert not bar_licons.is_empty()
+    space = draw.on_grid(tech.rule("licon.poly_diff_space"))
+    assert region(canvas, "diff").separation_check(bar_licons, space).is_empty()
+    assert region(canvas, "li").space_check(draw.on_grid(tech.rule("li.space"))).is_empty()
+
+
+def test_series_pair_jog_by_hand():
+    # poly.4 alone below, licon.14 less licon.8a beside
+    assert series_pair.jog(False) == pytest.approx(0.075)
+    assert series_pair.jog(True) == pytest.approx(0.11)
+
+
+def test_series_pair_equal_sizes_share_the_strip(canvas):
+    part = series_pair.draw(canvas, SWITCH, SWITCH, SWITCH_NETS)
+    left, right = (box for _, box in part.diffs)
+    assert right[0] == pytest.approx(left[2] - mos.SD)
+    assert region(canvas, "diff").count() == 1
+
+
+@pytest.mark.parametrize("nets", [("A", "GA", "COM", "GB"), ("A", "GA", "COM", "GB", "B", "C")])
+@pytest.mark.parametrize("stacked", [False, True])
+def test_pair_wrong_net_count_fails(canvas, nets, stacked):
+    with pytest.raises(DrawError, match="needs five nets"):
+        series_pair.draw(canvas, SWITCH, (NFET, 1.0, 0.5), nets)
+    with pytest.raises(DrawError, match="needs five nets"):
+        series_pair.switch_pair(canvas, SWITCH, SWITCH, nets, stacked=stacked)
+
+
+@pytest.mark.parametrize("first, second, error, message", [
+    ((NFET, 1.0), SWITCH, DrawError, "first device must be"),
+    (SWITCH, (NFET, 1.0, 0.5, 1), DrawError, "second device must be"),
+    ((PFET, 1.0, 0.5), SWITCH, ValueError, "NMOS only"),
+    (SWITCH, (PFET, 1.0, 0.5), ValueError, "NMOS only"),
+])
+def test_series_pair_bad_device_fails(canvas, first, second, error, message):
+    with pytest.raises(error, match=message):
+        series_pair.draw(canvas, first, second, SWITCH_NETS)
+
+
+@pytest.mark.parametrize("gate_sides", [("top",), ("top", "left"), ("top", "top", "top")])
+def test_series_pair_bad_gate_sides_fail(canvas, gate_sides):
+    with pytest.raises(DrawError, match="gate_sides"):
+        series_pair.draw(canvas, SWITCH, SWITCH, SWITCH_NETS, gate_sides=gate_sides)
 
 
 def test_moscap_below_minimum_fails(layout):
     with pytest.raises(DrawError, match=r"^l = 0\.495"):
         moscap.moscap(layout, "mc", 3.0, 0.495)
+
+
+def test_cap_pair_mirrors_at_the_diffusion_space(canvas):
+    part = moscap.pair(canvas, 3.0, 3.0, ("C1", "C2", "VSS"))
+    left, right = (box for _, box in part.diffs)
+    assert right[0] - left[2] == pytest.approx(tech.rule("diff.space"))
+
+    # C2's bar is C1's mirrored about the middle of the gap
+    axis = left[2] + right[0]
+    x1, y1, x2, y2 = part.port("C2")
+    assert part.port("C1") == pytest.approx((axis - x2, y1, axis - x1, y2))
+    assert len(part.boxes("VSS")) == 4
+
+
+@pytest.mark.parametrize("nets", [("C1", "C2"), ("C1", "C2", "VSS", "X")])
+def test_cap_pair_wrong_net_count_fails(canvas, nets):
+    with pytest.raises(DrawError, match="three nets"):
+        moscap.pair(canvas, 3.0, 3.0, nets)
+
+
+@pytest.mark.parametrize("nets", [("TOP",), ("TOP", "BOT", "X")])
+def test_moscap_wrong_net_count_fails(canvas, nets):
+    with pytest.raises(DrawError, match="two nets"):
+        moscap.draw(canvas, 3.0, 3.0, nets)
+
+
+# ============================================================================
+# Photodiode
+# ============================================================================
+
+def test_photodiode_island_under_its_markers(canvas):
+    part = photodiode.draw(canvas, 2.0, 1.5)
+    island = part.diffs[0][1]
+    assert part.diffs[0][0] == "diode"
+    assert (region(canvas, "diode") ^ dbu(island)).is_empty()
+    for layer, rule in (("nsdm", "sdm.diff_enclosure"), ("hvi", "hvi.diff_enclosure"),
+                        ("hvntm", "hvntm.diff_enclosure")):
+        grown = dbu(island).sized(draw.on_grid(tech.rule(rule)))
+        assert (region(canvas, layer) ^ grown).is_empty(), layer
+    assert region(canvas, "licon").count() == 1
+
+
+# the corner contact needs licon.5c on both sides and li.5 above it
+def test_photodiode_smallest_island_holds_its_contact(canvas):
+    photodiode.draw(canvas, 0.29, 0.37)
+
+
+@pytest.mark.parametrize("width, height, message", [
+    (0.285, 1.0, r"^width = 0\.285 um is below 0\.29"),
+    (1.0, 0.285, r"^height = 0\.285 um is below 0\.29"),
+    (1.0, 0.365, "cannot hold its contact"),
+    (1.0025, 1.0, r"^width = 1\.0025 um is off"),
+    (1.0, 1.0025, r"^height = 1\.0025 um is off"),
+])
+def test_photodiode_too_small_or_off_grid_fails(canvas, width, height, message):
+    with pytest.raises(DrawError, match=message):
+        photodiode.draw(canvas, width, height)
+
+
+@pytest.mark.parametrize("nets", [("PD",), ("PD", "VSS", "SUB")])
+def test_photodiode_wrong_net_count_fails(layout, nets):
+    with pytest.raises(DrawError, match="two nets"):
+        photodiode.cell(layout, "pd", 2.0, 1.5, nets)
+
+
+@pytest.mark.parametrize("area, perimeter, sides", [
+    (44.0, 27.0, (8.0, 5.5)),
+    (4.0, 8.0, (2.0, 2.0)),
+    (2.85, 20.57, (10.0, 0.285)),
+])
+def test_island_by_hand(area, perimeter, sides):
+    assert build.island(area, perimeter) == pytest.approx(sides)
+
+
+@pytest.mark.parametrize("area, perimeter, message", [
+    (44.0, 26.5, "no rectangle"),
+    (4.0, 7.99, "no rectangle"),
+    (44.0, 28.0, "off the"),
+    (0.0, 27.0, "no rectangle"),
+    (-44.0, 27.0, "no rectangle"),
+])
+def test_island_impossible_or_off_grid_fails(area, perimeter, message):
+    with pytest.raises(SchematicError, match=message):
+        build.island(area, perimeter)
 
 
 # ============================================================================
@@ -507,17 +737,25 @@ def test_builder_missing_subcircuit_fails(cells, tmp_path, name):
         build_into(tmp_path, name)
 
 
+# the photodiode has no width, its island is sized by area and perimeter
+GARBLED = {"prim_photodiode": (r"\barea=[0-9.]+", "area=abc")}
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_builder_garbled_width_fails(cells, tmp_path, name):
-    cells(name, r"\bw=[0-9.]+", "w=abc", pattern=True)
+    old, new = GARBLED.get(name, (r"\bw=[0-9.]+", "w=abc"))
+    cells(name, old, new, pattern=True)
     with pytest.raises(SchematicError, match="cannot read the number 'abc'"):
         build_into(tmp_path, name)
 
 
 BELOW_MINIMUM = {
     "prim_moscap":       ("w=3 ", "w=0.415 ", r"^w = 0\.415"),
+    "prim_cap_pair":     ("l=3 ", "l=0.495 ", r"^l = 0\.495"),
     "prim_switch_pair":  ("w=0.42 ", "w=0.415 ", r"^w = 0\.415"),
     "prim_sf_stack":     ("w=0.42 ", "w=0.415 ", r"^w = 0\.415"),
+    "prim_series_pair":  ("w=0.42 ", "w=0.415 ", r"^w = 0\.415"),
+    "prim_photodiode":   ("area=44 perim=27", "area=2.85 perim=20.57", r"^height = 0\.285"),
     "prim_fingers_n":    ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
     "prim_fingers_p":    ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
     "prim_guard_ring":   ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
@@ -561,6 +799,26 @@ def test_builder_below_minimum_fails(cells, tmp_path, name):
     ("prim_strap_split",  ".subckt prim_strap_split A1 A2 B1 B2",
                           ".subckt prim_strap_split A1 A2 B1 B2 B3",
                           DrawError, "split strap needs 4 nets"),
+    ("prim_cap_pair",     "XC1 VSS C1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3",
+                          "XC1 VSS C1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4",
+                          SchematicError, "XC1 and XC2 must be identical"),
+    ("prim_cap_pair",     "XC2 VSS C2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3",
+                          "XC2 VSS C2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4",
+                          SchematicError, "XC1 and XC2 must be identical"),
+    ("prim_cap_pair",     "XC2 ",       "XQ2 ",  SchematicError, "no device XC2"),
+    ("prim_series_pair",  "XS1 ",       "XQ1 ",  SchematicError, "no device XS1"),
+    ("prim_series_pair",  "XS2 ",       "XQ2 ",  SchematicError, "no device XS2"),
+    ("prim_series_pair",  ".subckt prim_series_pair X S1 N1 S2 N2 VSS",
+                          ".subckt prim_series_pair X S1 N1 S2 N2",
+                          SchematicError, "needs 6 ports"),
+    ("prim_photodiode",   "XD1 ",       "XD9 ",  SchematicError, "no device XD1"),
+    ("prim_photodiode",   "pw2nd_11v0", "pw2nd_05v5", SchematicError, "XD1 must be"),
+    ("prim_photodiode",   "XD1 VSS PD", "XD1 PD VSS", SchematicError, "from VSS to PD"),
+    ("prim_photodiode",   "perim=27",   "perim=20", SchematicError, "no rectangle"),
+    ("prim_photodiode",   "perim=27",   "perim=28", SchematicError, "off the 0.005 um grid"),
+    ("prim_photodiode",   ".subckt prim_photodiode PD VSS",
+                          ".subckt prim_photodiode PD VSS SUB",
+                          SchematicError, "needs 2 ports"),
 ])
 def test_builder_bad_schematic_fails(cells, tmp_path, name, old, new, error, message):
     cells(name, old, new)
@@ -572,14 +830,16 @@ def test_builder_bad_schematic_fails(cells, tmp_path, name, old, new, error, mes
 # Builder checks that are missing
 # ============================================================================
 
+@pytest.mark.parametrize("name", ["prim_moscap", "prim_cap_pair"])
 @pytest.mark.parametrize("model", [PFET, "nokit_nfet"])
-def test_moscap_builder_rejects_another_model(cells, tmp_path, model):
-    cells("prim_moscap", NFET, model)
+def test_moscap_builder_rejects_another_model(cells, tmp_path, name, model):
+    cells(name, NFET, model)
     with pytest.raises(ValueError):
-        build_into(tmp_path, "prim_moscap")
+        build_into(tmp_path, name)
 
 
-@pytest.mark.parametrize("name", ["prim_guard_ring", "prim_switch_pair", "prim_sf_stack"])
+@pytest.mark.parametrize("name", ["prim_guard_ring", "prim_switch_pair", "prim_sf_stack",
+                                  "prim_series_pair"])
 def test_nmos_builder_rejects_a_pmos(cells, tmp_path, name):
     cells(name, NFET, PFET)
     with pytest.raises(ValueError):

@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_tech.py   layer map, rules and device limits
 # ----------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import pytest
 
 from licop import draw, tech
@@ -71,6 +74,81 @@ def test_length_rules_are_on_grid(name):
 @pytest.mark.parametrize("name", sorted(tech.RULES))
 def test_rules_are_not_negative(name):
     assert tech.rule(name) >= 0
+
+
+# ============================================================================
+# Rule sources
+# ============================================================================
+
+# a kit rule name such as hvdifftap.14, diff/tap.3, nsd.10b or m1.6
+KIT_RULE = re.compile(r"\b[a-z][a-z0-9]*(?:/[a-z][a-z0-9]*)?\.\d+[a-z]?\b")
+ENTRY = re.compile(r'^\s*"([^"]+)":\s*[0-9.]+,\s*(#.*)?$')
+
+
+def rule_sources(text):
+    """Names of the RULES entries, and those that name no kit rule.
+
+    An entry names its rule in a comment on its own line, or is a derived
+    value whose comment block just above begins with "# derived" and names
+    the kit rules that it is worked out from.
+    """
+    lines = text.splitlines()
+    if "RULES = {" not in lines:
+        raise ValueError("no RULES table")
+    names, unsourced, block = [], [], []
+    for line in lines[lines.index("RULES = {") + 1:]:
+        stripped = line.strip()
+        if stripped == "}":
+            return names, unsourced
+        if not stripped:
+            block = []
+            continue
+        if stripped.startswith("#"):
+            block.append(stripped)
+            continue
+        match = ENTRY.match(line)
+        if not match:
+            raise ValueError(f"unparsed line in RULES: {line!r}")
+        name, comment = match.groups()
+        derived = block and block[0].startswith("# derived") and KIT_RULE.search(" ".join(block))
+        if not (comment and KIT_RULE.search(comment)) and not derived:
+            unsourced.append(name)
+        names.append(name)
+        block = []
+    raise ValueError("the RULES table is not closed")
+
+
+def test_every_rule_names_its_kit_rule():
+    names, unsourced = rule_sources(Path(tech.__file__).read_text())
+    assert names == list(tech.RULES)
+    assert unsourced == []
+
+
+@pytest.mark.parametrize("body, unsourced", [
+    ('    "a.b": 0.1,    # m1.6\n', []),
+    ('    "a.b": 0.1,\n', ["a.b"]),
+    ('    "a.b": 0.1,    # minimum width\n', ["a.b"]),
+    ('    # derived: half of licon.2\n    "a.b": 0.085,\n', []),
+    ('    # derived: half of licon.2\n    "a.b": 0.085,\n    "c.d": 0.1,\n', ["c.d"]),
+    ('    # derived: by hand\n    "a.b": 0.085,\n', ["a.b"]),
+    ('    # derived: half of licon.2\n\n    "a.b": 0.085,\n', ["a.b"]),
+    ('    # m1.6\n    "a.b": 0.1,\n', ["a.b"]),
+])
+def test_rule_sources_catch_an_entry_without_a_source(body, unsourced):
+    names, found = rule_sources("RULES = {\n" + body + "}\n")
+    assert found == unsourced
+    assert names == re.findall(r'"([^"]+)":', body)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('RULE = {\n    "a.b": 0.1,    # m1.6\n}\n', "no RULES table"),
+    ('RULES = {\n    "a.b": 0.1,    # m1.6\n', "not closed"),
+    ('RULES = {\n    "a.b": 0.1, "c.d": 0.2,    # m1.6\n}\n', "unparsed line"),
+    ('RULES = {\n    "a.b": rule("m1.6"),\n}\n', "unparsed line"),
+])
+def test_rule_sources_fail_on_a_garbled_table(text, message):
+    with pytest.raises(ValueError, match=message):
+        rule_sources(text)
 
 
 # ============================================================================

@@ -39,7 +39,7 @@ def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=Fal
     size = tech.rule("licon.size")
     side = tech.rule("licon.diff_enclosure_end")
     end = tech.rule("li.licon_enclosure_end")
-    if width < size + 2 * side or height < size + 2 * side + end:
+    if width < size + 2 * side - 1e-9 or height < size + 2 * side + end - 1e-9:
         raise DrawError(f"a {width} um by {height} um island cannot hold its contact")
     frame.box("licon", side, side + end, side + size, side + end + size)
     pad = frame.box("li", side, side, side + size, side + 2 * end + size)
