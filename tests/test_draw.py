@@ -295,7 +295,8 @@ def test_li_pin_labels_met1(canvas):
     assert met1 in drawn
 
 
-@pytest.mark.parametrize("space, count", [(0.5, 1), (0.7, 1), (0.705, 2), (1.0, 2)])
+# a space of exactly the rule value is legal and stays open
+@pytest.mark.parametrize("space, count", [(0.5, 1), (0.695, 1), (0.7, 2), (1.0, 2)])
 def test_close_gaps_at_the_gap(canvas, space, count):
     canvas.box("hvi", 0.0, 0.0, 1.0, 1.0)
     canvas.box("hvi", 1.0 + space, 0.0, 2.0 + space, 1.0)
@@ -304,6 +305,16 @@ def test_close_gaps_at_the_gap(canvas, space, count):
     assert region.count() == count
     if count == 1:
         assert region.area() == round((2.0 + space) * 1000) * 1000
+
+
+def test_close_gaps_leaves_no_sliver_where_edges_face_in_part(canvas):
+    # npc shapes 0.27 um apart that overlap only over 0.2 um of their length
+    canvas.box("npc", 0.0, 0.0, 1.0, 0.37)
+    canvas.box("npc", 0.8, 0.64, 2.0, 1.01)
+    canvas.close_gaps("npc", 0.27)
+    region = canvas.region("npc").merged()
+    assert region.count() == 2
+    assert region.width_check(draw.on_grid(0.27)).is_empty()
 
 
 def test_close_gaps_keeps_clear_of_keep_out(canvas):

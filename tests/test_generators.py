@@ -403,7 +403,10 @@ def test_matched_pair_refuses_unequal_sizes(layout, first, second, stacked):
 def test_stacked_switch_pair_joins_com_on_li(canvas):
     part = series_pair.switch_pair(canvas, SWITCH, SWITCH, SWITCH_NETS, stacked=True)
     upper, lower = (box for _, box in part.diffs)
-    assert upper[1] - lower[3] == pytest.approx(tech.rule("diff.space"))
+    # both gates end between the rows, so two endcaps and poly.2 set the gap
+    endcaps = 2 * tech.rule("poly.endcap") + tech.rule("poly.space")
+    assert upper[1] - lower[3] == pytest.approx(endcaps)
+    assert endcaps > tech.rule("diff.space")
     link = part.port("FD")
     assert link[1] <= lower[1] + 1e-9 and link[3] >= upper[3] - 1e-9
     assert (dbu(link) - region(canvas, "li")).is_empty()
