@@ -407,6 +407,7 @@ def test_stacked_switch_pair_joins_com_on_li(canvas):
     endcaps = 2 * tech.rule("poly.endcap") + tech.rule("poly.space")
     assert upper[1] - lower[3] == pytest.approx(endcaps)
     assert endcaps > tech.rule("diff.space")
+    assert region(canvas, "poly").space_check(draw.on_grid(tech.rule("poly.space"))).is_empty()
     link = part.port("FD")
     assert link[1] <= lower[1] + 1e-9 and link[3] >= upper[3] - 1e-9
     assert (dbu(link) - region(canvas, "li")).is_empty()
