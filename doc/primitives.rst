@@ -12,16 +12,81 @@ Layout primitive library
 The primitives are klayout.db generators for the 5 V devices of sky130A
 (nfet_g5v0d10v5 and pfet_g5v0d10v5). Each draws its diffusion along x with
 the gate fingers across it, contacts every source and drain strip on li, and
-joins the fingers of one device with a contacted poly bar. The implants, the
-thick-oxide marker and, for an NMOS, the HV tip implant are drawn around each
-diffusion and merged when the cell is written. Every NMOS cell carries a p+
-guard ring that is its only substrate tie, and the PMOS cell sits in an
-n-well tied by an n+ ring. Ports are labelled on met1 in the top cell.
+joins the fingers of one device with a contacted poly bar. The bar's licons
+sit 0.19 um from an n+ diffusion (licon.14) and 0.235 um from a p+ one
+(licon.9 and psdm.5a), and the bar is 0.27 um wide. The implants, the
+thick-oxide marker, the HV tip implant of an NMOS and the n-well of a PMOS
+are drawn around each diffusion, so a device is legal without a ring.
+
+Every device primitive has two forms. Drawn ring-less, it goes into a
+caller's canvas at an origin, mirrored left to right or top to bottom where
+asked, and returns a part: its ports (net, layer and box), its diffusion
+boxes and the extent of its poly and li. A block places one guard ring
+around any set of parts and routes their ports. Drawn alone, the same
+primitive sits in its own ring with every port on met1, which is the form
+that the primitives sign-off judges.
 
 Each generator takes its device sizes and port names from the cell's
 schematic in cells/, so a change to the schematic is followed by the layout.
 Input that cannot be drawn legally is refused with an error that names the
 parameter and the rule.
+
+1.1 Guard ring
+--------------
+
+The ring is a 0.17 um p+ tap, as wide as its licons, because licon.7 asks
+the tap's enclosure along the side only. It keeps 0.37 um from an n+
+diffusion (hvdifftap.15b), 0.185 um from the poly and li of a part, 0.45 um
+from a photodiode island and 0.17 um from a met1 port. Each side carries its
+tap alone, with licons and li, or up to met1, so that a block can cross a
+side on li or met1. A ring may be given by its centre line instead of its
+inner edge, so that abutted blocks share it. Such a ring keeps its cut rows
+half a space inside the abutment lines, and the cuts of abutted copies
+then either coincide or keep their spacing.
+
+1.2 Clean-up
+------------
+
+When a cell is written, its select implants, npc, HVI, HV tip implant and
+n-well are read through the whole hierarchy, and every space narrower than
+the layer's spacing rule is filled in the top cell. A space of exactly the
+rule value is left open. The fill keeps clear of the other select implant,
+of the p+ tap and diffusion (hvntm.6a) and, for the n-well, of the p+ tap
+(hvdifftap.20) and the n+ diffusion. Two primitives at the minimum
+diffusion spacing therefore leave no notch, whether they are instances or
+drawn into one canvas.
+
+1.3 Rules
+---------
+
+Every spacing that a generator uses is an entry of the rule table in
+licop/tech.py, with the kit rule it comes from. The entries that licop
+works out itself are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - value (um)
+     - source
+   * - mos.sd_length
+     - 0.29
+     - licon with 0.06 to each side (licon.11, and licon.5c at an end strip)
+   * - mos.bar_width
+     - 0.27
+     - licon with licon.8 above and below
+   * - ring.width
+     - 0.17
+     - licon.7, enclosure along the side only
+   * - ring.diff_space
+     - 0.37
+     - hvdifftap.15b, which with hvntm.3 keeps hvntm.6a
+   * - ring.extent_space
+     - 0.185
+     - licon.9 and psdm.5a, less licon.8
+   * - island to ring
+     - 0.45
+     - hvdifftap.25 across a 0.17 um shared ring
 
 2 Cells
 =======
@@ -41,27 +106,39 @@ matching LVS for every cell.
    * - prim_moscap
      - TOP BOT
      - one nfet_g5v0d10v5 3/3, source, drain and body on BOT
-     - 27.98
+     - 23.42
+   * - prim_cap_pair
+     - C1 C2 VSS
+     - two nfet_g5v0d10v5 3/3 capacitors, mirrored, in one ring
+     - 41.52
    * - prim_switch_pair
      - VDD RST FD TG PD VSS
      - two nfet_g5v0d10v5 0.42/6 sharing FD, mirrored
-     - 39.16
+     - 29.84
    * - prim_sf_stack
      - VDD FD X PC VSS
      - SF1 1.5/0.6 over the PC sink 0.42/2, sharing X
-     - 22.49
+     - 16.90
+   * - prim_series_pair
+     - X S1 N1 S2 N2 VSS
+     - M_S1 0.42/0.5 and M_S2 0.42/5, sharing N1
+     - 16.28
    * - prim_fingers_n
      - D G VSS
      - four nfet_g5v0d10v5 fingers 1/0.5 and two end dummies on VSS
-     - 25.18
+     - 18.70
    * - prim_fingers_p
      - D G VDD
      - four pfet_g5v0d10v5 fingers 1/0.5 and two end dummies on VDD
-     - 28.42
+     - 22.21
    * - prim_guard_ring
      - D G S VSS
      - one nfet_g5v0d10v5 1/0.5 inside its p+ ring
-     - 9.19
+     - 6.72
+   * - prim_photodiode
+     - PD VSS
+     - one diode_pw2nd_11v0, an n+ island of 8 um by 5.5 um
+     - 68.16
    * - prim_strap_split
      - A1 A2 B1 B2
      - two met1 segments 1 um by 15 um, 0.5 um apart
@@ -71,12 +148,73 @@ matching LVS for every cell.
      - the same segments bridged across the gap
      - 30.50
 
+The series pair replaces the fixed switch pair and source-follower stack.
+Its two devices may differ in size, and every terminal is a net of the
+caller's. Where the widths differ, the narrower device's bar is placed on
+the far side and its diffusion is stepped 0.075 um clear of the wider one
+(poly.4). The matched switch pair is its equal-size form and refuses
+unequal devices. A stacked form puts the two switches in two rows, mirrored
+about the line between them, 0.47 um apart so that their gate endcaps keep
+poly.2, with COM joined on li.
+
+The photodiode is an n+ island under nsdm, HVI, the HV tip implant and the
+diode marker (GDS 81/23), where Magic extracts it as
+sky130_fd_pr__diode_pw2nd_11v0 with its area and perimeter. Its size comes
+from the schematic's area and perim. It has one licon in a corner, so that
+li covers as little of it as possible.
+
 The body of each strap segment carries the met1 resistor marker (GDS 68/13),
 so Magic extracts it as sky130_fd_pr__res_generic_m1 between its end pads.
 The segment resistance is then part of the extracted netlist that the
 row-driver benches simulate.
 
-3 Drawing limits
+Every MOS device line in cells/ carries ad, as, pd and ps equal to the drawn
+diffusion, with a piece shared by two devices split between them.
+tests/test_junctions.py measures them from each built layout and compares
+every device of every cell. Magic splits a shared piece the same way, but
+where a device has both terminals on one net (a dummy finger, a MOS
+capacitor) it puts the whole net's diffusion on one terminal, so its
+extracted ad and as differ from the schematic there.
+
+3 Pixel floorplan
+=================
+
+licop.blocks.pixel places the pixel's devices, ring-less, in a band along
+the bottom of one shared ring, with the photodiode above them. The pitch
+rows of the pixel read the bounding box of every drawn layer, and the
+ring's HVI stands 0.265 um past the abutment line, so the abutment step is
+14.47 um for a 15 um box. Every n+ diffusion keeps 0.45 um from the ring, so
+that the diffusions of abutted pixels are 1.07 um apart across it
+(hvdifftap.25), which leaves 13.40 um of room for the band.
+
+The band has two rows. The lower holds C1 and C2 as a mirrored pair and the
+two source followers on one diffusion that shares VDD
+(PC-X-SF1-VDD-SF2-Y-SEL). The upper holds M_S1 and M_S2 over the
+capacitors and the RST and TG pair, stacked with TG next to the
+photodiode. The figures below are those of tests/test_pixel_plan.py with
+the first sizes of the plan, before any routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - box
+     - 15.00 um by 15.00 um
+   * - abutment step
+     - 14.47 um
+   * - room for the band
+     - 13.40 um
+   * - device band
+     - 13.25 um by 6.04 um
+   * - photodiode island
+     - 13.40 um by 7.35 um, 98.49 um2
+
+The floorplan and a 2 by 2 array of it had zero DRC errors in both decks in
+a throw-away signoff configuration (``signoff run --only drc``), which is
+not part of CI. The pixel's routing will take part of the photodiode area.
+
+4 Drawing limits
 ================
 
 The generators refuse the following inputs.
@@ -96,14 +234,18 @@ The generators refuse the following inputs.
      - nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_05v0_nvt, of the polarity the generator draws
    * - schematic nf and mult
      - 1 on every device line, one line per finger
+   * - matched pair, capacitor pair
+     - identical devices
    * - guard ring inside
      - at least 1 um in each direction
    * - finger count
      - even and at least 2, so both ends are sources
+   * - photodiode
+     - area and perimeter of a rectangle on the grid, at least 0.29 um by 0.37 um
    * - strap width and gap
      - at least 0.14 um (met1 width and spacing)
 
-4 Source-follower stack gain
+5 Source-follower stack gain
 ============================
 
 The sf_gain row holds SF1 over its PC sink to a gain of at least 0.80. The
@@ -136,7 +278,7 @@ At tt, 27 C the bench reads 0.8289 on the schematic, against 0.8289 from two
 separate operating points and 0.8292 from gm/(gm + gmbs + gds) of the
 operating point (tests/test_sfstack_bench.py).
 
-5 MOS capacitor
+6 MOS capacitor
 ===============
 
 The capacitance of prim_moscap's schematic was simulated by an ngspice AC run
