@@ -16,16 +16,6 @@ ORIGIN = (5.0, 3.0)
 FLIPS = [(False, False), (True, False), (False, True), (True, True)]
 
 
-@pytest.fixture
-def layout():
-    return draw.new_layout()
-
-
-@pytest.fixture
-def canvas(layout):
-    return draw.Canvas(layout, "block")
-
-
 def um(box):
     return tuple(round(value * draw.DBU, 6) for value in (box.left, box.bottom, box.right, box.top))
 

@@ -8,16 +8,6 @@ from licop import draw, tech
 from licop.draw import DrawError
 
 
-@pytest.fixture
-def layout():
-    return draw.new_layout()
-
-
-@pytest.fixture
-def canvas(layout):
-    return draw.Canvas(layout, "top")
-
-
 def shapes(canvas, layer):
     index = canvas.layer(layer)
     return [shape.bbox() for shape in canvas.cell.shapes(index).each()]

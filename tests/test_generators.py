@@ -20,16 +20,6 @@ CELLS = schematic.CELLS
 NAMES = sorted(build.BUILDERS)
 
 
-@pytest.fixture
-def layout():
-    return draw.new_layout()
-
-
-@pytest.fixture
-def canvas(layout):
-    return draw.Canvas(layout, "top")
-
-
 def region(canvas, layer):
     return db.Region(canvas.cell.begin_shapes_rec(canvas.layer(layer))).merged()
 

@@ -9,7 +9,7 @@ from licop.primitives import guard_ring, mos
 
 MOS_CELLS = [name for name in sorted(build.BUILDERS) if junctions.schematic_devices(name)]
 
-# one 0.42 um source or drain strip, by hand
+# one 0.42 um source or drain strip, from its sides
 STRIP_AREA = 0.42 * 0.29
 STRIP_PERIMETER = 2 * (0.42 + 0.29)
 

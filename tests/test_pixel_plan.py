@@ -13,11 +13,6 @@ LIMIT = 15.0
 
 
 @pytest.fixture
-def canvas():
-    return draw.Canvas(draw.new_layout(), "plan")
-
-
-@pytest.fixture
 def plan(canvas):
     found = pixel.floorplan(canvas, pixel.arch_sizes(), LIMIT)
     build.clean(canvas)

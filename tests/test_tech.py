@@ -130,7 +130,7 @@ def test_every_rule_names_its_kit_rule():
     ('    "a.b": 0.1,    # minimum width\n', ["a.b"]),
     ('    # derived: half of licon.2\n    "a.b": 0.085,\n', []),
     ('    # derived: half of licon.2\n    "a.b": 0.085,\n    "c.d": 0.1,\n', ["c.d"]),
-    ('    # derived: by hand\n    "a.b": 0.085,\n', ["a.b"]),
+    ('    # derived: from the drawing\n    "a.b": 0.085,\n', ["a.b"]),
     ('    # derived: half of licon.2\n\n    "a.b": 0.085,\n', ["a.b"]),
     ('    # m1.6\n    "a.b": 0.1,\n', ["a.b"]),
 ])
