@@ -73,7 +73,16 @@ def test_cell_box_is_the_limit(plan):
 def test_band_fits_the_room(plan):
     _, found = plan
     assert found.band.width <= pixel.device_room(LIMIT) + 1e-9
-    assert found.band.width == pytest.approx(13.25)
+
+    # hand calculation: M_S1 and M_S2 (three strips, 0.5 and 5 um gates),
+    # 0.3 um, then one switch of the stacked pair (two strips, a 6 um gate)
+    strip, bar, endcap = 0.29, 0.14 + 0.27, 0.13
+    assert found.band.width == pytest.approx((3 * strip + 5.5) + 0.3 + (2 * strip + 6))
+    # capacitors (endcap, 3 um, bar), the row space, then the stacked pair
+    # (bar, 0.42 um, two endcaps and poly.2, 0.42 um, bar)
+    lower = endcap + 3 + bar
+    upper = bar + 0.42 + (2 * endcap + 0.21) + 0.42 + bar
+    assert found.band.height == pytest.approx(lower + 0.37 + upper)
     assert found.band.height == pytest.approx(6.04)
 
 
@@ -90,8 +99,16 @@ def test_photodiode_area(plan):
     _, found = plan
     x1, y1, x2, y2 = found.photodiode.diffs[0][1]
     area = (x2 - x1) * (y2 - y1)
-    # 13.4 um by 7.35 um above the band
-    assert area == pytest.approx(98.49)
+
+    # hand calculation: 0.45 um inside the ring on three sides, and above
+    # the band by TG's bar licon spacing (0.19 um less licon.8)
+    ring_inner = 0.085
+    band_bottom = ring_inner + (0.45 - 0.13)
+    bottom = band_bottom + 6.04 + (0.19 - 0.05)
+    top = 14.47 - ring_inner - 0.45
+    width = 14.47 - 2 * ring_inner - 2 * 0.45
+    assert (x2 - x1, y2 - y1) == pytest.approx((width, top - bottom))
+    assert area == pytest.approx(13.4 * 7.35)
     assert area >= 40
 
 
