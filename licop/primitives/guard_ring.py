@@ -74,7 +74,7 @@ def around(parts, kind="p", metal=()):
         for box in part.wells if kind == "p" else []:
             keep.append((box, tech.rule("nwell.ptap_space")))
     if not keep:
-        raise DrawError("the parts hold no diffusion to enclose")
+        raise DrawError("the parts hold no diffusion, extent or well to enclose")
     keep += [(box, met1_space()) for box in metal]
     x1 = min(box[0] - space for box, space in keep)
     y1 = min(box[1] - space for box, space in keep)
