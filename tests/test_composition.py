@@ -392,3 +392,22 @@ def test_label_needs_a_met1_side(canvas):
     guard_ring.draw(canvas, (0.0, 0.0, 2.0, 2.0), net="VSS", sides={**no_met1, "left": "met1"})
     texts = [shape.text.string for shape in canvas.cell.shapes(canvas.layer("met1_label")).each()]
     assert texts == ["VSS"]
+
+
+# either order of widths, and equal widths
+@pytest.mark.parametrize("first, second", [
+    ((NFET, 1.5, 0.6), (NFET, 0.42, 2.0)),
+    ((NFET, 0.42, 2.0), (NFET, 1.5, 0.6)),
+    ((NFET, 0.42, 0.5), (NFET, 0.42, 5.0)),
+])
+def test_series_pair_length_is_the_drawn_diffusion(canvas, first, second):
+    part = series_pair.draw(canvas, first, second)
+    left = min(box[0] for _, box in part.diffs)
+    right = max(box[2] for _, box in part.diffs)
+    assert series_pair.length(first, second) == pytest.approx(right - left)
+
+
+def test_series_pair_length_by_hand():
+    # three 0.29 um strips, gates of 0.6 and 2 um, the 0.075 um jog (poly.4)
+    assert series_pair.length((NFET, 1.5, 0.6), (NFET, 0.42, 2.0)) == pytest.approx(
+        3 * 0.29 + 0.6 + 2.0 + 0.075)

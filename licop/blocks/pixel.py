@@ -110,9 +110,7 @@ def device_band(canvas, sizes, x=0.0, y=0.0):
     cap_drop = tech.rule("poly.endcap")
     parts["C"] = moscap.pair(frame, w, l, ("N1", "N2", "VSS"), model, 0.0, cap_drop)
     stack_left = _beside(parts["C"])
-    sf1_length = 2 * mos.SD + sizes["SF1"][2] + sizes["PC"][2] + mos.SD \
-        + series_pair.jog(False)
-    vdd_x = round(stack_left + sf1_length - mos.SD, 6)
+    vdd_x = round(stack_left + series_pair.length(sizes["SF1"], sizes["PC"]) - mos.SD, 6)
     drop = round(mos.bar_gap("n") + mos.BAR, 6)
     parts["SF1"] = series_pair.draw(frame, sizes["SF1"], sizes["PC"],
                                     ("VDD", "FD", "X", "PC", "VSS"),

@@ -42,6 +42,29 @@ def _check(first, second, nets):
         mos.require_type(size[0], "n", f"series pair {role} device")
 
 
+def _sides(first, second, gate_sides):
+    if gate_sides is None:
+        gate_sides = ["top", "top"]
+        if first[1] != second[1]:
+            gate_sides[0 if first[1] < second[1] else 1] = "bottom"
+    if len(gate_sides) != 2 or any(side not in ("top", "bottom") for side in gate_sides):
+        raise DrawError(f"gate_sides = {gate_sides!r} must be two of 'top' and 'bottom'")
+    return gate_sides
+
+
+def _step(first, second, gate_sides):
+    if first[1] == second[1]:
+        return 0.0
+    narrow = 0 if first[1] < second[1] else 1
+    return jog(gate_sides[narrow] == "top")
+
+
+def length(first, second, gate_sides=None):
+    """Length along x of the pair's joined diffusion."""
+    gate_sides = _sides(first, second, gate_sides)
+    return round(3 * mos.SD + first[2] + second[2] + _step(first, second, gate_sides), 6)
+
+
 def draw(canvas, first, second, nets=("A", "GA", "COM", "GB", "B"), x=0.0, y=0.0,
          flip_x=False, flip_y=False, gate_sides=None):
     """Draw the pair with both diffusions' lower edges on y and the first's left
@@ -52,16 +75,10 @@ def draw(canvas, first, second, nets=("A", "GA", "COM", "GB", "B"), x=0.0, y=0.0
     stays clear of the wider diffusion. Every port is on li.
     """
     _check(first, second, nets)
-    if gate_sides is None:
-        gate_sides = ["top", "top"]
-        if first[1] != second[1]:
-            gate_sides[0 if first[1] < second[1] else 1] = "bottom"
-    if any(side not in ("top", "bottom") for side in gate_sides) or len(gate_sides) != 2:
-        raise DrawError(f"gate_sides = {gate_sides!r} must be two of 'top' and 'bottom'")
-    narrow = 0 if first[1] < second[1] else 1
+    gate_sides = _sides(first, second, gate_sides)
     frame = canvas.at(x, y, flip_x, flip_y)
     left = mos.draw(frame, *first, gate_side=gate_sides[0])
-    step = 0.0 if first[1] == second[1] else jog(gate_sides[narrow] == "top")
+    step = _step(first, second, gate_sides)
     right = mos.draw(frame, *second, x=round(left.diff[2] - mos.SD + step, 6),
                      gate_side=gate_sides[1], skip=(0,))
 
