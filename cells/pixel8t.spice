@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* pixel8t.spice   8T voltage-domain global-shutter pixel
+* ----------------------------------------------------------------------------
+.subckt pixel8t RST TG PC S1 S2 SEL COL VDD VSS PD
+
+* ============================================================================
+* Photodiode, reset and transfer
+* ============================================================================
+XD1   VSS  PD   sky130_fd_pr__diode_pw2nd_11v0 area=90 perim=40
+XRST  VDD  RST  FD   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1
++ ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XTG   FD   TG   PD   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1
++ ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+
+* ============================================================================
+* First follower and its sink
+* ============================================================================
+XSF1  VDD  FD   X    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.6 nf=1
++ ad=0.2175 as=0.23325 pd=1.79 ps=1.865
+XPC   X    PC   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1
++ ad=0.23325 as=0.1218 pd=1.865 ps=1.42
+
+* ============================================================================
+* Sample switches and storage
+* ============================================================================
+XS1   X    S1   N1   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XS2   N1   S2   N2   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5 nf=1
++ ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XC1   VSS  N1   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC2   VSS  N2   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ============================================================================
+* Second follower and row select
+* ============================================================================
+XSF2  VDD  N2   Y    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.6 nf=1
++ ad=0.2175 as=0.19 pd=1.79 ps=1.6
+XSEL  Y    SEL  COL  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.19 as=0.29 pd=1.6 ps=2.58
+.ends
