@@ -6,11 +6,12 @@
 * ============================================================================
 * Photodiode, reset and transfer
 * ============================================================================
-XD1   VSS  PD   sky130_fd_pr__diode_pw2nd_11v0 area=90 perim=40
+XD1   VSS  PD   sky130_fd_pr__diode_pw2nd_11v0 area=98.49 perim=41.5
+* stacked in two rows, so each has its own FD strip
 XRST  VDD  RST  FD   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1
-+ ad=0.1218 as=0.0609 pd=1.42 ps=0.71
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTG   FD   TG   PD   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1
-+ ad=0.0609 as=0.1218 pd=0.71 ps=1.42
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ============================================================================
 * First follower and its sink
@@ -36,7 +37,7 @@ XC2   VSS  N2   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3 l=3 nf=1
 * Second follower and row select
 * ============================================================================
 XSF2  VDD  N2   Y    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.6 nf=1
-+ ad=0.2175 as=0.19 pd=1.79 ps=1.6
++ ad=0.2175 as=0.255 pd=1.79 ps=1.865
 XSEL  Y    SEL  COL  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.19 as=0.29 pd=1.6 ps=2.58
++ ad=0.255 as=0.29 pd=1.865 ps=2.58
 .ends

@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from licop import draw, schematic, tech
+from licop.blocks import pixel
 from licop.primitives import fingers, guard_ring, moscap, photodiode, series_pair, strap
 
 # gap between the strap chains of two rail groups
@@ -136,6 +137,25 @@ def build_strap(layout, name):
                        joined=len(cell.ports) == 3, nets=tuple(cell.ports))
 
 
+# pixel roles and their schematic devices
+PIXEL_DEVICES = {"RST": "XRST", "TG": "XTG", "SF1": "XSF1", "PC": "XPC", "S1": "XS1",
+                 "S2": "XS2", "SF2": "XSF2", "SEL": "XSEL", "C1": "XC1", "C2": "XC2"}
+
+
+def build_pixel(layout, name):
+    cell = schematic.load(name)
+    ports = _ports(cell, len(pixel.PORTS))
+    sizes = {role: _size(cell.device(device)) for role, device in PIXEL_DEVICES.items()}
+    diode = cell.device("XD1")
+    if diode.model != photodiode.DEVICE:
+        raise schematic.SchematicError(f"{name}: XD1 must be {photodiode.DEVICE}, "
+                                       f"got {diode.model}")
+    if diode.nodes != [ports[pixel.PORTS.index("VSS")], ports[pixel.PORTS.index("PD")]]:
+        raise schematic.SchematicError(f"{name}: XD1 must run from VSS to PD")
+    return pixel.pixel(layout, name, sizes, island(diode.size("area"), diode.size("perim")),
+                       ports=ports)
+
+
 BUILDERS = {
     "prim_moscap":       build_moscap,
     "prim_cap_pair":     build_cap_pair,
@@ -148,6 +168,7 @@ BUILDERS = {
     "prim_guard_ring":   build_guard_ring,
     "prim_strap_split":  build_strap,
     "prim_strap_joined": build_strap,
+    "pixel8t":           build_pixel,
 }
 
 

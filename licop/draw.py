@@ -275,3 +275,64 @@ def li_pin(canvas, net, box):
     met1 = li_to_met1(canvas, *box)
     canvas.pin("met1", net, *met1)
     return met1
+
+
+# cut, metal: enclosure on two opposite sides, and on the other two
+ENCLOSURES = {
+    ("mcon", "met1"): ("met1.mcon_enclosure", "met1.mcon_enclosure_end"),
+    ("via", "met1"):  ("met1.via_enclosure", "met1.via_enclosure_end"),
+    ("via", "met2"):  ("met2.via_enclosure", "met2.via_enclosure_end"),
+}
+MIN_AREA = {"met1": "met1.min_area", "met2": "met2.min_area"}
+
+
+def _pad(canvas, metal, cut_box, side, end, along_x):
+    x1, y1, x2, y2 = cut_box
+    box = ([x1 - end, y1 - side, x2 + end, y2 + side] if along_x
+           else [x1 - side, y1 - end, x2 + side, y2 + end])
+    short = tech.rule(MIN_AREA[metal]) - (box[2] - box[0]) * (box[3] - box[1])
+    if short > 1e-9:
+        axis = 0 if along_x else 1
+        grow = snap_up(short / (box[3 - axis] - box[1 - axis]) / 2)
+        box[axis] -= grow
+        box[axis + 2] += grow
+    return canvas.box(metal, *box)
+
+
+def stack(canvas, x, y, lower, upper, along="x", top_along=None):
+    """One cut per level from lower up to upper, centred on (x, y).
+
+    Each metal pad takes its end enclosure along the axis given (the pad on
+    upper along top_along where given) and grows to its minimum area.
+    Returns the pad on upper.
+    """
+    levels = tech.METALS[tech.METALS.index(lower):tech.METALS.index(upper) + 1]
+    if len(levels) < 2:
+        raise DrawError(f"no cut between {lower} and {upper}")
+    pad = None
+    for below, above in zip(levels, levels[1:]):
+        cut = tech.CUTS[below]
+        half = tech.rule(f"{cut}.size") / 2
+        cut_box = canvas.box(cut, x - half, y - half, x + half, y + half)
+        if below != "li":
+            side, end = ENCLOSURES[(cut, below)]
+            _pad(canvas, below, cut_box, tech.rule(side), tech.rule(end), along == "x")
+        side, end = ENCLOSURES[(cut, above)]
+        axis = top_along if above == upper and top_along else along
+        pad = _pad(canvas, above, cut_box, tech.rule(side), tech.rule(end), axis == "x")
+    return pad
+
+
+def wire(canvas, layer, points, width):
+    """A Manhattan wire through points, width wide, its ends half a width past
+    the first and last point; returns the boxes."""
+    if len(points) < 2:
+        raise DrawError("a wire needs at least two points")
+    half = width / 2
+    boxes = []
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise DrawError(f"wire segment ({x1}, {y1}) to ({x2}, {y2}) is not Manhattan")
+        boxes.append(canvas.box(layer, min(x1, x2) - half, min(y1, y2) - half,
+                                max(x1, x2) + half, max(y1, y2) + half))
+    return boxes

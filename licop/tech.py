@@ -114,6 +114,7 @@ RULES = {
     "met2.space":               0.14,    # m2.2
     "met2.via_enclosure":       0.055,   # m2.4
     "met2.via_enclosure_end":   0.085,   # m2.5
+    "met2.min_area":            0.0676,  # m2.6
     # implants and wells
     "sdm.diff_enclosure":       0.125,   # nsd/psd.5a
     "sdm.width":                0.38,    # nsd/psd.1

@@ -17,7 +17,8 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
 
 CELLS = schematic.CELLS
-NAMES = sorted(build.BUILDERS)
+# primitives only; the pixel has its own tests
+NAMES = sorted(name for name in build.BUILDERS if name.startswith("prim_"))
 
 
 def region(canvas, layer):

@@ -15,14 +15,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from licop import tech
-from licop.draw import DrawError, snap_down, snap_up
+from licop.draw import Canvas, DrawError, li_pin, snap, snap_down, snap_up, stack, wire
 from licop.primitives import guard_ring, moscap, mos, photodiode, series_pair
 from licop.primitives.part import Part, union
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIMITS = ROOT / "signoff" / "pixel.limits.toml"
 
-ROLES = ("RST", "TG", "SF1", "PC", "S1", "S2", "SF2", "SEL", "C")
+ROLES = ("RST", "TG", "SF1", "PC", "S1", "S2", "SF2", "SEL", "C1", "C2")
+
+# port order of the schematic; the labels take the schematic's own names
+PORTS = ("RST", "TG", "PC", "S1", "S2", "SEL", "COL", "VDD", "VSS", "PD")
 
 
 def row_space():
@@ -106,9 +109,12 @@ def device_band(canvas, sizes, x=0.0, y=0.0):
     parts = {}
 
     # lower row: capacitors, then the follower stacks sharing VDD
-    model, w, l = sizes["C"]
+    model, w, l = sizes["C1"]
+    if sizes["C2"][0] != model:
+        raise DrawError("C1 and C2 must be the same device")
     cap_drop = tech.rule("poly.endcap")
-    parts["C"] = moscap.pair(frame, w, l, ("N1", "N2", "VSS"), model, 0.0, cap_drop)
+    parts["C"] = moscap.pair(frame, w, l, ("N1", "N2", "VSS"), model, 0.0, cap_drop,
+                             second=sizes["C2"][1:])
     stack_left = _beside(parts["C"])
     vdd_x = round(stack_left + series_pair.length(sizes["SF1"], sizes["PC"]) - mos.SD, 6)
     drop = round(mos.bar_gap("n") + mos.BAR, 6)
@@ -145,17 +151,32 @@ def device_band(canvas, sizes, x=0.0, y=0.0):
 
 @dataclass
 class Floorplan:
+    pitch: float
     ring: object
     band: Band
     photodiode: Part
+    room: tuple
 
 
-def floorplan(canvas, sizes, limit=None):
+def _pd_column(band):
+    """li column from TG's PD strip up to the photodiode, left of TG's bar."""
+    strip = band.parts["RST"].port("PD")
+    bar = band.parts["RST"].port("TG")
+    right = round(bar[0] - tech.rule("li.space"), 6)
+    return (round(right - tech.rule("li.width"), 6), strip[3], right)
+
+
+def floorplan(canvas, sizes, limit=None, diode=None, ground="VSS"):
     """Shared ring on the abutment line, the device band above its bottom side
-    and the photodiode in the rest, all unrouted."""
+    and the photodiode in the rest.
+
+    diode is the photodiode's (width, height); by default it fills the room.
+    """
     limit = limit if limit is not None else min(box_limit())
     pitch = step(limit)
-    ring = guard_ring.draw(canvas, centre=(0.0, 0.0, pitch, pitch), net="VSS")
+    # the top and bottom sides carry no met1, so column lines cross them
+    ring = guard_ring.draw(canvas, centre=(0.0, 0.0, pitch, pitch), net=ground,
+                           sides={"bottom": "li", "top": "li"})
     inner = ring.inner
     space = guard_ring.diode_space()
 
@@ -173,20 +194,191 @@ def floorplan(canvas, sizes, limit=None):
                          - tech.rule("licon.poly_enclosure"),
                          tg_top + tech.rule("diff.space")))
     left, right, top = inner[0] + space, inner[2] - space, inner[3] - space
+    room = (round(left, 6), bottom, round(right, 6), round(top, 6))
     if top - bottom < tech.rule("diff.width"):
         raise DrawError("the device band leaves no room for the photodiode")
-    diode = photodiode.draw(canvas, round(right - left, 6), round(top - bottom, 6), "PD",
-                            round(left, 6), bottom)
-    return Floorplan(ring, band, diode)
+    width, height = diode if diode is not None else (room[2] - room[0], room[3] - room[1])
+    width, height = round(width, 6), round(height, 6)
+    if width > room[2] - room[0] + 1e-9 or height > room[3] - room[1] + 1e-9:
+        raise DrawError(f"a {width} um by {height} um photodiode does not fit in the "
+                        f"{room[2] - room[0]:.3f} um by {room[3] - room[1]:.3f} um left")
+    contact = round(_pd_column(band)[0] - room[0], 6)
+    found = photodiode.draw(canvas, width, height, "PD", room[0], bottom, contact=contact)
+    return Floorplan(pitch, ring, band, found, room)
+
+
+# ============================================================================
+# Routing
+# ============================================================================
+
+def _mid(low, high):
+    return snap((low + high) / 2)
+
+
+def _line_width():
+    """Row lines as wide as a via's met2 pad across them."""
+    return round(tech.rule("via.size") + 2 * tech.rule("met2.via_enclosure"), 6)
+
+
+def _row_line(canvas, pitch, net, y):
+    half = _line_width() / 2
+    box = canvas.box("met2", 0.0, y - half, pitch, y + half)
+    canvas.pin("met2", net, *box)
+    return box
+
+
+def route(canvas, plan, names=None):
+    """Wire the band, the photodiode and the ring, and draw the row and column lines.
+
+    Row lines run on met2 across the band and column lines on met1, both
+    edge to edge, so abutted pixels join them. The photodiode stays clear
+    of metal.
+    """
+    names = names or {port: port for port in PORTS}
+    parts = plan.band.parts
+    caps, sf1, sf2, switches, pair = (parts[role] for role in ("C", "SF1", "SF2", "S1", "RST"))
+    pitch = plan.pitch
+    li_width, li_space = tech.rule("li.width"), tech.rule("li.space")
+    line = _line_width()
+    line_space = round(line + tech.rule("met2.space"), 6)
+    # met1 jumpers as wide as the pads that they join, so no notch is left
+    jumper = round(tech.rule("via.size") + 2 * tech.rule("met1.via_enclosure"), 6)
+    strap = round(tech.rule("mcon.size") + 2 * tech.rule("met1.mcon_enclosure"), 6)
+
+    # substrate: capacitor strips onto the ring, PC's source onto the nearest strip
+    strips = caps.boxes("VSS")
+    for strip in strips:
+        guard_ring.connect_down(canvas, plan.ring, strip)
+    source = sf1.port("VSS")
+    nearest = max(strips, key=lambda box: box[2])
+    canvas.box("li", nearest[0], source[3] - li_width, source[2], source[3])
+
+    # storage nodes on li
+    n1, n2 = switches.port("N1"), switches.port("N2")
+    canvas.box("li", n1[0], caps.port("N1")[1], n1[2], n1[1])
+    gate = caps.port("N2")
+    canvas.box("li", n2[0], gate[1], n2[2], n2[1])
+    follower = sf2.port("N2")
+    track = canvas.box("li", n2[0], gate[3], follower[2], gate[3] + li_width)
+    if track[3] + li_space > pair.port("RST")[1] + 1e-9:
+        raise DrawError("no li track for N2 under the RST bar")
+    canvas.box("li", follower[2] - li_width, follower[1], follower[2], track[3])
+    canvas.label("li_label", "N1", *_centre(n1))
+    canvas.label("li_label", "N2", *_centre(n2))
+
+    # photodiode onto TG's source
+    column = _pd_column(plan.band)
+    pad = plan.photodiode.port("PD")
+    canvas.box("li", column[0], column[1] - li_width, pair.port("PD")[2], column[1])
+    canvas.box("li", column[0], column[1] - li_width, column[2], pad[1] + li_width)
+    li_pin(canvas, names["PD"], (column[0], column[1], column[2], pad[1]))
+
+    # row lines: PC and SEL under the followers, RST, S2, S1 and TG over the switches
+    pc, sel = sf1.port("PC"), sf2.port("SEL")
+    y_pc = _mid(pc[1], pc[3])
+    y_sel = round(y_pc + line_space, 6)
+    y_vdd = round(y_sel + line_space, 6)
+    y_rst = _mid(pair.port("RST")[1], pair.port("RST")[3])
+    y_s2 = round(y_rst + line_space, 6)
+    s1, s2, tg = switches.port("S1"), switches.port("S2"), pair.port("TG")
+    y_s1 = _mid(s1[1], s1[3])
+    y_tg = _mid(tg[1], tg[3])
+    if y_s1 - y_s2 < line_space - 1e-9:
+        raise DrawError("the S1 and S2 lines overlap")
+    for net, y in (("PC", y_pc), ("SEL", y_sel), ("VDD", y_vdd), ("RST", y_rst),
+                   ("S2", y_s2), ("S1", y_s1), ("TG", y_tg)):
+        _row_line(canvas, pitch, names[net], y)
+
+    stack(canvas, _mid(pc[0], pc[2]), y_pc, "li", "met2")
+    x = _mid(sel[0], sel[2])
+    stack(canvas, x, y_pc, "li", "met1", along="y")
+    wire(canvas, "met1", [(x, y_pc), (x, y_sel)], jumper)
+    stack(canvas, x, y_sel, "met1", "met2", along="y", top_along="x")
+    stack(canvas, _mid(*pair.port("RST")[0::2]), y_rst, "li", "met2")
+    x = _mid(s2[0], s2[2])
+    stack(canvas, x, y_s1, "li", "met1", along="y")
+    wire(canvas, "met1", [(x, y_s1), (x, y_s2)], jumper)
+    stack(canvas, x, y_s2, "met1", "met2", along="y", top_along="x")
+    stack(canvas, _mid(s1[0], s1[2]), y_s1, "li", "met2", along="y", top_along="x")
+    stack(canvas, _mid(tg[0], tg[2]), y_tg, "li", "met2")
+
+    # VDD: the followers' shared strip, and RST's drain down to the line
+    supply = sf1.port("VDD")
+    stack(canvas, _mid(supply[0], supply[2]), y_vdd, "li", "met2", along="y", top_along="x")
+    drain = pair.port("VDD")
+    x, y = _centre(drain)
+    stack(canvas, x, y, "li", "met1", along="y")
+    wire(canvas, "met1", [(x, y), (x, y_vdd)], jumper)
+    stack(canvas, x, y_vdd, "met1", "met2", along="y", top_along="x")
+
+    # X: met2 between the rows, from M_S1's drain to the SF1 and PC strip
+    y_x = _mid(y_vdd, y_rst)
+    start, end = switches.port("X"), sf1.port("X")
+    x_start, y_start = _centre(start)
+    x_end = _mid(end[0], end[2])
+    y_end = snap(end[3] - tech.rule("mcon.size") / 2 - tech.rule("met1.mcon_enclosure_end"))
+    stack(canvas, x_start, y_start, "li", "met1", along="y")
+    wire(canvas, "met1", [(x_start, y_start), (x_start, y_x)], jumper)
+    stack(canvas, x_end, y_end, "li", "met1", along="y")
+    wire(canvas, "met1", [(x_end, y_end), (x_end, y_x)], jumper)
+    stack(canvas, x_start, y_x, "met1", "met2", along="y", top_along="x")
+    stack(canvas, x_end, y_x, "met1", "met2", along="y", top_along="x")
+    wire(canvas, "met2", [(x_start, y_x), (x_end, y_x)], line)
+    canvas.label("met2_label", "X", _mid(x_start, x_end), y_x)
+
+    # FD: SF1's gate over to the switch pair's shared strip
+    gate, shared = sf1.port("FD"), pair.port("FD")
+    x_gate, y_gate = _centre(gate)
+    x_shared = _mid(shared[0], shared[2])
+    y_shared = snap(shared[1] + tech.rule("mcon.size") / 2 + tech.rule("met1.mcon_enclosure_end"))
+    stack(canvas, x_gate, y_gate, "li", "met1", along="y")
+    stack(canvas, x_shared, y_shared, "li", "met1", along="y")
+    wire(canvas, "met1", [(x_gate, y_gate), (x_gate, y_x), (x_shared, y_x),
+                          (x_shared, y_shared)], strap)
+    canvas.label("met1_label", "FD", _mid(x_gate, x_shared), y_x)
+
+    # COL: met1 line inside the ring's right side, fed from SEL's source
+    column_width = 2 * tech.rule("met1.width")
+    x_col = round(plan.ring.centre[2] - tech.rule("licon.size") / 2
+                  - tech.rule("met1.mcon_enclosure") - tech.rule("met1.space")
+                  - column_width / 2, 6)
+    x_col = snap_down(x_col)
+    col = canvas.box("met1", x_col - column_width / 2, 0.0, x_col + column_width / 2, pitch)
+    canvas.pin("met1", names["COL"], *col)
+    source = sf2.port("COL")
+    x = _mid(source[0], source[2])
+    y = snap(source[3] - tech.rule("mcon.size") / 2)
+    stack(canvas, x, y, "li", "met1")
+    wire(canvas, "met1", [(x, y), (x_col, y)], strap)
+
+
+def _centre(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+
+
+# ============================================================================
+# Cell
+# ============================================================================
+
+def pixel(layout, name, sizes, diode, limit=None, ports=PORTS):
+    """The routed pixel; sizes as for device_band, diode (width, height),
+    ports the schematic's names in the order of PORTS."""
+    if len(ports) != len(PORTS):
+        raise DrawError(f"the pixel has {len(PORTS)} ports ({' '.join(PORTS)}), got {len(ports)}")
+    names = dict(zip(PORTS, ports))
+    canvas = Canvas(layout, name)
+    plan = floorplan(canvas, sizes, limit, diode, names["VSS"])
+    route(canvas, plan, names)
+    return canvas
 
 
 def arch_sizes():
-    """First sizes of the plan's pixel table, until the pixel's schematic holds them."""
+    """First sizes of the plan's pixel table."""
     nfet = "sky130_fd_pr__nfet_g5v0d10v5"
     return {
         "RST": (nfet, 0.42, 6.0), "TG": (nfet, 0.42, 6.0),
         "SF1": (nfet, 1.5, 0.6), "PC": (nfet, 0.42, 2.0),
         "S1": (nfet, 0.42, 0.5), "S2": (nfet, 0.42, 5.0),
         "SF2": (nfet, 1.5, 0.6), "SEL": (nfet, 1.0, 0.5),
-        "C": (nfet, 3.0, 3.0),
+        "C1": (nfet, 3.0, 3.0), "C2": (nfet, 3.0, 3.0),
     }

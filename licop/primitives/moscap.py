@@ -27,18 +27,20 @@ def draw(canvas, w, l, nets=("TOP", "BOT"), device=DEVICE, x=0.0, y=0.0, flip_x=
     return part.exported(frame)
 
 
-def pair(canvas, w, l, nets=("C1", "C2", "BOT"), device=DEVICE, x=0.0, y=0.0):
-    """Two identical capacitors mirrored about the line between them.
+def pair(canvas, w, l, nets=("C1", "C2", "BOT"), device=DEVICE, x=0.0, y=0.0, second=None):
+    """Two capacitors mirrored about the line between them.
 
     The first sits with its diffusion's lower-left corner at (x, y), the
-    second is its mirror image at the minimum diffusion spacing.
+    second is its mirror image at the minimum diffusion spacing. second is
+    the (w, l) of the second where it differs from the first.
     """
     if len(nets) != 3:
         raise DrawError(f"a capacitor pair needs three nets (C1, C2, bottom), got {nets!r}")
     first_top, second_top, bottom = nets
     left = draw(canvas, w, l, (first_top, bottom), device, x, y)
     mirror = round(2 * left.diffs[0][1][2] + tech.rule("diff.space"), 6)
-    right = draw(canvas, w, l, (second_top, bottom), device, mirror - x, y, flip_x=True)
+    w2, l2 = second if second is not None else (w, l)
+    right = draw(canvas, w2, l2, (second_top, bottom), device, mirror - x, y, flip_x=True)
     part = Part(diffs=left.diffs + right.diffs, extent=union([left.extent, right.extent]))
     for piece in (left, right):
         for net, boxes in piece.ports.items():

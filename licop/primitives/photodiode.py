@@ -18,8 +18,13 @@ from licop.primitives.part import Part
 DEVICE = "sky130_fd_pr__diode_pw2nd_11v0"
 
 
-def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=False):
-    """A width by height island with its lower-left corner at (x, y); the port is on li."""
+def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=False,
+         contact=None):
+    """A width by height island with its lower-left corner at (x, y); the port is on li.
+
+    contact is the distance of the licon's left edge from the island's left
+    edge, along the bottom edge; by default the licon sits in the corner.
+    """
     on_grid(width, "width")
     on_grid(height, "height")
     for value, name in ((width, "width"), (height, "height")):
@@ -35,14 +40,18 @@ def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=Fal
     frame.box("hvntm", -tip, -tip, width + tip, height + tip)
     frame.box("diode", 0, 0, width, height)
 
-    # one contact in the lower-left corner
+    # one contact on the bottom edge
     size = tech.rule("licon.size")
     side = tech.rule("licon.diff_enclosure_end")
     end = tech.rule("li.licon_enclosure_end")
     if width < size + 2 * side - 1e-9 or height < size + 2 * side + end - 1e-9:
         raise DrawError(f"a {width} um by {height} um island cannot hold its contact")
-    frame.box("licon", side, side + end, side + size, side + end + size)
-    pad = frame.box("li", side, side, side + size, side + 2 * end + size)
+    left = side if contact is None else contact
+    on_grid(left, "contact")
+    if left < side - 1e-9 or left + size + side > width + 1e-9:
+        raise DrawError(f"a contact {left} um from the edge is off the {width} um island")
+    frame.box("licon", left, side + end, left + size, side + end + size)
+    pad = frame.box("li", left, side, left + size, side + 2 * end + size)
 
     part = Part(diffs=[("diode", island)], extent=pad)
     part.add_port(net, "li", pad)
