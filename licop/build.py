@@ -156,6 +156,55 @@ def build_pixel(layout, name):
                        ports=ports)
 
 
+def _pins(canvas):
+    """Port pins of a cell: (metal, net, box) for every pin shape with its label."""
+    found = []
+    for metal in tech.METALS:
+        if f"{metal}_pin" not in tech.LAYERS:
+            continue
+        texts = [(shape.text.string, shape.text.x * draw.DBU, shape.text.y * draw.DBU)
+                 for shape in canvas.cell.shapes(canvas.layer(f"{metal}_label")).each()
+                 if shape.is_text()]
+        for shape in canvas.cell.shapes(canvas.layer(f"{metal}_pin")).each():
+            box = shape.bbox()
+            x1, y1, x2, y2 = (box.left * draw.DBU, box.bottom * draw.DBU,
+                              box.right * draw.DBU, box.top * draw.DBU)
+            nets = [text for text, x, y in texts if x1 <= x <= x2 and y1 <= y <= y2]
+            if len(nets) != 1:
+                raise draw.DrawError(f"{canvas.name}: the {metal} pin at ({x1:g}, {y1:g}) "
+                                     f"holds {len(nets)} labels")
+            found.append((metal, nets[0], (x1, y1, x2, y2)))
+    return found
+
+
+def build_pixel_array(layout, name):
+    """Two by two pixels at the abutment step, each line labelled once per row or column."""
+    cell = schematic.load(name)
+    ports = set(cell.ports)
+    single = build_pixel(layout, "pixel8t")
+    pitch = pixel.step(min(pixel.box_limit()))
+    rows = {"RST", "TG", "PC", "S1", "S2", "SEL", "VDD"}
+    canvas = draw.Canvas(layout, name)
+    labelled = set()
+    for column in range(2):
+        for row in range(2):
+            x, y = round(column * pitch, 6), round(row * pitch, 6)
+            canvas.place(single, x, y)
+            for metal, net, box in _pins(single):
+                if net == "PD":
+                    continue
+                label = f"{net}{row}" if net in rows else f"{net}{column}" if net == "COL" else net
+                if label not in ports:
+                    raise schematic.SchematicError(f"{name} has no port {label}")
+                if label not in labelled:
+                    canvas.pin(metal, label, box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+                    labelled.add(label)
+    missing = ports - labelled
+    if missing:
+        raise schematic.SchematicError(f"{name}: no pin for {', '.join(sorted(missing))}")
+    return canvas
+
+
 BUILDERS = {
     "prim_moscap":       build_moscap,
     "prim_cap_pair":     build_cap_pair,
@@ -169,6 +218,7 @@ BUILDERS = {
     "prim_strap_split":  build_strap,
     "prim_strap_joined": build_strap,
     "pixel8t":           build_pixel,
+    "pixel8t_array":     build_pixel_array,
 }
 
 
