@@ -38,6 +38,10 @@ if abs(reached - 1) > 0.02
   echo "sequence check: signal off its half-range target by over 2 %"
   let valid = 0
 end
+if n2 - n1 < 0.02
+  echo "sequence check: held differential under 20 mV before S2 closes"
+  let valid = 0
+end
 if valid > 0
   print ratio
 end

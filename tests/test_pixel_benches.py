@@ -232,6 +232,12 @@ def test_column_limit(shift, shown, tmp_path):
     assert printed("cds", tmp_path, shift=shift) is shown
 
 
+@pytest.mark.parametrize("pedestal, shown", [(0.229, True), (0.231, False)])
+def test_held_differential_limit(pedestal, shown, tmp_path):
+    # N1 holds 1.4 - 0.25 V and N2 holds 1.4 V less the pedestal
+    assert printed("redist", tmp_path, pedestal=pedestal) is shown
+
+
 def test_redistribution_of_the_behavioural_pair(tmp_path):
     figures, _ = run_bench("redist", tmp_path)
     assert figures["ratio"] == pytest.approx(0.5, rel=1e-3)
