@@ -32,8 +32,8 @@ if range < 0.2
   echo "sequence check: X reset level leaves under 0.2 V of range"
   let valid = 0
 end
-if abs(n1held) > 0.1
-  echo "sequence check: N1 is not saturated near 0 V"
+if (n1held + 0.1 < 0) | (n1held > 0.6)
+  echo "sequence check: N1 is not at the clamped saturation level"
   let valid = 0
 end
 if n2held < 0.9

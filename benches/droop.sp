@@ -65,8 +65,8 @@ foreach pixel 1 2 3
     end
   end
   if $pixel = 3
-    if abs(n1held) > 0.1
-      echo "sequence check: N1 is not saturated near 0 V"
+    if (n1held + 0.1 < 0) | (n1held > 0.6)
+      echo "sequence check: N1 is not at the clamped saturation level"
       let valid = 0
     end
   end

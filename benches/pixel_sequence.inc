@@ -41,7 +41,11 @@ BPH     pd     0      I = {iph} * v(light) * tanh(max(v(pd), 0) / 0.1)
 * the PD reset on), reset sample to 6, transfer to 7, signal sample to 9, PC
 * low at 9.06. The disturbance pulse starts at 10.06 and the row read at
 * tread. S1 and S2 open on 50 ns edges, every other edge takes 10 ns.
-VRST    rst    0      PWL(0 0 50n 0 60n {vboost} 3.9u {vboost} 3.91u 0)
+
+* RST is low at the clamp level, not 0 V, so M_RST holds a saturated FD up
+* and N1 stays clear of 0 V, where M_S1 and M_S2 would conduct in the hold.
+.param rstlow=2.1
+VRST    rst    0      PWL(0 {rstlow} 50n {rstlow} 60n {vboost} 3.9u {vboost} 3.91u {rstlow})
 VTG     tg     0      PWL(0 0 50n 0 60n {vboost} 0.9u {vboost} 0.91u 0
 +                         6u 0 6.01u {vboost} 6.9u {vboost} 6.91u 0)
 VS1     s1     0      PWL(0 0 4u 0 4.01u {vdd} 8.9u {vdd} 8.95u 0)

@@ -36,7 +36,7 @@ PIXEL = """\
 .subckt pixel8t RST TG PC S1 S2 SEL COL VDD VSS PD
 CPD   PD   VSS  50f
 RPD   PD   VSS  1e15
-BPD   PD   VSS  I = ((v(RST) > 1) && (v(TG) > 1)) ? (v(PD) - 2.5) * 10u : 0
+BPD   PD   VSS  I = ((v(RST) > 3) && (v(TG) > 1)) ? (v(PD) - 2.5) * 10u : 0
 BX    x    VSS  V = time < 6.5u ? {xr} : max({xr} - {dark} - {gain} * (2.5 - v(PD)), {lowest})
 BFD   fd   VSS  V = {fdr} - ({xr} - v(x)) / {a1}
 BN1   n1   VSS  V = v(x) - (time > 10.06u ? ({base} + {slope} * (2.5 - v(PD))) * 1e-3 * (time - 10.06u) / 10m : 0)
@@ -211,9 +211,11 @@ def test_range_limit(name, level, shown, tmp_path):
 
 
 @pytest.mark.parametrize("name", ["disturb", "droop"])
-@pytest.mark.parametrize("level, shown", [(0.099, True), (0.101, False)])
+@pytest.mark.parametrize("level, shown", [(0.599, True), (0.601, False), (-0.099, True),
+                                          (-0.101, False)])
 def test_saturated_n1_limit(name, level, shown, tmp_path):
-    assert printed(name, tmp_path, lowest=level) is shown
+    # a gain of 1 V/V takes a saturated X below -0.1 V, onto the level given
+    assert printed(name, tmp_path, lowest=level, gain=1.0) is shown
 
 
 @pytest.mark.parametrize("pedestal, shown", [(0.499, True), (0.501, False)])
