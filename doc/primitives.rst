@@ -56,7 +56,34 @@ of the p+ tap and diffusion (hvntm.6a) and, for the n-well, of the p+ tap
 diffusion spacing therefore leave no notch, whether they are instances or
 drawn into one canvas.
 
-1.3 Rules
+1.3 Native devices
+------------------
+
+A native nfet_05v0_nvt is drawn like the thick-oxide NMOS, with LVTN over
+its gates only, 0.18 um past each gate (lvtn.4b). Magic takes a gate under
+LVTN, n+ implant and HVI for nfet_05v0_nvt, unless a thick-oxide gate
+without LVTN lies within 0.35 um of it. Where a series pair joins a native
+and a thick-oxide device, the shared strip is 0.415 um long instead of
+0.29 um, so the LVTN edge keeps 0.235 um from the other gate (lvtn.3b, which
+exceeds the 0.18 um of lvtn.3a). A stacked pair of native switches gets one
+LVTN box over both rows, because the 0.11 um between their own boxes is
+below lvtn.2.
+
+At clean-up, LVTN gaps narrower than 0.38 um are filled as for the other
+marker layers, keeping 0.235 um from every gate without LVTN. The written
+cell is then checked for lvtn.1a, lvtn.2, lvtn.3a, lvtn.3b, lvtn.4b and
+lvtn.13 and for gates partly under LVTN, and a cell that breaks any of them
+is refused. The signoff KLayout deck (sky130A_mr.drc) checks only lvtn.1a
+and lvtn.2, and Magic checks lvtn.3a and lvtn.3b only for thin-oxide LVT
+devices, so this check is the one that holds the other rules.
+
+A series pair with a native second device, and one with a native first
+device, each in its own ring, had zero DRC errors in both decks, matched
+LVS with the native device extracted as nfet_05v0_nvt, and matched their
+schematic junctions (tests/test_native.py, which runs ``signoff run
+--only drc,lvs`` on a throw-away configuration).
+
+1.4 Rules
 ---------
 
 Every spacing that a generator uses is an entry of the rule table in
@@ -87,6 +114,9 @@ works out itself are the following.
    * - island to ring
      - 0.45
      - hvdifftap.25 across a 0.17 um shared ring
+   * - native gate to other gate
+     - 0.415
+     - lvtn.4b and lvtn.3b, along a shared diffusion
 
 2 Cells
 =======
@@ -210,6 +240,13 @@ the first sizes of the plan, before any routing.
    * - photodiode island
      - 13.40 um by 7.35 um, 98.49 um2
 
+M_S1 and M_S2 are placed so that the N2 strip lies over C2's gate, and the
+RST and TG pair stands as far right as the lower row reaches, so a shorter
+M_S2 leaves the wiring of N1, N2, X and FD as it is. With the first sizes
+both rules leave the band unchanged. The N2 track keeps to the taller
+capacitor's gate, so a smaller C2 does not bring it down onto the follower
+strips.
+
 The floorplan and a 2 by 2 array of it had zero DRC errors in both decks in
 a throw-away signoff configuration (``signoff run --only drc``), which is
 not part of CI. The pixel's routing will take part of the photodiode area.
@@ -236,6 +273,8 @@ The generators refuse the following inputs.
      - 1 on every device line, one line per finger
    * - matched pair, capacitor pair
      - identical devices
+   * - pixel M_S1 and M_S2
+     - N1 and N2 strips over the gates of C1 and C2 (M_S2 up to 5.86 um long at the first sizes)
    * - guard ring inside
      - at least 1 um in each direction
    * - finger count

@@ -232,6 +232,49 @@ def _grown(canvas, first, second, by=0.0):
     return region.sized(draw.on_grid(draw.snap_up(by), "clearance")) if by else region
 
 
+def _units(value):
+    return draw.on_grid(value, "rule")
+
+
+def lvtn_problems(canvas):
+    """LVTN rules that a cell breaks, read through its hierarchy."""
+    lvtn = canvas.region("lvtn").merged()
+    if lvtn.is_empty():
+        return []
+    diff, poly = canvas.region("diff").merged(), canvas.region("poly").merged()
+    gates = (diff & poly).merged()
+    native = gates.inside(lvtn)
+    other = gates.outside(lvtn)
+    # S/D edges of the other gates, where lvtn.3b applies
+    source_drain = other.edges() & (diff - poly).edges()
+    checks = [
+        ("lvtn.1a", lvtn.width_check(_units(tech.rule("lvtn.width")))),
+        ("lvtn.2", lvtn.space_check(_units(tech.rule("lvtn.space")))),
+        ("lvtn.3a", lvtn.separation_check(other, _units(tech.rule("lvtn.gate_space")))),
+        ("lvtn.3b", lvtn.edges().separation_check(
+            source_drain, _units(tech.rule("lvtn.gate_space_sd")), False, db.Metrics.Projection)),
+        ("lvtn.4b", lvtn.enclosing_check(native, _units(tech.rule("lvtn.gate_enclosure")))),
+    ]
+    problems = []
+    for name, found in checks:
+        for pair in found.each():
+            box = pair.bbox()
+            problems.append(f"{name} at ({box.center().x * draw.DBU:g}, "
+                            f"{box.center().y * draw.DBU:g}) um")
+    partial = gates - native - other
+    for piece in partial.each():
+        box = piece.bbox()
+        problems.append(f"gate at ({box.center().x * draw.DBU:g}, "
+                        f"{box.center().y * draw.DBU:g}) um is partly under LVTN")
+    least = tech.rule("lvtn.min_area") / draw.DBU ** 2
+    for piece in lvtn.each():
+        if piece.area() < least - 1e-6:
+            box = piece.bbox()
+            problems.append(f"lvtn.13 at ({box.center().x * draw.DBU:g}, "
+                            f"{box.center().y * draw.DBU:g}) um")
+    return problems
+
+
 def clean(canvas):
     """Merge the drawn layers and close the implant, marker and well gaps.
 
@@ -253,6 +296,16 @@ def clean(canvas):
     canvas.close_gaps("nwell", tech.rule("nwell.space"),
                       keep_out=_grown(canvas, "tap", "psdm", tech.rule("nwell.ptap_space"))
                       + _grown(canvas, "diff", "nsdm", tech.rule("nwell.ndiff_space")))
+
+    # LVTN of neighbouring native devices joins, but never reaches a gate
+    # that has none
+    gates = _grown(canvas, "diff", "poly").outside(canvas.region("lvtn").merged())
+    space = max(tech.rule("lvtn.gate_space"), tech.rule("lvtn.gate_space_sd"))
+    canvas.close_gaps("lvtn", tech.rule("lvtn.space"),
+                      keep_out=gates.sized(_units(draw.snap_up(space))))
+    problems = lvtn_problems(canvas)
+    if problems:
+        raise draw.DrawError(f"{canvas.name} breaks the LVTN rules: {'; '.join(problems)}")
 
 
 def build(name, folder):

@@ -132,7 +132,12 @@ RULES = {
     "nwell.ntap_enclosure":     0.33,    # hvdifftap.19
     "nwell.ndiff_space":        0.34,    # diff/tap.9
     "nwell.ptap_space":         0.43,    # hvdifftap.20
+    "lvtn.width":               0.38,    # lvtn.1a
+    "lvtn.space":               0.38,    # lvtn.2
+    "lvtn.gate_space":          0.18,    # lvtn.3a
+    "lvtn.gate_space_sd":       0.235,   # lvtn.3b
     "lvtn.gate_enclosure":      0.18,    # lvtn.4b
+    "lvtn.min_area":            0.265,   # lvtn.13
     "ndiff.across_ptap_space":  1.07,    # hvdifftap.25, and diodes in Magic
 
     # derived: source or drain strip, licon with 0.06 to each side, which

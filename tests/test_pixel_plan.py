@@ -177,3 +177,65 @@ def test_ring_by_inner_edge_reaches_the_corners(canvas):
     first = ring.outer[0] + tech.rule("licon.tap_enclosure")
     pitch = tech.rule("licon.size") + tech.rule("licon.space")
     assert first - 1e-9 <= left < first + pitch
+
+
+# ============================================================================
+# Other sizes from the schematic
+# ============================================================================
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
+DIODE = build.island(98.49, 41.5)
+
+
+def resized(**roles):
+    sizes = pixel.arch_sizes()
+    sizes.update(roles)
+    return sizes
+
+
+def over(strip, gate):
+    return gate[0] - 1e-9 <= strip[0] and strip[2] <= gate[2] + 1e-9
+
+
+@pytest.mark.parametrize("sizes", [
+    resized(),
+    resized(S2=(NFET, 0.42, 1.0)),
+    resized(S2=(NATIVE, 0.42, 1.0)),
+    resized(C2=(NFET, 1.5, 3.0)),
+], ids=["arch", "short_s2", "native_s2", "half_c2"])
+def test_storage_strips_lie_over_their_capacitors(layout, sizes):
+    canvas = pixel.pixel(layout, "pixel", sizes, DIODE, LIMIT)
+    build.clean(canvas)
+    plan = pixel.floorplan(draw.Canvas(layout, "plan"), sizes, LIMIT)
+    caps, switches = plan.band.parts["C"], plan.band.parts["S1"]
+    for net in ("N1", "N2"):
+        assert over(switches.port(net), caps.port(net)), net
+    # FD's strip stays right of SF1's gate, clear of the X wire
+    assert plan.band.parts["RST"].port("FD")[0] > plan.band.parts["SF1"].port("FD")[2]
+
+
+def test_arch_switches_start_at_the_band_edge(canvas):
+    band = pixel.device_band(canvas, pixel.arch_sizes())
+    assert band.parts["S1"].diffs[0][1][0] == pytest.approx(band.box[0])
+
+
+def test_native_s2_carries_the_only_lvtn(layout):
+    canvas = pixel.pixel(layout, "pixel", resized(S2=(NATIVE, 0.42, 1.0)), DIODE, LIMIT)
+    build.clean(canvas)
+    lvtn = canvas.region("lvtn").merged()
+    gates = (canvas.region("diff") & canvas.region("poly")).merged()
+    covered = gates.inside(lvtn)
+    assert covered.count() == 1
+    assert covered.bbox().width() * draw.DBU == pytest.approx(1.0)
+
+
+# at 5 um the N2 strip ends 0.86 um inside C2's gate
+def test_storage_strip_at_the_end_of_its_capacitor_passes(canvas):
+    band = pixel.device_band(canvas, resized(S2=(NFET, 0.42, 5.86)))
+    assert band.parts["S1"].port("N2")[2] == pytest.approx(band.parts["C"].port("N2")[2])
+
+
+def test_storage_strip_past_its_capacitor_fails(canvas):
+    with pytest.raises(DrawError, match="N2 strip of M_S1 and M_S2 does not lie over"):
+        pixel.device_band(canvas, resized(S2=(NFET, 0.42, 5.865)))

@@ -94,6 +94,28 @@ def _beside(part):
     return round(max(box[2] for _, box in part.diffs) + tech.rule("diff.space"), 6)
 
 
+def _strip_inset():
+    return round((mos.SD - tech.rule("licon.size")) / 2, 6)
+
+
+def _over_capacitors(caps, first, second):
+    """x of M_S1 and M_S2 that puts the N2 strip over C2's gate.
+
+    A short M_S2 would otherwise leave its N2 strip over C1, where the drop
+    to C2 crosses N1.
+    """
+    n2_strip = series_pair.length(first, second) - mos.SD + _strip_inset()
+    return snap_up(max(0.0, caps.port("N2")[0] - n2_strip))
+
+
+def _check_over_capacitors(caps, pair):
+    for net in ("N1", "N2"):
+        strip, gate = pair.port(net), caps.port(net)
+        if strip[0] < gate[0] - 1e-9 or strip[2] > gate[2] + 1e-9:
+            raise DrawError(f"the {net} strip of M_S1 and M_S2 does not lie over the "
+                            f"gate of its capacitor")
+
+
 def device_band(canvas, sizes, x=0.0, y=0.0):
     """Draw the pixel's devices ring-less with the band's lower-left at (x, y).
 
@@ -129,10 +151,16 @@ def device_band(canvas, sizes, x=0.0, y=0.0):
     # M_S1 and M_S2 share the RST diffusion's lower edge, so the HV tip
     # implants of the two meet without a notch
     row = round(lower[3] + row_space() - lower[1], 6)
+    pair_x = _over_capacitors(parts["C"], sizes["S1"], sizes["S2"])
     parts["S1"] = series_pair.draw(frame, sizes["S1"], sizes["S2"],
-                                   ("X", "S1", "N1", "S2", "N2"), x=0.0,
+                                   ("X", "S1", "N1", "S2", "N2"), x=pair_x,
                                    y=round(row + drop, 6))
-    switch_x = _beside(parts["S1"])
+    _check_over_capacitors(parts["C"], parts["S1"])
+    # The switch pair stands as far right as the lower row reaches, so that
+    # FD's strip stays right of SF1's gate and the FD wire never crosses X.
+    lower_right = max(box[2] for role in ("C", "SF1", "SF2") for _, box in parts[role].diffs)
+    switch_length = round(2 * mos.SD + sizes["RST"][2], 6)
+    switch_x = max(_beside(parts["S1"]), round(lower_right - switch_length, 6))
     # stacked and flipped, TG is the upper device and its bar faces the photodiode
     parts["RST"] = series_pair.switch_pair(frame, sizes["RST"], sizes["TG"],
                                            ("VDD", "RST", "FD", "TG", "PD"), x=switch_x,
@@ -258,8 +286,10 @@ def route(canvas, plan, names=None):
     canvas.box("li", n1[0], caps.port("N1")[1], n1[2], n1[1])
     gate = caps.port("N2")
     canvas.box("li", n2[0], gate[1], n2[2], n2[1])
+    # the track keeps to the taller capacitor's gate, above the follower strips
+    level = max(gate[3], caps.port("N1")[3])
     follower = sf2.port("N2")
-    track = canvas.box("li", n2[0], gate[3], follower[2], gate[3] + li_width)
+    track = canvas.box("li", n2[0], level, follower[2], level + li_width)
     if track[3] + li_space > pair.port("RST")[1] + 1e-9:
         raise DrawError("no li track for N2 under the RST bar")
     canvas.box("li", follower[2] - li_width, follower[1], follower[2], track[3])

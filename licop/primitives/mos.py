@@ -37,10 +37,19 @@ class Mos:
     bar_li: tuple = None
     extent: tuple = None
     well: tuple = None
+    lvtn: tuple = None
 
     @property
     def kind(self):
         return tech.device(self.device)["type"]
+
+    @property
+    def native(self):
+        return is_native(self.device)
+
+
+def is_native(device):
+    return bool(tech.device(device).get("native"))
 
 
 def check_size(device, w, l, nf=1):
@@ -138,8 +147,8 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
 
 
 def draw_implants(canvas, mos):
-    """Select implant, thick-oxide marker, the HV tip implant of an NMOS and
-    the n-well of a PMOS."""
+    """Select implant, thick-oxide marker, the HV tip implant of an NMOS, the
+    n-well of a PMOS and the LVTN of a native device."""
     x1, y1, x2, y2 = mos.diff
     sdm = tech.rule("sdm.diff_enclosure")
     layer = "nsdm" if mos.kind == "n" else "psdm"
@@ -154,9 +163,13 @@ def draw_implants(canvas, mos):
     if mos.kind == "n":
         tip = tech.rule("hvntm.diff_enclosure")
         canvas.box("hvntm", x1 - tip, y1 - tip, x2 + tip, y2 + tip)
-    if tech.device(mos.device).get("native"):
+    if mos.native:
+        # LVTN covers the gates only, so a neighbour on the same diffusion can
+        # keep lvtn.3b from it
         low = tech.rule("lvtn.gate_enclosure")
-        canvas.box("lvtn", x1 - low, y1 - low, x2 + low, y2 + low)
+        left = min(gate[0] for gate in mos.gates)
+        right = max(gate[2] for gate in mos.gates)
+        mos.lvtn = canvas.box("lvtn", left - low, y1 - low, right + low, y2 + low)
 
 
 def require_type(device, kind, generator):

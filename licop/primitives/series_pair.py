@@ -4,7 +4,9 @@
 """Two NMOS devices in series, A-GA-COM-GB-B, each of its own size.
 
 The devices share the COM strip. Where their widths differ, the narrower
-device stands a jog clear of the wider diffusion. The matched switch pair is
+device stands a jog clear of the wider diffusion, and where only one is
+native the strip grows until its LVTN clears the other gate. The matched
+switch pair is
 the equal-size form, and a stacked form puts its two devices in two rows,
 mirrored about the row line, with COM joined on li.
 """
@@ -33,6 +35,18 @@ def jog(bar_beside):
     return snap_up(max(steps))
 
 
+def native_gap():
+    """Gate to gate along the shared diffusion where one device is native.
+
+    The native gate's LVTN stands lvtn.4b past it and keeps lvtn.3b (the
+    larger of lvtn.3a and lvtn.3b) to the other gate. This also keeps the
+    other gate more than 0.35 um away, the distance within which Magic's
+    GDS input takes a native gate for a thick-oxide one.
+    """
+    space = max(tech.rule("lvtn.gate_space"), tech.rule("lvtn.gate_space_sd"))
+    return round(tech.rule("lvtn.gate_enclosure") + space, 6)
+
+
 def _check(first, second, nets):
     if len(nets) != NETS:
         raise DrawError(f"a series pair needs five nets (A GA COM GB B), got {nets!r}")
@@ -53,10 +67,14 @@ def _sides(first, second, gate_sides):
 
 
 def _step(first, second, gate_sides):
-    if first[1] == second[1]:
-        return 0.0
-    narrow = 0 if first[1] < second[1] else 1
-    return jog(gate_sides[narrow] == "top")
+    """Length that the shared strip gains over a plain source or drain strip."""
+    step = 0.0
+    if first[1] != second[1]:
+        narrow = 0 if first[1] < second[1] else 1
+        step = jog(gate_sides[narrow] == "top")
+    if mos.is_native(first[0]) != mos.is_native(second[0]):
+        step = max(step, native_gap() - mos.SD)
+    return snap_up(step)
 
 
 def length(first, second, gate_sides=None):
@@ -116,6 +134,9 @@ def switch_pair(canvas, first, second, nets=("VDD", "RST", "FD", "TG", "PD"), x=
     a, gate_a, common, gate_b, b = nets
     link = union([upper.strips[1], lower.strips[1]])
     frame.box("li", *link)
+    # LVTN bridges the rows, whose gap is narrower than lvtn.2
+    if upper.native:
+        frame.box("lvtn", *union([upper.lvtn, lower.lvtn]))
     part = Part(diffs=[("n", upper.diff), ("n", lower.diff)],
                 extent=union([upper.extent, lower.extent]))
     part.add_port(a, "li", upper.strips[0])
