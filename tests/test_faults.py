@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------------
+# test_faults.py   fault patches apply to a copy and build
+# ----------------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+
+# every fault of the pixel, and the only files that it may touch
+PIXEL_FAULTS = {
+    "c2_half":    ["cells/pixel8t.spice"],
+    "s2_low_vt":  ["cells/pixel8t.spice"],
+    "guard_ring": ["licop/blocks/pixel.py"],
+}
+
+HEADER_LINES = 3
+
+
+def header(path):
+    return "\n".join(path.read_text().splitlines()[:HEADER_LINES])
+
+
+def touched(path):
+    return re.findall(r"^\+\+\+ b/(\S+)", path.read_text(), flags=re.MULTILINE)
+
+
+def copy_project(target):
+    """The project's sources without its build, git and cache folders."""
+    ignore = shutil.ignore_patterns("build", ".git", "__pycache__", ".pytest_cache")
+    shutil.copytree(ROOT, target, ignore=ignore)
+    return target
+
+
+def apply(patch, root):
+    """Apply a patch with no fuzz and no offset, after a dry run; return patch's output."""
+    output = ""
+    for extra in (["--dry-run"], []):
+        run = subprocess.run(["patch", "-p1", "--fuzz=0", "--batch", *extra, "-i", str(patch)],
+                             cwd=root, capture_output=True, text=True, timeout=60)
+        output = run.stdout + run.stderr
+        if run.returncode != 0 or re.search(r"offset|fuzz", output):
+            raise AssertionError(f"{patch.name} does not apply cleanly:\n{output}")
+    return output
+
+
+def configured():
+    """Patch names of every [[fault]] in the signoff configurations."""
+    found = []
+    for config in sorted((ROOT / "signoff").glob("*.toml")):
+        for fault in tomllib.loads(config.read_text()).get("fault", []):
+            if "patch" in fault:
+                found.append((config.name, fault))
+    return found
+
+
+# ============================================================================
+# Patches
+# ============================================================================
+
+@pytest.mark.parametrize("name", sorted(PIXEL_FAULTS))
+def test_patch_says_it_is_a_deliberate_bug(name):
+    path = FAULTS / f"{name}.patch"
+    assert path.is_file(), f"no fault patch {path}"
+    assert "deliberate test bug" in header(path).lower()
+
+
+@pytest.mark.parametrize("name", sorted(PIXEL_FAULTS))
+def test_patch_touches_only_its_own_files(name):
+    path = FAULTS / f"{name}.patch"
+    assert path.is_file(), f"no fault patch {path}"
+    assert touched(path) == PIXEL_FAULTS[name]
+
+
+@pytest.mark.parametrize("name", sorted(PIXEL_FAULTS))
+def test_patch_applies_and_the_pixel_builds(name, tmp_path):
+    path = FAULTS / f"{name}.patch"
+    assert path.is_file(), f"no fault patch {path}"
+    root = copy_project(tmp_path / "copy")
+    before = {file: (root / file).read_text() for file in PIXEL_FAULTS[name]}
+    apply(path, root)
+    assert all((root / file).read_text() != text for file, text in before.items())
+
+    # python -m puts the copy first on the path, so the patched licop is built
+    run = subprocess.run([sys.executable, "-m", "licop.build", "pixel8t", "--out", "build/gds"],
+                         cwd=root, capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert (root / "build" / "gds" / "pixel8t.gds").is_file()
+
+
+# a device fault keeps the drawn junctions of the schematic
+@pytest.mark.parametrize("name", ["c2_half", "s2_low_vt"])
+def test_device_fault_keeps_the_junctions(name, tmp_path):
+    root = copy_project(tmp_path / "copy")
+    apply(FAULTS / f"{name}.patch", root)
+    script = ("from licop import build, junctions\n"
+              "path = build.build('pixel8t', 'build/gds')\n"
+              "print('\\n'.join(junctions.check('pixel8t', path)) or 'match')\n")
+    run = subprocess.run([sys.executable, "-c", script], cwd=root, capture_output=True,
+                         text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "match"
+
+
+# ============================================================================
+# Configuration
+# ============================================================================
+
+def test_every_pixel_fault_is_configured():
+    names = {Path(fault["patch"]).stem for config, fault in configured() if config == "pixel.toml"}
+    assert names == set(PIXEL_FAULTS)
+
+
+@pytest.mark.parametrize("config, fault", configured(),
+                         ids=[Path(fault["patch"]).stem for _, fault in configured()])
+def test_configured_fault_is_complete(config, fault):
+    assert (ROOT / fault["patch"]).is_file(), f"{config} names a missing {fault['patch']}"
+    assert fault.get("fails"), f"{config}: {fault['patch']} names no check that must fail"
+    # an absolute path would build into this tree instead of the copy
+    assert not [word for word in fault.get("build", "").split() if word.startswith("/")]
+
+
+# ============================================================================
+# Own helpers on bad input
+# ============================================================================
+
+GOOD = """\
+Deliberate test bug: one line changed.
+
+--- a/note.txt
++++ b/note.txt
+@@ -1,3 +1,3 @@
+ first
+-second
++changed
+ third
+"""
+
+
+def note(root, text="first\nsecond\nthird\n"):
+    (root / "note.txt").write_text(text)
+
+
+def test_helper_applies_a_clean_patch(tmp_path):
+    note(tmp_path)
+    (tmp_path / "good.patch").write_text(GOOD)
+    apply(tmp_path / "good.patch", tmp_path)
+    assert (tmp_path / "note.txt").read_text() == "first\nchanged\nthird\n"
+
+
+@pytest.mark.parametrize("text", [
+    "first\nother\nthird\n",
+    "zero\nfirst\nsecond\nthird\n",
+])
+def test_helper_refuses_a_patch_that_does_not_apply_cleanly(tmp_path, text):
+    note(tmp_path, text)
+    (tmp_path / "good.patch").write_text(GOOD)
+    with pytest.raises(AssertionError, match="does not apply cleanly"):
+        apply(tmp_path / "good.patch", tmp_path)
+    assert (tmp_path / "note.txt").read_text() == text
+
+
+def test_helper_refuses_a_garbled_patch(tmp_path):
+    note(tmp_path)
+    (tmp_path / "bad.patch").write_text(GOOD.replace("@@ -1,3 +1,3 @@", "@@ -1,3 +1 @@"))
+    with pytest.raises(AssertionError, match="does not apply cleanly"):
+        apply(tmp_path / "bad.patch", tmp_path)
+
+
+def test_helper_refuses_a_missing_patch(tmp_path):
+    note(tmp_path)
+    with pytest.raises(AssertionError, match="does not apply cleanly"):
+        apply(tmp_path / "absent.patch", tmp_path)
+
+
+def test_header_without_the_words_is_found(tmp_path):
+    path = tmp_path / "plain.patch"
+    path.write_text(GOOD.replace("Deliberate test bug", "A change"))
+    assert "deliberate test bug" not in header(path).lower()
