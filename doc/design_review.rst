@@ -140,7 +140,9 @@ the items that cover them are listed in the following table.
      - The patch uses the binned size 0.42/1 and draws LVTN over it in the
        copy, so LVS still matches. disturb.dv_mv is read from the sampled
        value without a twin.
-     - fault s2_low_vt on the pixel disturb row (pixel step, not built yet)
+     - fault s2_low_vt (tests/faults/s2_low_vt.patch), whose copy passes
+       drc and lvs with M_S2 extracted as nfet_05v0_nvt; it can be caught
+       once the disturb bench is in
    * - M1
      - At ss, -40 C and VBOOST 3.9 V, X resets to about 1.35 V, which leaves
        about 0.45 V down to the 0.9 V capacitor knee. A fixed 0.5 V test
