@@ -6,9 +6,8 @@
 The devices share the COM strip. Where their widths differ, the narrower
 device stands a jog clear of the wider diffusion, and where only one is
 native the strip grows until its LVTN clears the other gate. The matched
-switch pair is
-the equal-size form, and a stacked form puts its two devices in two rows,
-mirrored about the row line, with COM joined on li.
+switch pair is the equal-size form, and a stacked form puts its two devices
+in two rows, mirrored about the row line, with COM joined on li.
 """
 
 from licop import tech
