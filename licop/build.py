@@ -139,7 +139,8 @@ def build_strap(layout, name):
 
 # pixel roles and their schematic devices
 PIXEL_DEVICES = {"RST": "XRST", "TG": "XTG", "SF1": "XSF1", "PC": "XPC", "S1": "XS1",
-                 "S2": "XS2", "SF2": "XSF2", "SEL": "XSEL", "C1": "XC1", "C2": "XC2"}
+                 "S2": "XS2", "SF2": "XSF2", "SEL": "XSEL", "C1": "XC1", "C2": "XC2",
+                 "CFD": "XCFD"}
 
 
 def build_pixel(layout, name):
@@ -152,7 +153,7 @@ def build_pixel(layout, name):
                                        f"got {diode.model}")
     if diode.nodes != [ports[pixel.PORTS.index("VSS")], ports[pixel.PORTS.index("PD")]]:
         raise schematic.SchematicError(f"{name}: XD1 must run from VSS to PD")
-    return pixel.pixel(layout, name, sizes, island(diode.size("area"), diode.size("perim")),
+    return pixel.pixel(layout, name, sizes, (diode.size("area"), diode.size("perim")),
                        ports=ports)
 
 

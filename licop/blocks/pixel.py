@@ -15,14 +15,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from licop import tech
-from licop.draw import Canvas, DrawError, li_pin, snap, snap_down, snap_up, stack, wire
+from licop.draw import (Canvas, DrawError, li_pin, new_layout, snap, snap_down, snap_up, stack,
+                        wire)
 from licop.primitives import guard_ring, moscap, mos, photodiode, series_pair
 from licop.primitives.part import Part, union
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIMITS = ROOT / "signoff" / "pixel.limits.toml"
 
-ROLES = ("RST", "TG", "SF1", "PC", "S1", "S2", "SF2", "SEL", "C1", "C2")
+ROLES = ("RST", "TG", "SF1", "PC", "S1", "S2", "SF2", "SEL", "C1", "C2", "CFD")
 
 # port order of the schematic; the labels take the schematic's own names
 PORTS = ("RST", "TG", "PC", "S1", "S2", "SEL", "COL", "VDD", "VSS", "PD")
@@ -184,6 +185,8 @@ class Floorplan:
     band: Band
     photodiode: Part
     room: tuple
+    fd_cap: Part
+    notch: tuple
 
 
 def _pd_column(band):
@@ -194,11 +197,32 @@ def _pd_column(band):
     return (round(right - tech.rule("li.width"), 6), strip[3], right)
 
 
-def floorplan(canvas, sizes, limit=None, diode=None, ground="VSS"):
-    """Shared ring on the abutment line, the device band above its bottom side
-    and the photodiode in the rest.
+def _fd_cap(canvas, size, right, bottom):
+    """FD's capacitor with its bar below, diffusion's right edge on right and
+    lowest shape on bottom."""
+    model, w, l = size
+    trial = moscap.draw(Canvas(new_layout(), "trial"), w, l, ("FD", "VSS"), model)
+    (_, diff), = trial.diffs
+    x = round(right - diff[2], 6)
+    y = round(bottom + trial.extent[3], 6)
+    return moscap.draw(canvas, w, l, ("FD", "VSS"), model, x, y, flip_y=True)
 
-    diode is the photodiode's (width, height); by default it fills the room.
+
+def _notch(cap, room):
+    """Corner of the photodiode's room that FD's capacitor takes, as (width, height)."""
+    (_, diff), = cap.diffs
+    poly_clear = tech.rule("licon.poly_diff_space") - tech.rule("licon.poly_enclosure")
+    left = snap_down(min(diff[0] - tech.rule("diff.space"), cap.extent[0] - poly_clear))
+    top = snap_up(max(diff[3] + tech.rule("diff.space"), cap.extent[3] + poly_clear))
+    return round(room[2] - left, 6), round(top - room[1], 6)
+
+
+def floorplan(canvas, sizes, limit=None, diode=None, ground="VSS"):
+    """Shared ring on the abutment line, the device band above its bottom side,
+    FD's capacitor over the switch pair and the photodiode in the rest.
+
+    diode is the photodiode's (area, perimeter) from the schematic, which
+    must be what the room leaves; without it the island is not checked.
     """
     limit = limit if limit is not None else min(box_limit())
     pitch = step(limit)
@@ -225,14 +249,21 @@ def floorplan(canvas, sizes, limit=None, diode=None, ground="VSS"):
     room = (round(left, 6), bottom, round(right, 6), round(top, 6))
     if top - bottom < tech.rule("diff.width"):
         raise DrawError("the device band leaves no room for the photodiode")
-    width, height = diode if diode is not None else (room[2] - room[0], room[3] - room[1])
-    width, height = round(width, 6), round(height, 6)
-    if width > room[2] - room[0] + 1e-9 or height > room[3] - room[1] + 1e-9:
-        raise DrawError(f"a {width} um by {height} um photodiode does not fit in the "
-                        f"{room[2] - room[0]:.3f} um by {room[3] - room[1]:.3f} um left")
+
+    # FD's capacitor in the room's lower right, over the switch pair's FD strip;
+    # the bars face each other a row space apart, as the band's rows do
+    cap = _fd_cap(canvas, sizes["CFD"], room[2], round(band.box[3] + row_space(), 6))
+    notch = _notch(cap, room)
+    width, height = round(room[2] - room[0], 6), round(room[3] - room[1], 6)
+    drawn = photodiode.size(width, height, notch)
+    if diode is not None and any(abs(a - b) > 1e-6 for a, b in zip(diode, drawn)):
+        raise DrawError(f"the schematic's photodiode (area {diode[0]:g} um2, perimeter "
+                        f"{diode[1]:g} um) is not the island that the room leaves "
+                        f"(area {drawn[0]:g} um2, perimeter {drawn[1]:g} um)")
     contact = round(_pd_column(band)[0] - room[0], 6)
-    found = photodiode.draw(canvas, width, height, "PD", room[0], bottom, contact=contact)
-    return Floorplan(pitch, ring, band, found, room)
+    found = photodiode.draw(canvas, width, height, "PD", room[0], bottom, contact=contact,
+                            notch=notch)
+    return Floorplan(pitch, ring, band, found, room, cap, notch)
 
 
 # ============================================================================
@@ -367,6 +398,19 @@ def route(canvas, plan, names=None):
                           (x_shared, y_shared)], strap)
     canvas.label("met1_label", "FD", _mid(x_gate, x_shared), y_x)
 
+    # FD's capacitor: its bar onto the FD wire, its plate strips onto the ring
+    cap = plan.fd_cap
+    bar = cap.port("FD")
+    x_bar = snap(min(x_shared, bar[2] - tech.rule("mcon.size") / 2))
+    y_bar = _mid(bar[1], bar[3])
+    stack(canvas, x_bar, y_bar, "li", "met1")
+    wire(canvas, "met1", [(x_shared, y_shared), (x_shared, y_bar), (x_bar, y_bar)], strap)
+    plates = sorted(cap.boxes("VSS"))
+    top = max(plate[3] for plate in plates)
+    canvas.box("li", plates[0][0], top - li_width, plates[-1][2], top)
+    side = plan.ring.band("li", "right")
+    canvas.box("li", plates[-1][0], top - li_width, side[0], top)
+
     # COL: met1 line inside the ring's right side, fed from SEL's source
     column_width = 2 * tech.rule("met1.width")
     x_col = round(plan.ring.centre[2] - tech.rule("licon.size") / 2
@@ -391,8 +435,8 @@ def _centre(box):
 # ============================================================================
 
 def pixel(layout, name, sizes, diode, limit=None, ports=PORTS):
-    """The routed pixel; sizes as for device_band, diode (width, height),
-    ports the schematic's names in the order of PORTS."""
+    """The routed pixel; sizes as for device_band, diode the schematic's
+    (area, perimeter), ports the schematic's names in the order of PORTS."""
     if len(ports) != len(PORTS):
         raise DrawError(f"the pixel has {len(PORTS)} ports ({' '.join(PORTS)}), got {len(ports)}")
     names = dict(zip(PORTS, ports))
@@ -403,12 +447,12 @@ def pixel(layout, name, sizes, diode, limit=None, ports=PORTS):
 
 
 def arch_sizes():
-    """First sizes of the plan's pixel table."""
+    """Sizes of the pixel schematic, for floorplan tests."""
     nfet = "sky130_fd_pr__nfet_g5v0d10v5"
     return {
         "RST": (nfet, 0.42, 6.0), "TG": (nfet, 0.42, 6.0),
         "SF1": (nfet, 1.5, 0.6), "PC": (nfet, 0.42, 2.0),
-        "S1": (nfet, 0.42, 0.5), "S2": (nfet, 0.42, 5.0),
+        "S1": (nfet, 0.42, 2.75), "S2": (nfet, 0.42, 2.75),
         "SF2": (nfet, 1.5, 0.6), "SEL": (nfet, 1.0, 0.5),
-        "C1": (nfet, 3.0, 3.0), "C2": (nfet, 3.0, 3.0),
+        "C1": (nfet, 3.0, 3.0), "C2": (nfet, 3.0, 3.0), "CFD": (nfet, 2.0, 3.0),
     }

@@ -36,7 +36,8 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/schematic.py, licop/spice.py | schematic reader, batch ngspice runner |
 | licop/junctions.py | junction areas and perimeters measured from a layout, compared with the schematic |
 | licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments; each drawn in its own ring or ring-less into a block (part.py) |
-| licop/blocks/ | one generator per block, NAME.py (pixel.py holds the pixel floorplan so far) |
+| licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel) |
+| licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
 | licop/build.py | builds the GDS of every cell from its schematic |
 | cells/ | one SPICE subcircuit per cell, NAME.spice |
 | benches/ | ngspice decks of the specification rows |
