@@ -145,14 +145,15 @@ def test_capacitors_follow_the_schematic(cells, tmp_path):
 
 
 @pytest.mark.parametrize("old, new, error, message", [
-    ("XS1   X    S1   N1   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5",
+    ("XS1   X    S1   N1   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.75",
      "XS1   X    S1   N1   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.45",
      DrawError, "minimum length"),
     ("XTG   FD   TG   PD   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6",
      "XTG   FD   TG   PD   VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5",
      DrawError, "matched pair"),
-    ("area=98.49 perim=41.5", "area=98.557 perim=41.51", DrawError, "does not fit"),
-    ("area=98.49 perim=41.5", "area=98.49 perim=40", SchematicError, "no rectangle|grid"),
+    ("area=87.0828 perim=41.5", "area=87.0838 perim=41.5", DrawError, "not the island"),
+    ("area=87.0828 perim=41.5", "area=87.0818 perim=41.5", DrawError, "not the island"),
+    ("area=87.0828 perim=41.5", "area=87.0828 perim=41.51", DrawError, "not the island"),
     ("XD1   VSS  PD   sky130_fd_pr__diode_pw2nd_11v0",
      "XD1   PD   VSS  sky130_fd_pr__diode_pw2nd_11v0", SchematicError, "from VSS to PD"),
     ("sky130_fd_pr__diode_pw2nd_11v0", "sky130_fd_pr__diode_pw2nd_05v5", SchematicError,
@@ -169,9 +170,9 @@ def test_bad_schematic_fails(cells, tmp_path, old, new, error, message):
         build.build("pixel8t", tmp_path / "gds")
 
 
-def test_photodiode_just_fits(cells, tmp_path):
-    # 13.40 by 7.35 um is the whole room; 0.005 um more height fails above
-    cells("area=98.49 perim=41.5", "area=98.49 perim=41.5")
+def test_photodiode_is_what_the_room_leaves(cells, tmp_path):
+    # 13.40 by 7.35 um less FD's 3.88 by 2.94 um corner; 0.001 um2 either way fails above
+    cells("area=87.0828 perim=41.5", "area=87.0828 perim=41.5")
     build.build("pixel8t", tmp_path / "gds")
 
 

@@ -97,8 +97,8 @@ def test_every_diffusion_keeps_the_island_spacing_from_the_ring(plan):
 
 def test_photodiode_area(plan):
     _, found = plan
-    x1, y1, x2, y2 = found.photodiode.diffs[0][1]
-    area = (x2 - x1) * (y2 - y1)
+    pieces = [box for _, box in found.photodiode.diffs]
+    area = sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in pieces)
 
     # hand calculation: 0.45 um inside the ring on three sides, and above
     # the band by TG's bar licon spacing (0.19 um less licon.8)
@@ -107,8 +107,15 @@ def test_photodiode_area(plan):
     bottom = band_bottom + 6.04 + (0.19 - 0.05)
     top = 14.47 - ring_inner - 0.45
     width = 14.47 - 2 * ring_inner - 2 * 0.45
-    assert (x2 - x1, y2 - y1) == pytest.approx((width, top - bottom))
-    assert area == pytest.approx(13.4 * 7.35)
+    assert (width, top - bottom) == pytest.approx((13.4, 7.35))
+
+    # FD's 2 by 3 um capacitor takes the lower right corner: its diffusion
+    # (3 um and two 0.29 um strips) and 0.3 um of space across, and a row
+    # space, its bar (0.27 um and 0.14 um to the diffusion), 2 um and 0.3 um
+    # up from the band, less the 0.14 um that the room already keeps
+    notch = (3 + 2 * 0.29 + 0.3, 0.37 + 0.27 + 0.14 + 2 + 0.3 - 0.14)
+    assert found.notch == pytest.approx(notch)
+    assert area == pytest.approx(13.4 * 7.35 - notch[0] * notch[1])
     assert area >= 40
 
 
@@ -185,7 +192,8 @@ def test_ring_by_inner_edge_reaches_the_corners(canvas):
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
-DIODE = build.island(98.49, 41.5)
+# the photodiode of another size is not checked against a schematic
+DIODE = None
 
 
 def resized(**roles):
@@ -230,12 +238,13 @@ def test_native_s2_carries_the_only_lvtn(layout):
     assert covered.bbox().width() * draw.DBU == pytest.approx(1.0)
 
 
-# at 5 um the N2 strip ends 0.86 um inside C2's gate
+# with M_S1 at 2.75 um the N2 strip ends 3.56 um + L from the band's edge,
+# and C2's gate 7.17 um
 def test_storage_strip_at_the_end_of_its_capacitor_passes(canvas):
-    band = pixel.device_band(canvas, resized(S2=(NFET, 0.42, 5.86)))
+    band = pixel.device_band(canvas, resized(S2=(NFET, 0.42, 3.61)))
     assert band.parts["S1"].port("N2")[2] == pytest.approx(band.parts["C"].port("N2")[2])
 
 
 def test_storage_strip_past_its_capacitor_fails(canvas):
     with pytest.raises(DrawError, match="N2 strip of M_S1 and M_S2 does not lie over"):
-        pixel.device_band(canvas, resized(S2=(NFET, 0.42, 5.865)))
+        pixel.device_band(canvas, resized(S2=(NFET, 0.42, 3.615)))
