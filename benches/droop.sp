@@ -46,9 +46,34 @@ foreach pixel 1 2 3
   meas tran n2held find v(xdut.n2) at=10.06u
   meas tran n1later find v(xdut.n1) at=10010.06u
   meas tran n2later find v(xdut.n2) at=10010.06u
+  meas tran xheld find v(xdut.x) at=10.06u
+  meas tran xlater find v(xdut.x) at=10010.06u
+  meas tran yheld find v(xdut.y) at=10.06u
+  meas tran ylater find v(xdut.y) at=10010.06u
+  meas tran fdheld find v(xdut.fd) at=10.06u
+  meas tran fdlater find v(xdut.fd) at=10010.06u
   let range = xreset - 0.9
   let dv = 1000 * abs((n2later - n1later) - (n2held - n1held))
-  echo "pixel $pixel: range $&range V, droop $&dv mV"
+
+  * each pixel's own levels, for the leakage study
+  set kind = half
+  if $pixel = 2
+    set kind = dark
+  end
+  if $pixel = 3
+    set kind = saturated
+  end
+  echo "dv_mv_$kind = $&dv"
+  echo "n1held_$kind = $&n1held"
+  echo "n2held_$kind = $&n2held"
+  echo "n1later_$kind = $&n1later"
+  echo "n2later_$kind = $&n2later"
+  echo "xheld_$kind = $&xheld"
+  echo "xlater_$kind = $&xlater"
+  echo "yheld_$kind = $&yheld"
+  echo "ylater_$kind = $&ylater"
+  echo "fdheld_$kind = $&fdheld"
+  echo "fdlater_$kind = $&fdlater"
 
   if fdreset < 2.0
     echo "sequence check: FD reset level below 2.0 V"

@@ -97,9 +97,9 @@ def _netlist(text, cell, held, folder):
     return path
 
 
-def capacitances(text, cell, ports, held, sources, corner="tt", temp=27, folder=None,
-                 extra=()):
-    """Capacitance in F of each held node to everything else held or supplied.
+def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=()):
+    """Capacitance matrix in F of the held nodes: (node, node) is a node's
+    total capacitance and (node, other) its capacitance to another held node.
 
     ports lists the nets that the cell's ports connect to, in order; sources
     gives DC levels for some of them; held gives each probed inner node's
@@ -113,22 +113,36 @@ def capacitances(text, cell, ports, held, sources, corner="tt", temp=27, folder=
     names = list(held)
     # ngspice drops an alter made before the first analysis, so the first
     # node's AC drive is in the deck and the later ones are altered in
-    for number, node in enumerate(names):
+    figures = []
+    for number, driven in enumerate(names):
         if number:
             for other in names:
-                lines.append(f"alter @vh_{other}[acmag] = {1 if other == node else 0}")
+                lines.append(f"alter @vh_{other}[acmag] = {1 if other == driven else 0}")
         lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-        lines.append(f"let c_{number} = imag(-i(vh_{node})) / (2 * pi * {FREQUENCY:g})")
-        lines.append(f"echo \"storage.c_{node} = $&c_{number}\"")
+        for index, node in enumerate(names):
+            # the driven source delivers the node's charge, the others take
+            # what crosses to them
+            sign = "-" if node == driven else ""
+            lines.append(f"let c_{number}_{index} = imag({sign}i(vh_{node})) / "
+                         f"(2 * pi * {FREQUENCY:g})")
+            lines.append(f"echo \"storage.c_{driven}_{node} = $&c_{number}_{index}\"")
+            figures.append((driven, node))
     lines += [".endc", ".end"]
     deck = spice.compose("\n".join(lines), corner, temp)
-    figures = [f"storage.c_{node}" for node in names]
-    values = spice.run(deck, figures, folder=folder / "ac")
-    result = {node: values[f"storage.c_{node}"] for node in names}
-    for node, value in result.items():
-        if value <= 0:
-            raise StorageError(f"the capacitance of {node} came out as {value:g} F")
+    values = spice.run(deck, [f"storage.c_{a}_{b}" for a, b in figures], folder=folder / "ac")
+    result = {(a, b): values[f"storage.c_{a}_{b}"] for a, b in figures}
+    for node in names:
+        if result[(node, node)] <= 0:
+            raise StorageError(f"the capacitance of {node} came out as "
+                               f"{result[(node, node)]:g} F")
     return result
+
+
+def capacitances(text, cell, ports, held, sources, corner="tt", temp=27, folder=None,
+                 extra=()):
+    """Total capacitance in F of each held node, the others AC-grounded."""
+    found = matrix(text, cell, ports, held, sources, corner, temp, folder, extra)
+    return {node: found[(node, node)] for node in held}
 
 
 def leakages(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=()):
@@ -169,3 +183,23 @@ def drift(leakage, capacitance, time):
     if not math.isfinite(leakage) or not math.isfinite(time) or time < 0:
         raise StorageError(f"cannot take {leakage!r} A over {time!r} s")
     return -leakage * time / capacitance
+
+
+def coupled(capacitances, node, moves):
+    """Change in V of a floating node when its neighbours move.
+
+    capacitances is a matrix as matrix() returns it, moves maps a neighbour
+    to its change in V.
+    """
+    total = capacitances.get((node, node))
+    if total is None or not math.isfinite(total) or total <= 0:
+        raise StorageError(f"no capacitance of {node} to take the coupling over")
+    change = 0.0
+    for other, move in moves.items():
+        if other == node:
+            raise StorageError(f"{node} cannot couple to itself")
+        if (node, other) not in capacitances and (other, node) not in capacitances:
+            raise StorageError(f"no capacitance between {node} and {other}")
+        between = capacitances.get((other, node), capacitances.get((node, other)))
+        change += between / total * move
+    return change

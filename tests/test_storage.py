@@ -104,3 +104,30 @@ def test_ratio_refuses(first, second):
 def test_drift_refuses(leakage, capacitance, time):
     with pytest.raises(StorageError):
         storage.drift(leakage, capacitance, time)
+
+
+# ============================================================================
+# Coupling
+# ============================================================================
+
+def test_matrix_by_hand(tmp_path):
+    found = storage.matrix(TOY, "toy", ["port", "0"], {"p": 1.0, "q": 2.0}, {"port": 1.0},
+                           folder=tmp_path)
+    assert found[("p", "q")] == pytest.approx(2e-15, rel=1e-3)
+    assert found[("q", "p")] == pytest.approx(2e-15, rel=1e-3)
+    assert found[("q", "q")] == pytest.approx(32e-15, rel=1e-3)
+
+
+def test_coupled_in_both_directions():
+    matrix = {("p", "p"): 12e-15, ("q", "q"): 32e-15, ("p", "q"): 2e-15, ("q", "p"): 2e-15}
+    # q moving 1.2 V moves p by 2/12 of it, and p moving moves q by 2/32
+    assert storage.coupled(matrix, "p", {"q": 1.2}) == pytest.approx(0.2)
+    assert storage.coupled(matrix, "q", {"p": -1.6}) == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("node, moves", [("p", {"p": 1.0}), ("p", {"r": 1.0}),
+                                         ("r", {"p": 1.0})])
+def test_coupled_refuses(node, moves):
+    matrix = {("p", "p"): 12e-15, ("q", "q"): 32e-15, ("p", "q"): 2e-15}
+    with pytest.raises(StorageError):
+        storage.coupled(matrix, node, moves)
