@@ -20,7 +20,7 @@ FIGURES = {
 }
 PORTS  = "RST TG PC S1 S2 SEL COL VDD VSS PD"
 DUT    = "XDUT rst tg pc s1 s2 sel col vdd 0 pd pixel8t"
-PROBED = {"fd", "x", "n1", "n2"}
+PROBED = {"fd", "x", "n1", "n2", "y"}
 
 # ============================================================================
 # Behavioural pixel
@@ -42,6 +42,7 @@ BFD   fd   VSS  V = {fdr} - ({xr} - v(x)) / {a1}
 BN1   n1   VSS  V = v(x) - (time > 10.06u ? ({base} + {slope} * (2.5 - v(PD))) * 1e-3 * (time - 10.06u) / 10m : 0)
 BN2   n2   VSS  V = (v(SEL) > 1 && time > 11.5u) ? ({xr} - {pedestal} + v(n1)) / 2 : {xr} - {pedestal}
 BCOL  COL  VSS  V = v(n2) - {shift}
+BY    y    VSS  V = v(n2) - {shift}
 .ends
 .subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b w=1 l=1 nf=1 ad=0 as=0 pd=0 ps=0
 R1    d    s    1Meg
@@ -251,15 +252,17 @@ def test_cds_sign_and_size(tmp_path):
     assert figures["offset_mv"] == pytest.approx(20, rel=1e-3)
 
 
-@pytest.mark.parametrize("slope, worst", [(-0.4, "2"), (0.4, "3")])
+@pytest.mark.parametrize("slope, worst", [(-0.4, "dark"), (0.4, "saturated")])
 def test_droop_takes_the_worst_pixel(slope, worst, tmp_path):
-    # The dark pixel (2) drifts most when the drift falls with the light, the
-    # saturated one (3) when it rises, so the worst comes in either place.
+    # The dark pixel drifts most when the drift falls with the light, the
+    # saturated one when it rises, so the worst comes in either place.
     figures, log = run_bench("droop", tmp_path, base=1.2, slope=slope)
-    droops = dict(re.findall(r"(?m)^pixel (\d): .* droop (\S+) mV$", log))
-    assert len(droops) == 3 and len(set(droops.values())) == 3
-    assert max(droops, key=lambda pixel: float(droops[pixel])) == worst
-    assert figures["dv_mv"] == pytest.approx(max(map(float, droops.values())), rel=1e-4)
+    droops = {kind: float(value) for kind, value in
+              re.findall(r"(?m)^dv_mv_(\w+) = (\S+)$", log)}
+    assert set(droops) == {"half", "dark", "saturated"}
+    assert len(set(droops.values())) == 3
+    assert max(droops, key=droops.get) == worst
+    assert figures["dv_mv"] == pytest.approx(max(droops.values()), rel=1e-4)
 
 
 def test_missing_include_fails(tmp_path):

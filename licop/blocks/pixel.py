@@ -326,6 +326,7 @@ def route(canvas, plan, names=None):
     canvas.box("li", follower[2] - li_width, follower[1], follower[2], track[3])
     canvas.label("li_label", "N1", *_centre(n1))
     canvas.label("li_label", "N2", *_centre(n2))
+    canvas.label("li_label", "Y", *_centre(sf2.port("Y")))
 
     # photodiode onto TG's source
     column = _pd_column(plan.band)
