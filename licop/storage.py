@@ -164,6 +164,28 @@ def leakages(text, cell, ports, held, sources, corner="tt", temp=27, folder=None
     return {node: values[f"storage.i_{node}"] for node in held}
 
 
+def levels(text, cell, ports, held, sources, probes, corner="tt", temp=27, folder=None,
+           extra=()):
+    """DC level in V of inner nets of the cell with the held nodes at their levels."""
+    _check_bias(held, sources)
+    if not probes:
+        raise StorageError("no net to probe")
+    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="licop-storage-"))
+    netlist = _netlist(text, cell, held, folder)
+    lines = _deck("storage levels", netlist, cell, ports, held, sources, extra)
+    lines += [".control", "op"]
+    for number, net in enumerate(probes):
+        if not NET.match(net):
+            raise StorageError(f"{net!r} is not a net name")
+        lines.append(f"let v_{number} = v(xdut.{net})")
+        lines.append(f"echo \"storage.v_{net} = $&v_{number}\"")
+    lines += [".endc", ".end"]
+    deck = spice.compose("\n".join(lines), corner, temp)
+    figures = [f"storage.v_{net}" for net in probes]
+    values = spice.run(deck, figures, folder=folder / "op")
+    return {net: values[f"storage.v_{net}"] for net in probes}
+
+
 # ============================================================================
 # Hand figures
 # ============================================================================

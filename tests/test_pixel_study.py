@@ -145,3 +145,30 @@ def test_droop_against_leakage_and_coupling(extracted, droop, kind, tmp_path):
 def test_droop_figure_is_the_worst_pixel(droop):
     worst = max(droop[f"dv_mv_{kind}"] for kind in ("dark", "half", "saturated"))
     assert droop["dv_mv"] == pytest.approx(worst)
+
+
+# ============================================================================
+# A1 against the DC slope of SF1
+# ============================================================================
+# The bench reads A1 from N1 and FD while S1 is still closed. The same two FD
+# levels held at DC, with M_PC sinking its mirrored 0.5 uA and both switches
+# open, give SF1's slope on its own.
+
+GAIN_TOLERANCE = 0.01
+PC_MIRROR = [
+    "IPC     vdd    vpc    0.5u",
+    "XPCREF  vpc    vpc    0      0    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1",
+    "+ ad=0.23325 as=0.1218 pd=1.865 ps=1.42",
+]
+
+
+def test_gain_against_the_dc_slope(extracted, tmp_path):
+    found = bench("sfgain")
+    ports = [net if net != "pc" else "vpc" for net in PORTS]
+    lines = {net: level for net, level in HELD_LINES.items() if net != "pc"}
+    x = {}
+    for name in ("fdreset", "fdsignal"):
+        x[name] = storage.levels(extracted, "pixel8t", ports, {"fd": found[name]}, lines,
+                                 ["x"], folder=tmp_path / name, extra=PC_MIRROR)["x"]
+    slope = (x["fdreset"] - x["fdsignal"]) / (found["fdreset"] - found["fdsignal"])
+    assert found["a1"] == pytest.approx(slope, abs=GAIN_TOLERANCE)

@@ -131,3 +131,21 @@ def test_coupled_refuses(node, moves):
     matrix = {("p", "p"): 12e-15, ("q", "q"): 32e-15, ("p", "q"): 2e-15}
     with pytest.raises(StorageError):
         storage.coupled(matrix, node, moves)
+
+
+# ============================================================================
+# Levels
+# ============================================================================
+
+def test_levels_by_hand(tmp_path):
+    # with q held, nothing flows in R1, so p sits at the port's level
+    found = storage.levels(TOY, "toy", ["port", "0"], {"q": 2.0}, {"port": 1.25}, ["p"],
+                           folder=tmp_path)
+    assert found["p"] == pytest.approx(1.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("probes", [[], ["p q"]])
+def test_levels_refuse(tmp_path, probes):
+    with pytest.raises(StorageError):
+        storage.levels(TOY, "toy", ["port", "0"], {"q": 2.0}, {"port": 1.0}, probes,
+                       folder=tmp_path)
