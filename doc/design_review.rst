@@ -24,11 +24,9 @@ ngspice runs. A second review found three more cases by reading alone, and
 nothing was simulated for it. No requirement or limit was eased after either
 review.
 
-The blocks are built in steps. The primitives are being reworked so that
-their ring-less forms compose into the 15 um pixel, and this comes before the
-pixel step. The M_S2 model, row-driver and pump steps follow the pixel. A
-finding whose cover belongs to a later step names the bench or fault that will
-cover it.
+The blocks are built in steps. The primitives and the pixel are built, and
+the M_S2 model, row-driver and pump steps follow. A finding whose cover
+belongs to a later step names the bench or fault that will cover it.
 
 2 Findings of the first review
 ==============================
@@ -54,8 +52,11 @@ the items that cover them are listed in the following table.
      - S1 and S2 open on 50 ns edges, PC falls 100 ns after S1, and M_S2 is
        0.42/5. An RST low level near 2.1 V that clamps N1 above 0.25 V is
        kept as the repair if the extracted pixel misses the row.
-     - pixel bench disturb at every corner and temperature, and fault
-       s2_low_vt (pixel step, not built yet)
+     - pixel bench disturb at nine corner points on the extracted netlist,
+       worst 0.50 mV at ss, 85 C, and fault s2_low_vt, caught at 18.5 mV
+       to 252 mV (both from ``signoff run signoff/pixel.toml``). The
+       extracted pixel did miss the row with a short M_S1, so the clamp is
+       in (finding D3 in Section 8).
    * - R2
      - Read from the held values, the gain figure carries the S2 pedestal
        on N2 minus the S1 pedestal on N1, so a true A1 of 0.815 to 0.83
@@ -66,8 +67,9 @@ the items that cover them are listed in the following table.
        the range at ss, -40 C.
      - row sf_gain of the primitives configuration (bench
        benches/sfstack.sp, figure sfstack.gain, cell prim_sf_stack);
-       pixel bench sfgain and a test of the A1 reading against the DC slope
-       of SF1 (pixel step, not built yet)
+       pixel bench sfgain, 0.822 to 0.834 on the extracted netlist, and
+       tests/test_pixel_study.py, where A1 at tt, 27 C (0.82754) matches
+       SF1's DC slope between the same FD levels (0.82754)
    * - R3
      - The conduction model misses the extracted transient by 16 % to 44 %.
        The channel charge of M_S2 lifts both nodes by 59 mV to 90 mV during
@@ -110,7 +112,7 @@ the items that cover them are listed in the following table.
        1 mV.
      - gate area of prim_switch_pair's devices in tests/test_review.py
        (primitives step); pixel bench cds, row offset_sigma over 40
-       mismatch samples (pixel step, not built yet)
+       mismatch samples, 0.83 mV to 1.45 mV on the extracted netlist
    * - R7
      - A PMOS pull-up sourced from VPC sits at its threshold, so a 10/0.5
        device brings a 4 pF PC line only to 0.39 V of 1.08 V within the
@@ -129,8 +131,10 @@ the items that cover them are listed in the following table.
      - droop.dv_mv is the worst of a dark, a half-range and a saturated
        pixel. The slow S1 edge of R1 keeps N1 near -0.02 V, and the
        row-driver figures subtract the twin pixel.
-     - pixel bench droop (pixel step, not built yet); row-driver bench
-       psc_split (row-driver step, not built yet)
+     - pixel bench droop, 1.33 mV to 1.95 mV on the extracted netlist with
+       the clamp, and tests/test_pixel_study.py, which explains each
+       pixel's figure from leakage and coupling (finding D4 in Section 8);
+       row-driver bench psc_split (row-driver step, not built yet)
    * - R9
      - The low-threshold fault stops ngspice at 0.42/3, where the native
        device has no model bin, and counts as a crash. At ff, 85 C a native
@@ -141,8 +145,9 @@ the items that cover them are listed in the following table.
        copy, so LVS still matches. disturb.dv_mv is read from the sampled
        value without a twin.
      - fault s2_low_vt (tests/faults/s2_low_vt.patch), whose copy passes
-       drc and lvs with M_S2 extracted as nfet_05v0_nvt; it can be caught
-       once the disturb bench is in
+       drc and lvs with M_S2 extracted as nfet_05v0_nvt. spec:disturb
+       catches it at every corner point, 18.5 mV to 252 mV (``signoff run
+       signoff/pixel.toml``).
    * - M1
      - At ss, -40 C and VBOOST 3.9 V, X resets to about 1.35 V, which leaves
        about 0.45 V down to the 0.9 V capacitor knee. A fixed 0.5 V test
@@ -154,8 +159,9 @@ the items that cover them are listed in the following table.
        the datasheet states the range per corner.
      - MOS capacitor AC test (tests/test_moscap_capacitance.py) against a
        hand calculation from the kit's oxide thickness, for the knee
-       (primitives step); pixel benches redist and sfgain (pixel step, not
-       built yet)
+       (primitives step); pixel benches redist and sfgain, which find the
+       half-range signal at each corner and refuse a figure when the range
+       is under 0.2 V. The range per corner is in doc/pixel.rst.
    * - M2
      - .noise of a fully-on nfet_g5v0d10v5 onto 26.5 fF reads 0.20 mV to
        0.34 mV against the 0.395 mV of a resistor, and nan at some biases.
@@ -199,8 +205,7 @@ the items that cover them are listed in the following table.
      - Every MOS device in a schematic carries ad, as, pd and ps, equal to
        its drawn diffusion with a shared piece split among its gates.
      - every built cell's devices against its layout in
-       tests/test_junctions.py (primitives step); pixel bench droop (pixel
-       step, not built yet)
+       tests/test_junctions.py, pixel8t included; pixel bench droop
 
 3 Cases from the second review
 ==============================
@@ -438,10 +443,9 @@ table.
      - the pixel floorplan of licop.blocks.pixel in
        tests/test_pixel_plan.py, and pixel rows pitch_x and pitch_y (issue
        *8T pixel through extracted sign-off*)
-     - Fix in place for the floorplan. With a 0.17 um ring the abutment
-       step is 14.47 um, the box of the unrouted floorplan is exactly
-       15.00 um, and the 13.25 um device band has 13.40 um of room. The
-       pitch rows stay on the pending list until the pixel is drawn.
+     - Fixed. With a 0.17 um ring the abutment step is 14.47 um, and the
+       routed pixel's box is exactly 15.00 um, so pitch_x and pitch_y are
+       met. A 2 by 2 array passes DRC and LVS in the pixel sign-off.
    * - L2
      - The pump of the feasibility run fails the stress check of the plan.
        The drain junction of its output PMOS is forward-biased by 0.7 V to
@@ -557,3 +561,96 @@ netlists with the drawn junctions, and F4 from the kit's rule table.
      - tests/test_pixel_plan.py, the spacing of every diffusion from the
        ring
      - Fixed in the floorplan.
+
+
+8 Findings of the pixel step
+============================
+
+The following cases were found while the pixel was drawn and its benches
+were run, first on the schematic with ``signoff sim signoff/pixel.toml BENCH
+--schematic`` and then on the extracted netlist with ``signoff run
+signoff/pixel.toml``. None of them eased a limit. They are listed in the
+following table.
+
+.. list-table:: Findings of the pixel step
+   :header-rows: 1
+   :widths: 6 28 7 25 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - D1
+     - At the plan's sizes FD is only about 2 fF. M_RST leaves about
+       0.6 V of charge on it as it opens, X falls as PC turns on and pulls
+       FD down 0.47 V through SF1's gate, and M_TG's charge at transfer
+       leaves a dark step of 0.31 V at X. FD reset to 1.48 V to 1.89 V on
+       the schematic, not the 3.08 V of the plan's single-device estimate,
+       and X reset below the 0.9 V knee at eight of nine corner points, so
+       no bench had a signal range.
+     - serious
+     - A 2 um by 3 um MOS capacitor (XCFD) on FD, drawn in the photodiode's
+       lower-right corner over the switch pair's FD strip. The photodiode
+       loses 11.4 um2 and keeps 87.08 um2. FD now resets to 2.42 V to
+       2.80 V and X to 1.19 V to 1.74 V on the extracted netlist.
+     - every pixel bench checks FD and X reset levels and the range before
+       it prints
+     - Fixed.
+   * - D2
+     - M_S2 (0.42/5) opened with about ten times the channel charge of
+       M_S1 (0.42/0.5), so N2 took a pedestal of about -0.12 V and N1 one
+       of -0.02 V. At ss, -40 C that left N2 below N1 for a half-range
+       signal, and the redistribution ratio read 0.36 to 0.41.
+     - serious
+     - M_S1 and M_S2 are matched at 0.42/2.75, so their pedestals are equal
+       and cancel in N2 - N1. They keep the length of the old pair, so the
+       band does not grow.
+     - pixel bench redist, 0.487 to 0.497 on the extracted netlist
+     - Fixed.
+   * - D3
+     - With M_S1 at 0.42/0.5, a saturated N1 at -0.02 V sat just under the
+       source of M_S1, and X floating up after PC fell drove subthreshold
+       current into N1. The disturbance figure read 2.6 mV at tt, 85 C
+       and 7.0 mV at ff, 85 C. A run without the pulse gave the same
+       figure within 0.01 mV at tt, 27 C. With matched 0.42/3 switches the
+       larger S1 pedestal put N1 at -0.10 V to -0.13 V instead.
+     - serious
+     - The plan's repair: RST's low level is 2.1 V, so M_RST clamps a
+       saturated FD and N1 sits at -0.03 V to 0.35 V on the extracted
+       netlist. RST drivers need the
+       2.1 V rail, which the row-driver step inherits.
+     - pixel benches disturb and droop, which run with the clamp and check
+       that N1 sits between -0.1 V and 0.6 V
+     - Fixed in the pixel; the rail is open for the row driver.
+   * - D4
+     - The droop of each pixel is set mostly by coupling, not leakage. X
+       rises 0.3 V to 0.55 V and Y 0.07 V over the hold, and N2 follows Y
+       through SF2's gate (0.57 fF). The DC leakage alone gives the wrong
+       sign at tt, 27 C.
+     - minor
+     - None needed. The figure is 1.95 mV at worst against 5 mV.
+     - tests/test_pixel_study.py, where DC leakage and AC coupling of the
+       extracted pixel give each pixel's droop within 2 %
+     - Known.
+   * - D5
+     - FD's wire to its capacitor crosses the TG line and faces TG's bar,
+       0.33 fF of coupling. With a 1.5 um by 2 um capacitor the dark step
+       at transfer (0.18 V at X) exceeded half the 0.27 V range at ss,
+       -40 C, and the half-range search could not reach its target.
+     - serious
+     - The capacitor is 2 um by 3 um, which dilutes both the coupling and
+       M_TG's channel charge.
+     - pixel benches redist and sfgain at ss, -40 C
+     - Fixed.
+   * - D6
+     - A plain photocurrent source drives a saturated PD into forward bias,
+       and ngspice stopped on timestep too small at about half the
+       saturated points.
+     - minor
+     - The bench's photocurrent fades out over the last 0.3 V above 0 V,
+       so a saturated PD settles near 0 V. Blooming is understated.
+     - tests/test_pixel_benches.py
+     - Known, bench only.
+

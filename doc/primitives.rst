@@ -221,8 +221,9 @@ The band has two rows. The lower holds C1 and C2 as a mirrored pair and the
 two source followers on one diffusion that shares VDD
 (PC-X-SF1-VDD-SF2-Y-SEL). The upper holds M_S1 and M_S2 over the
 capacitors and the RST and TG pair, stacked with TG next to the
-photodiode. The figures below are those of tests/test_pixel_plan.py with
-the first sizes of the plan, before any routing.
+photodiode. FD's capacitor takes the photodiode's lower-right corner. The
+figures below are those of tests/test_pixel_plan.py with the pixel's sizes.
+The routed pixel and its sign-off are described in doc/pixel.rst.
 
 .. list-table::
    :header-rows: 1
@@ -237,19 +238,21 @@ the first sizes of the plan, before any routing.
      - 13.40 um
    * - device band
      - 13.25 um by 6.04 um
+   * - room for the photodiode
+     - 13.40 um by 7.35 um
+   * - corner taken by FD's capacitor
+     - 3.88 um by 2.94 um
    * - photodiode island
-     - 13.40 um by 7.35 um, 98.49 um2
+     - 87.08 um2, L-shaped
 
 M_S1 and M_S2 are placed so that the N2 strip lies over C2's gate, and the
 RST and TG pair stands as far right as the lower row reaches, so a shorter
-M_S2 leaves the wiring of N1, N2, X and FD as it is. With the first sizes
-both rules leave the band unchanged. The N2 track keeps to the taller
+M_S2 leaves the wiring of N1, N2, X and FD as it is. The N2 track keeps to the taller
 capacitor's gate, so a smaller C2 does not bring it down onto the follower
 strips.
 
-The floorplan and a 2 by 2 array of it had zero DRC errors in both decks in
-a throw-away signoff configuration (``signoff run --only drc``), which is
-not part of CI. The pixel's routing will take part of the photodiode area.
+The routed pixel and a 2 by 2 array of it have zero DRC errors in both decks
+in the pixel sign-off (``signoff run signoff/pixel.toml``).
 
 4 Drawing limits
 ================
@@ -274,13 +277,13 @@ The generators refuse the following inputs.
    * - matched pair, capacitor pair
      - identical devices
    * - pixel M_S1 and M_S2
-     - N1 and N2 strips over the gates of C1 and C2 (M_S2 up to 5.86 um long at the first sizes)
+     - N1 and N2 strips over the gates of C1 and C2 (M_S2 up to 3.61 um long with M_S1 at 2.75 um)
    * - guard ring inside
      - at least 1 um in each direction
    * - finger count
      - even and at least 2, so both ends are sources
    * - photodiode
-     - area and perimeter of a rectangle on the grid, at least 0.29 um by 0.37 um
+     - area and perimeter of a rectangle on the grid, at least 0.29 um by 0.37 um; in the pixel, exactly the island that the room leaves
    * - strap width and gap
      - at least 0.14 um (met1 width and spacing)
 
