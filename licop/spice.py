@@ -70,12 +70,34 @@ def pdk_root():
 
 
 def models(corner):
-    """Return the .lib line of the kit's combined library for a corner."""
+    """Return the lines of the kit's combined library section for a corner.
+
+    The section is written out with its includes made absolute, because
+    ngspice takes about 8 s to find a section through .lib in the combined
+    file and well under 1 s to read the same includes directly.
+    """
     library = pdk_root() / LIBRARY
-    sections = re.findall(r"^\.lib\s+(\S+)\s*$", library.read_text(), re.MULTILINE)
+    text = library.read_text()
+    sections = re.findall(r"^\.lib\s+(\S+)\s*$", text, re.MULTILINE)
     if corner not in sections:
         raise SpiceError(f"the model library has no section {corner!r}")
-    return f".lib {library} {corner}"
+    body = re.search(rf"^\.lib\s+{re.escape(corner)}\s*$(.*?)^\.endl\s+{re.escape(corner)}\s*$",
+                     text, re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise SpiceError(f"the model library's section {corner!r} has no .endl")
+    lines = [f"* {library} section {corner}"]
+    for line in body.group(1).splitlines():
+        include = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if include:
+            path = library.parent / include.group(1)
+            if not path.is_file():
+                raise SpiceError(f"the model library's section {corner!r} includes "
+                                 f"{path}, which is missing")
+            line = f".include {path}"
+        elif re.match(r"^\.lib\b", line):
+            raise SpiceError(f"the model library's section {corner!r} holds a nested .lib")
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def cell(name):

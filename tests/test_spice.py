@@ -175,9 +175,13 @@ def test_empty_deck_raises(tmp_path):
 # Models and cells
 # ============================================================================
 
-def test_models_names_the_corner_section():
-    line = spice.models("ss")
-    assert line.startswith(".lib ") and line.endswith("sky130.lib.spice ss")
+def test_models_write_out_the_corner_section():
+    lines = spice.models("ss").splitlines()
+    assert lines[0].endswith("sky130.lib.spice section ss")
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert any(path.endswith("continuous/parameters_fet_ss.spice") for path in includes)
+    assert not any("parameters_fet_tt" in path for path in includes)
+    assert all(path.startswith("/") for path in includes)
 
 
 def test_unknown_corner_raises():
@@ -201,11 +205,13 @@ def test_missing_cell_raises():
 
 def test_compose_puts_header_under_title():
     lines = spice.compose("title\nR1 a 0 1\n.end\n", "tt", 85, ["prim_moscap"], {"vdd": 3.3}).splitlines()
+    models = spice.models("tt").splitlines()
     assert lines[0] == "title"
-    assert lines[1].startswith(".lib ")
-    assert lines[2].endswith(os.path.join("cells", "prim_moscap.spice"))
-    assert lines[3:6] == [".temp 85", ".param vdd=3.3", ".option gmin=1e-15"]
-    assert lines[6] == "R1 a 0 1"
+    assert lines[1:1 + len(models)] == models
+    rest = lines[1 + len(models):]
+    assert rest[0].endswith(os.path.join("cells", "prim_moscap.spice"))
+    assert rest[1:4] == [".temp 85", ".param vdd=3.3", ".option gmin=1e-15"]
+    assert rest[4] == "R1 a 0 1"
 
 
 # ============================================================================
