@@ -97,6 +97,19 @@ def _netlist(text, cell, held, folder):
     return path
 
 
+def _start(title, text, cell, ports, held, sources, folder, extra):
+    """Run folder and deck lines up to an open .control block."""
+    _check_bias(held, sources)
+    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="licop-storage-"))
+    netlist = _netlist(text, cell, held, folder)
+    return folder, _deck(title, netlist, cell, ports, held, sources, extra) + [".control"]
+
+
+def _finish(lines, figures, corner, temp, folder):
+    deck = spice.compose("\n".join(lines + [".endc", ".end"]), corner, temp)
+    return spice.run(deck, figures, folder=folder)
+
+
 def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=()):
     """Capacitance matrix in F of the held nodes: (node, node) is a node's
     total capacitance and (node, other) its capacitance to another held node.
@@ -105,11 +118,8 @@ def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, 
     gives DC levels for some of them; held gives each probed inner node's
     level. extra holds more deck lines (bias networks).
     """
-    _check_bias(held, sources)
-    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="licop-storage-"))
-    netlist = _netlist(text, cell, held, folder)
-    lines = _deck("storage capacitance", netlist, cell, ports, held, sources, extra)
-    lines.append(".control")
+    folder, lines = _start("storage capacitance", text, cell, ports, held, sources, folder,
+                           extra)
     names = list(held)
     # ngspice drops an alter made before the first analysis, so the first
     # node's AC drive is in the deck and the later ones are altered in
@@ -127,9 +137,8 @@ def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, 
                          f"(2 * pi * {FREQUENCY:g})")
             lines.append(f"echo \"storage.c_{driven}_{node} = $&c_{number}_{index}\"")
             figures.append((driven, node))
-    lines += [".endc", ".end"]
-    deck = spice.compose("\n".join(lines), corner, temp)
-    values = spice.run(deck, [f"storage.c_{a}_{b}" for a, b in figures], folder=folder / "ac")
+    values = _finish(lines, [f"storage.c_{a}_{b}" for a, b in figures], corner, temp,
+                     folder / "ac")
     result = {(a, b): values[f"storage.c_{a}_{b}"] for a, b in figures}
     for node in names:
         if result[(node, node)] <= 0:
@@ -147,42 +156,29 @@ def capacitances(text, cell, ports, held, sources, corner="tt", temp=27, folder=
 
 def leakages(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=()):
     """Current in A that leaves each held node into the cell at its held level."""
-    _check_bias(held, sources)
-    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="licop-storage-"))
-    netlist = _netlist(text, cell, held, folder)
-    lines = _deck("storage leakage", netlist, cell, ports, held, sources, extra)
-    lines.append(".control")
+    folder, lines = _start("storage leakage", text, cell, ports, held, sources, folder, extra)
     lines.append("op")
     for number, node in enumerate(held):
         # the source delivers what leaves the node, so its own current is negative
         lines.append(f"let i_{number} = -i(vh_{node})")
         lines.append(f"echo \"storage.i_{node} = $&i_{number}\"")
-    lines += [".endc", ".end"]
-    deck = spice.compose("\n".join(lines), corner, temp)
-    figures = [f"storage.i_{node}" for node in held]
-    values = spice.run(deck, figures, folder=folder / "op")
+    values = _finish(lines, [f"storage.i_{node}" for node in held], corner, temp, folder / "op")
     return {node: values[f"storage.i_{node}"] for node in held}
 
 
 def levels(text, cell, ports, held, sources, probes, corner="tt", temp=27, folder=None,
            extra=()):
     """DC level in V of inner nets of the cell with the held nodes at their levels."""
-    _check_bias(held, sources)
     if not probes:
         raise StorageError("no net to probe")
-    folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="licop-storage-"))
-    netlist = _netlist(text, cell, held, folder)
-    lines = _deck("storage levels", netlist, cell, ports, held, sources, extra)
-    lines += [".control", "op"]
+    folder, lines = _start("storage levels", text, cell, ports, held, sources, folder, extra)
+    lines.append("op")
     for number, net in enumerate(probes):
         if not NET.match(net):
             raise StorageError(f"{net!r} is not a net name")
         lines.append(f"let v_{number} = v(xdut.{net})")
         lines.append(f"echo \"storage.v_{net} = $&v_{number}\"")
-    lines += [".endc", ".end"]
-    deck = spice.compose("\n".join(lines), corner, temp)
-    figures = [f"storage.v_{net}" for net in probes]
-    values = spice.run(deck, figures, folder=folder / "op")
+    values = _finish(lines, [f"storage.v_{net}" for net in probes], corner, temp, folder / "op")
     return {net: values[f"storage.v_{net}"] for net in probes}
 
 
