@@ -493,11 +493,13 @@ table.
        0.17 um ring, so the islands of abutted pixels are 1.07 um apart.
        The supplies table names sky130_fd_pr__diode_pw2nd_11v0.
      - cell prim_photodiode in the primitives sign-off (DRC and LVS), and
-       later the DRC of the 16x16 tile
-     - Fixed for the primitive. prim_photodiode passes DRC and LVS in the
-       primitives sign-off, where Magic extracts it as
-       sky130_fd_pr__diode_pw2nd_11v0 with area 44 and perim 27. The
-       abutment is checked by the tile's DRC, not built yet.
+       pixel8t_array in the pixel sign-off (DRC and LVS)
+     - Fixed. prim_photodiode passes DRC and LVS in the primitives
+       sign-off, where Magic extracts it as sky130_fd_pr__diode_pw2nd_11v0
+       with area 44 and perim 27. In the pixel the island keeps 0.45 um
+       from the shared ring, and the 2 by 2 array of pixel8t passes DRC
+       and LVS with four photodiodes of 87.08 um2 (``signoff run
+       signoff/pixel.toml``).
 
 
 7 Findings of the composition step
