@@ -614,8 +614,8 @@ following table.
    * - D3
      - With M_S1 at 0.42/0.5, a saturated N1 at -0.02 V sat just under the
        source of M_S1, and X floating up after PC fell drove subthreshold
-       current into N1. The disturbance figure read 2.6 mV at tt, 85 C
-       and 7.0 mV at ff, 85 C. A run without the pulse gave the same
+       current into N1. On the schematic the disturbance figure read
+       2.6 mV at tt, 85 C and 7.0 mV at ff, 85 C. A run without the pulse gave the same
        figure within 0.01 mV at tt, 27 C. With matched 0.42/3 switches the
        larger S1 pedestal put N1 at -0.10 V to -0.13 V instead.
      - serious
