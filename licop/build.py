@@ -93,16 +93,22 @@ def island(area, perimeter):
     return draw.snap(width), draw.snap(height)
 
 
-def build_photodiode(layout, name):
-    cell = schematic.load(name)
+def _photodiode(cell, anode, cathode):
+    """The cell's XD1, checked for the kit's diode and its direction."""
     diode = cell.device("XD1")
     if diode.model != photodiode.DEVICE:
-        raise schematic.SchematicError(f"{name}: XD1 must be {photodiode.DEVICE}, "
+        raise schematic.SchematicError(f"{cell.name}: XD1 must be {photodiode.DEVICE}, "
                                        f"got {diode.model}")
-    width, height = island(diode.size("area"), diode.size("perim"))
-    cathode, anode = _ports(cell, 2)
     if diode.nodes != [anode, cathode]:
-        raise schematic.SchematicError(f"{name}: XD1 must run from {anode} to {cathode}")
+        raise schematic.SchematicError(f"{cell.name}: XD1 must run from {anode} to {cathode}")
+    return diode
+
+
+def build_photodiode(layout, name):
+    cell = schematic.load(name)
+    cathode, anode = _ports(cell, 2)
+    diode = _photodiode(cell, anode, cathode)
+    width, height = island(diode.size("area"), diode.size("perim"))
     return photodiode.cell(layout, name, width, height, nets=(cathode, anode))
 
 
@@ -147,12 +153,7 @@ def build_pixel(layout, name):
     cell = schematic.load(name)
     ports = _ports(cell, len(pixel.PORTS))
     sizes = {role: _size(cell.device(device)) for role, device in PIXEL_DEVICES.items()}
-    diode = cell.device("XD1")
-    if diode.model != photodiode.DEVICE:
-        raise schematic.SchematicError(f"{name}: XD1 must be {photodiode.DEVICE}, "
-                                       f"got {diode.model}")
-    if diode.nodes != [ports[pixel.PORTS.index("VSS")], ports[pixel.PORTS.index("PD")]]:
-        raise schematic.SchematicError(f"{name}: XD1 must run from VSS to PD")
+    diode = _photodiode(cell, ports[pixel.PORTS.index("VSS")], ports[pixel.PORTS.index("PD")])
     return pixel.pixel(layout, name, sizes, (diode.size("area"), diode.size("perim")),
                        ports=ports)
 
