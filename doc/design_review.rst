@@ -655,4 +655,15 @@ following table.
        so a saturated PD settles near 0 V. Blooming is understated.
      - tests/test_pixel_benches.py
      - Known, bench only.
+   * - D7
+     - signoff's DRC passed a native series pair whose LVTN stood 0.1 um
+       from the neighbouring thick-oxide gate, where lvtn.3a asks 0.18 um.
+       The KLayout deck checks only lvtn.1a and lvtn.2, and Magic applies
+       lvtn.3a and lvtn.3b to thin-oxide devices.
+     - minor
+     - licop.build refuses a cell that breaks lvtn.1a, 2, 3a, 3b, 4b or 13,
+       and the series pair widens its shared strip next to a native
+       device. No signed-off cell draws LVTN; the s2_low_vt copy does.
+     - tests/test_native.py
+     - Open as the tool row item:lvtn_rules on signoff/pending.
 
