@@ -108,25 +108,35 @@ def cell(name):
     return f".include {path}"
 
 
-def compose(deck, corner="tt", temp=27, cells=(), params=None, options=OPTIONS):
+def compose(deck, corner="tt", temp=27, cells=(), params=None, options=OPTIONS, header=None):
     """Put models, cells, temperature and parameters under the deck's title.
 
     The default options follow the [spice] options of the signoff
     configurations, so a run here matches a signoff run of the same deck.
+    A header file, such as the one that signoff gives a command bench, holds
+    the models, temperature, options and parameters itself, and takes the
+    place of corner, temp, params and options.
     """
     lines = deck.splitlines()
     if not lines:
         raise SpiceError("empty deck")
 
-    header = [models(corner)]
-    header += [cell(name) for name in cells]
-    header.append(f".temp {temp}")
-    for name, value in (params or {}).items():
-        header.append(f".param {name}={value}")
-    if options:
-        header.append(f".option {options}")
+    if header is not None:
+        path = Path(header)
+        if not path.is_file():
+            raise SpiceError(f"no header file {path}")
+        top = [f".include {path.resolve()}"] + [cell(name) for name in cells]
+        return "\n".join([lines[0], *top, *lines[1:]]) + "\n"
 
-    return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
+    top = [models(corner)]
+    top += [cell(name) for name in cells]
+    top.append(f".temp {temp}")
+    for name, value in (params or {}).items():
+        top.append(f".param {name}={value}")
+    if options:
+        top.append(f".option {options}")
+
+    return "\n".join([lines[0], *top, *lines[1:]]) + "\n"
 
 
 def bench(name):

@@ -105,18 +105,20 @@ def _start(title, text, cell, ports, held, sources, folder, extra):
     return folder, _deck(title, netlist, cell, ports, held, sources, extra) + [".control"]
 
 
-def _finish(lines, figures, corner, temp, folder):
-    deck = spice.compose("\n".join(lines + [".endc", ".end"]), corner, temp)
+def _finish(lines, figures, corner, temp, folder, header):
+    deck = spice.compose("\n".join(lines + [".endc", ".end"]), corner, temp, header=header)
     return spice.run(deck, figures, folder=folder)
 
 
-def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=()):
+def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=(),
+           header=None):
     """Capacitance matrix in F of the held nodes: (node, node) is a node's
     total capacitance and (node, other) its capacitance to another held node.
 
     ports lists the nets that the cell's ports connect to, in order; sources
     gives DC levels for some of them; held gives each probed inner node's
-    level. extra holds more deck lines (bias networks).
+    level. extra holds more deck lines (bias networks). A header file in
+    place of corner and temp is passed on to spice.compose.
     """
     folder, lines = _start("storage capacitance", text, cell, ports, held, sources, folder,
                            extra)
@@ -138,7 +140,7 @@ def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, 
             lines.append(f"echo \"storage.c_{driven}_{node} = $&c_{number}_{index}\"")
             figures.append((driven, node))
     values = _finish(lines, [f"storage.c_{a}_{b}" for a, b in figures], corner, temp,
-                     folder / "ac")
+                     folder / "ac", header)
     result = {(a, b): values[f"storage.c_{a}_{b}"] for a, b in figures}
     for node in names:
         if result[(node, node)] <= 0:
@@ -148,13 +150,14 @@ def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, 
 
 
 def capacitances(text, cell, ports, held, sources, corner="tt", temp=27, folder=None,
-                 extra=()):
+                 extra=(), header=None):
     """Total capacitance in F of each held node, the others AC-grounded."""
-    found = matrix(text, cell, ports, held, sources, corner, temp, folder, extra)
+    found = matrix(text, cell, ports, held, sources, corner, temp, folder, extra, header)
     return {node: found[(node, node)] for node in held}
 
 
-def leakages(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=()):
+def leakages(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=(),
+             header=None):
     """Current in A that leaves each held node into the cell at its held level."""
     folder, lines = _start("storage leakage", text, cell, ports, held, sources, folder, extra)
     lines.append("op")
@@ -162,12 +165,13 @@ def leakages(text, cell, ports, held, sources, corner="tt", temp=27, folder=None
         # the source delivers what leaves the node, so its own current is negative
         lines.append(f"let i_{number} = -i(vh_{node})")
         lines.append(f"echo \"storage.i_{node} = $&i_{number}\"")
-    values = _finish(lines, [f"storage.i_{node}" for node in held], corner, temp, folder / "op")
+    values = _finish(lines, [f"storage.i_{node}" for node in held], corner, temp, folder / "op",
+                     header)
     return {node: values[f"storage.i_{node}"] for node in held}
 
 
 def levels(text, cell, ports, held, sources, probes, corner="tt", temp=27, folder=None,
-           extra=()):
+           extra=(), header=None):
     """DC level in V of inner nets of the cell with the held nodes at their levels."""
     if not probes:
         raise StorageError("no net to probe")
@@ -178,7 +182,8 @@ def levels(text, cell, ports, held, sources, probes, corner="tt", temp=27, folde
             raise StorageError(f"{net!r} is not a net name")
         lines.append(f"let v_{number} = v(xdut.{net})")
         lines.append(f"echo \"storage.v_{net} = $&v_{number}\"")
-    values = _finish(lines, [f"storage.v_{net}" for net in probes], corner, temp, folder / "op")
+    values = _finish(lines, [f"storage.v_{net}" for net in probes], corner, temp, folder / "op",
+                     header)
     return {net: values[f"storage.v_{net}"] for net in probes}
 
 

@@ -214,6 +214,22 @@ def test_compose_puts_header_under_title():
     assert rest[4] == "R1 a 0 1"
 
 
+def test_compose_takes_a_header_file_in_place_of_the_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n")
+    lines = spice.compose("title\nR1 a 0 1\n.end\n", cells=["prim_moscap"],
+                          header=header).splitlines()
+    assert lines[0] == "title"
+    assert lines[1] == f".include {header.resolve()}"
+    assert lines[2].endswith(os.path.join("cells", "prim_moscap.spice"))
+    assert lines[3] == "R1 a 0 1"
+
+
+def test_compose_refuses_a_missing_header_file(tmp_path):
+    with pytest.raises(SpiceError, match="no header file"):
+        spice.compose("title\n.end\n", header=tmp_path / "absent.spice")
+
+
 # ============================================================================
 # Comparison
 # ============================================================================
