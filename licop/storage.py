@@ -79,7 +79,7 @@ def _check_bias(held, sources):
 
 def _deck(title, netlist, cell, ports, held, sources, extra):
     """ports: the cell's own port nets in order; sources: port net to DC level."""
-    lines = [title, f".include {netlist}"]
+    lines = [title, f".include {Path(netlist).resolve()}"]
     for number, (net, value) in enumerate(sources.items()):
         lines.append(f"VP{number} {net} 0 dc {value}")
     for number, (node, value) in enumerate(held.items()):

@@ -60,6 +60,13 @@ def test_capacitances_by_hand(tmp_path):
     assert found["q"] == pytest.approx(32e-15, rel=1e-3)
 
 
+def test_capacitances_in_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    found = storage.capacitances(TOY, "toy", ["port", "0"], {"p": 1.0, "q": 2.0},
+                                 {"port": 1.0}, folder="relative")
+    assert found["p"] == pytest.approx(12e-15, rel=1e-3)
+
+
 def test_leakage_by_hand(tmp_path):
     found = storage.leakages(TOY, "toy", ["port", "0"], {"p": 1.0, "q": 2.0},
                              {"port": 1.0}, folder=tmp_path)
