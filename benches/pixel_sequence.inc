@@ -49,9 +49,13 @@ VRST    rst    0      PWL(0 {rstlow} 50n {rstlow} 60n {vboost} 3.9u {vboost} 3.9
 VTG     tg     0      PWL(0 0 50n 0 60n {vboost} 0.9u {vboost} 0.91u 0
 +                         6u 0 6.01u {vboost} 6.9u {vboost} 6.91u 0)
 VS1     s1     0      PWL(0 0 4u 0 4.01u {vdd} 8.9u {vdd} 8.95u 0)
+* The redistribution edge is a parameter so that the conduction-model bench
+* can close S2 in 0.1 ns, before M_S2 has moved much charge.
+.param s2rise=10n
 VS2     s2     0      PWL(0 0 4u 0 4.01u {vdd} 5.9u {vdd} 5.95u 0
 +                         10.06u 0 10.061u {pulse} 10.111u {pulse} 10.112u 0
-+                         {tread+0.5u} 0 {tread+0.51u} {vdd} {tread+0.9u} {vdd} {tread+0.95u} 0)
++                         {tread+0.5u} 0 {tread+0.5u+s2rise} {vdd}
++                         {tread+0.9u} {vdd} {tread+0.95u} 0)
 VSEL    sel    0      PWL(0 0 {tread} 0 {tread+10n} {vdd} {tread+1.5u} {vdd} {tread+1.51u} 0)
 
 VPCON   pcon   0      PWL(0 0 4u 0 4.01u 1 9.05u 1 9.06u 0)

@@ -161,11 +161,13 @@ def number(text):
     return value
 
 
-def parse(log, figures=()):
+def parse(log, figures=(), repeats=False):
     """Return every "name = number" of a log as a dict.
 
-    Raises on a failed measure, an ngspice error, a garbled or repeated
-    figure line, and a requested figure that is absent.
+    Raises on a failed measure, an ngspice error, a garbled figure line, a
+    requested figure that is absent, and a repeated figure unless repeats is
+    true (a search that prints its measures on every pass), when the last
+    value is kept.
     """
     lines = log.splitlines()
 
@@ -196,7 +198,7 @@ def parse(log, figures=()):
                 raise SpiceError(f"garbled figure line: {line.strip()}")
             continue
 
-        if name in values:
+        if name in values and not repeats:
             raise SpiceError(f"the figure {name} is printed twice")
         values[name] = number(value.group(1))
 
@@ -210,7 +212,8 @@ def parse(log, figures=()):
 # Running
 # ============================================================================
 
-def run(deck, figures=(), folder=None, seed=SEED, ngspice="ngspice", timeout=TIMEOUT):
+def run(deck, figures=(), folder=None, seed=SEED, ngspice="ngspice", timeout=TIMEOUT,
+        repeats=False):
     """Run a deck with ngspice -b and return its figures.
 
     The folder is made if needed and holds run.sp, .spiceinit and run.log.
@@ -259,7 +262,7 @@ def run(deck, figures=(), folder=None, seed=SEED, ngspice="ngspice", timeout=TIM
         tail = "\n".join(log.splitlines()[-10:])
         raise SpiceError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
 
-    return parse(log, figures)
+    return parse(log, figures, repeats)
 
 
 # ============================================================================

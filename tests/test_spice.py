@@ -122,6 +122,12 @@ def test_repeated_figure_raises():
         spice.parse("gain = 0.83\ngain = 0.84\n", ["gain"])
 
 
+def test_repeated_figure_keeps_the_last_when_asked():
+    assert spice.parse("xreset = 1.0\nxreset = 1.2\n", ["xreset"], repeats=True) == {
+        "xreset": 1.2}
+
+
+
 def test_meas_trailer_is_read():
     log = "delay = 6.931e-07 targ= 6.931e-07 trig= 0.000e+00\n"
     assert spice.parse(log, ["delay"]) == {"delay": 6.931e-07}

@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# s2model.py   conduction model against the extracted pixel
+# ----------------------------------------------------------------------------
+"""Command bench of the s2_model row, run by signoff once per corner.
+
+Prints err_pct, the worst deviation of licop.s2model from the transients of
+V(N1) and V(N2) in percent of the difference at the model's start, and the
+inputs of the model under other names. Exits non-zero when a simulation or a
+waveform fails.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from licop import schematic, spice, storage, s2model  # noqa: E402
+
+CELL = "pixel8t"
+SWITCH = "XS2"
+DECK = ROOT / "benches" / "s2model.sp"
+EDGES = {"fast": "fast.txt", "slow": "slow.txt"}
+
+# pixel ports as the sequence wires them, and the line levels during the
+# reset read just before S2 closes
+PORTS = ["rst", "tg", "pc", "s1", "s2", "sel", "col", "vdd", "0", "pd"]
+RST_LOW = 2.1
+SINK = [
+    "ICOL    vdd    cref   0.5u",
+    "XCOLREF cref   cref   0      0    sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1",
+    "+ ad=2.32 as=2.32 pd=16.58 ps=16.58",
+    "XSINK   col    cref   0      0    sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1",
+    "+ ad=2.32 as=2.32 pd=16.58 ps=16.58",
+]
+
+
+class BenchError(RuntimeError):
+    """A run whose figure cannot be trusted."""
+
+
+# ============================================================================
+# Environment
+# ============================================================================
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def path_setting(name):
+    path = Path(setting(name))
+    if not path.is_file():
+        raise BenchError(f"{name} names {path}, which is missing")
+    return path
+
+
+# ============================================================================
+# Transient
+# ============================================================================
+
+def transient(header, netlist, folder):
+    """Runs the redistribution deck and returns its held levels and checks."""
+    text = DECK.read_text()
+    text = re.sub(r"(?m)^\.include\s+(\S+)",
+                  lambda match: f".include {(DECK.parent / match.group(1)).resolve()}", text)
+    lines = text.splitlines()
+    deck = "\n".join([lines[0], f".include {netlist.resolve()}", *lines[1:]])
+    deck = spice.compose(deck, header=header)
+
+    # the half-range search prints its measures on every pass, and the last
+    # values are those of the deck's own final run
+    wanted = ["fdreset", "range", "reached", "n1", "n2"]
+    return spice.run(deck, wanted, folder=folder, repeats=True)
+
+
+def check_sequence(figures):
+    problems = []
+    if figures["fdreset"] < 2.0:
+        problems.append("FD reset level below 2.0 V")
+    if figures["range"] < 0.2:
+        problems.append("X reset level leaves under 0.2 V of range")
+    if abs(figures["reached"] - 1) > 0.02:
+        problems.append("signal off its half-range target by over 2 %")
+    if figures["n2"] - figures["n1"] < 0.02:
+        problems.append("held differential under 20 mV before S2 closes")
+    if problems:
+        raise BenchError("sequence check: " + "; ".join(problems))
+
+
+# ============================================================================
+# Model inputs
+# ============================================================================
+
+def storage_capacitance(header, netlist, figures, vdd, folder):
+    """C1 and C2 in F from an AC run at the levels held before S2 closes."""
+    lines = {"rst": RST_LOW, "tg": 0.0, "pc": 0.0, "s1": 0.0, "s2": 0.0, "sel": vdd,
+             "vdd": vdd, "pd": 2.0}
+    held = {"n1": figures["n1"], "n2": figures["n2"]}
+    found = storage.capacitances(netlist.read_text(), CELL, PORTS, held, lines,
+                                 folder=folder, extra=SINK, header=header)
+    return found["n1"], found["n2"]
+
+
+def switch_resistance(header, start, vdd, folder):
+    """R_S2 in ohm of a lone M_S2 at mid-swing bias.
+
+    The source sits at the mean of the two node levels at the model's start
+    and the drain half the initial difference above it, with the gate at VDD.
+    """
+    device = schematic.load(CELL).device(SWITCH)
+    params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
+    middle = (start["v1"] + start["v2"]) / 2
+    across = (start["v2"] - start["v1"]) / 2
+    deck = "\n".join([
+        "lone M_S2 at mid-swing bias",
+        f"XS2 drain gate source 0 {device.model} {params}",
+        f"VD drain 0 {middle + across:.6f}",
+        f"VG gate 0 {vdd}",
+        f"VS source 0 {middle:.6f}",
+        ".control",
+        "op",
+        f"let r = {across:.6f} / (-i(vd))",
+        "print r",
+        ".endc",
+        ".end",
+    ])
+    resistance = spice.run(spice.compose(deck, header=header), ["r"], folder=folder)["r"]
+    if resistance <= 0:
+        raise BenchError(f"the lone M_S2 gave a resistance of {resistance:g} ohm")
+    return resistance
+
+
+# ============================================================================
+# Comparison
+# ============================================================================
+
+def compare(waves, capacitance, header, vdd, folder):
+    """Model against one transient; returns (error in %, start, R)."""
+    start = s2model.conduction_start(waves["time"], waves["v(s2)"], vdd,
+                                     waves["v(xdut.n1)"], waves["v(xdut.n2)"])
+    resistance = switch_resistance(header, start, vdd, folder)
+    window = slice(start["first"], start["last"] + 1)
+    time = waves["time"][window] - start["time"]
+    model = s2model.voltages(time, *capacitance, resistance, start["v1"], start["v2"])
+    simulated = (waves["v(xdut.n1)"][window], waves["v(xdut.n2)"][window])
+    error = s2model.deviation_pct(np.stack(model), np.stack(simulated),
+                                  start["v2"] - start["v1"])
+    return error, start, resistance
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    header = path_setting("SIGNOFF_HEADER")
+    netlist = path_setting("SIGNOFF_NETLIST")
+    vdd = spice.number(setting("SIGNOFF_VDD"))
+
+    figures = transient(header, netlist, folder / "tran")
+    check_sequence(figures)
+    capacitance = storage_capacitance(header, netlist, figures, vdd, folder / "ac")
+    print(f"c1_ff = {capacitance[0] * 1e15:.4f}")
+    print(f"c2_ff = {capacitance[1] * 1e15:.4f}")
+
+    errors = []
+    for edge, name in EDGES.items():
+        waves = s2model.read_waveforms(folder / "tran" / name,
+                                       ["v(xdut.n1)", "v(xdut.n2)", "v(s2)"])
+        error, start, resistance = compare(waves, capacitance, header, vdd,
+                                           folder / f"lone_{edge}")
+        tau = s2model.time_constant(*capacitance, resistance)
+        print(f"start_{edge}_mv = {(start['v2'] - start['v1']) * 1e3:.3f}")
+        print(f"r_{edge}_kohm = {resistance / 1e3:.3f}")
+        print(f"tau_{edge}_ns = {float(tau) * 1e9:.4f}")
+        print(f"err_{edge}_pct = {error:.4f}")
+        errors.append(error)
+    print(f"err_pct = {max(errors):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice.SpiceError, storage.StorageError, s2model.ModelError,
+            schematic.SchematicError, OSError) as error:
+        print(f"s2model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
