@@ -15,7 +15,7 @@ SETUP    = $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 
-.PHONY: all gds signoff check clean
+.PHONY: all gds signoff check doc clean
 
 all: signoff
 
@@ -50,6 +50,16 @@ signoff: gds
 	  done; \
 	fi; \
 	exit $$status
+
+# ============================================================================
+# Plots of the datasheets
+# ============================================================================
+
+# matplotlib is needed for the plots alone, so it is a separate extra
+doc: gds
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install --quiet -e '.[doc]'
+	signoff sim signoff/pixel.toml s2model --corner tt --at temp=27 --out build/study/s2model
+	$(PYTHON) doc/plot_s2model.py build/study/s2model
 
 # ============================================================================
 # Tests

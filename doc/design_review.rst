@@ -24,8 +24,8 @@ ngspice runs. A second review found three more cases by reading alone, and
 nothing was simulated for it. No requirement or limit was eased after either
 review.
 
-The blocks are built in steps. The primitives and the pixel are built, and
-the M_S2 model, row-driver and pump steps follow. A finding whose cover
+The blocks are built in steps. The primitives, the pixel and the M_S2 model
+are built, and the row-driver and pump steps follow. A finding whose cover
 belongs to a later step names the bench or fault that will cover it.
 
 2 Findings of the first review
@@ -79,9 +79,11 @@ the items that cover them are listed in the following table.
      - The model starts at the end of the S2 edge, and R_S2 is taken from a
        lone device at mid-swing bias. Nothing is fitted to the transient
        under comparison.
-     - s2model bench of the pixel configuration, and model tests against
-       the Fig. 10 circuit and Table III of the attenuation study (M_S2
-       model step, not built yet)
+     - pixel bench s2model (row s2_model, 1.35 % to 3.60 % at the nine
+       corner points of the extracted pixel, worst at ff, 85 C) and
+       tests/test_s2model.py, where the model follows an ngspice run of
+       the Fig. 10 circuit within 0.0001 % and gives the Table III time
+       constant. The figures are in doc/s2model.rst.
    * - R4
      - With ideal rails the S1 and PC fall alone moves a saturated N1 by
        110 mV to 130 mV, so the split-rail figure measures the pixel's

@@ -258,11 +258,10 @@ signoff/pixel.toml``) are listed in the following table.
 6 Sign-off
 ==========
 
-``signoff run signoff/pixel.toml`` ends in SIGNOFF OPEN. DRC, LVS and
+``signoff run signoff/pixel.toml`` ends in SIGNOFF PASS. DRC, LVS and
 extraction pass for pixel8t and pixel8t_array, the three faults are caught,
-and every pixel row is met on the extracted netlist except s2_model, whose
-bench belongs to the M_S2 model step and is on signoff/pending. The rows are
-listed in the following table.
+and every pixel row is met on the extracted netlist. The rows are listed in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -312,9 +311,9 @@ listed in the following table.
    * - s2_model
      - s2model.err_pct
      - at most 5 %
-     - not measured
-     -
-     - pending, M_S2 model step
+     - 3.60 %
+     - ff, 85 C
+     - 1.35 % to 3.60 %, doc/s2model.rst
    * - ktc (stretch)
      - ktc.noise_mv
      - at most 0.5 mV

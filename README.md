@@ -11,7 +11,7 @@ After a fresh clone, two commands build and check everything.
 | `make` | builds every layout into build/gds/ and runs `signoff run` on every configuration in signoff/ |
 | `make check` | runs the pytest suite in tests/ |
 
-On first use both commands create a venv in build/venv with `python3 -m venv` and install licop into it with its test extras. licop is installed again whenever pyproject.toml changes, and build/venv/bin is put first on PATH, so the command benches of signoff run the same Python. `make gds` builds the layouts alone. `make PYTHON=...` uses another interpreter, which must already hold licop and pytest. `.ci/run` checks the tools and PDK_ROOT, runs `make check` and `make`, and prints signoff/pending and the wall time.
+On first use both commands create a venv in build/venv with `python3 -m venv` and install licop into it with its test extras. licop is installed again whenever pyproject.toml changes, and build/venv/bin is put first on PATH, so the command benches of signoff run the same Python. `make gds` builds the layouts alone, and `make doc` installs matplotlib (the doc extra) and redraws the plots of the datasheets. `make PYTHON=...` uses another interpreter, which must already hold licop and pytest. `.ci/run` checks the tools and PDK_ROOT, runs `make check` and `make`, and prints signoff/pending and the wall time.
 
 ## Tools
 
@@ -38,11 +38,12 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments; each drawn in its own ring or ring-less into a block (part.py) |
 | licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel) |
 | licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
+| licop/s2model.py | RC model of M_S2 conducting between C1 and C2, and its comparison with a transient |
 | licop/build.py | builds the GDS of every cell from its schematic |
 | cells/ | one SPICE subcircuit per cell, NAME.spice |
-| benches/ | ngspice decks of the specification rows |
+| benches/ | ngspice decks of the specification rows, and command benches (NAME.py) that run several decks per corner |
 | signoff/ | sign-off configurations NAME.toml, the locked limits and the pending list |
 | tests/ | pytest suite, with own inputs in tests/cases and fault patches in tests/faults |
-| doc/ | datasheets and the design review |
+| doc/ | datasheets, the design review and the scripts that draw their plots |
 
 A block named NAME is therefore spread over cells/NAME.spice, licop/blocks/NAME.py, its decks in benches/, signoff/NAME.toml, its own test inputs in tests/cases/ and its fault patches in tests/faults/.
