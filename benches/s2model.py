@@ -24,7 +24,8 @@ from licop import schematic, spice, storage, s2model  # noqa: E402
 CELL = "pixel8t"
 SWITCH = "XS2"
 DECK = ROOT / "benches" / "s2model.sp"
-EDGES = {"fast": "fast.txt", "slow": "slow.txt"}
+# waveform file and S2 edge of each transient of the deck
+EDGES = {"fast": ("fast.txt", 0.1e-9), "slow": ("slow.txt", 10e-9)}
 
 # pixel ports as the sequence wires them, and the line levels during the
 # reset read just before S2 closes
@@ -137,6 +138,36 @@ def switch_resistance(header, start, vdd, folder):
     return resistance
 
 
+def switch_charge(header, level, vdd, edge, folder):
+    """Charge in C that a lone M_S2 draws from its terminals as its gate
+    rises to VDD in edge s, with drain and source both held at level.
+
+    Both terminals sit at one level, so no conduction current mixes with the
+    channel and overlap charge.
+    """
+    device = schematic.load(CELL).device(SWITCH)
+    params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
+    deck = "\n".join([
+        "lone M_S2 channel charge",
+        f"XS2 drain gate source 0 {device.model} {params}",
+        f"VD drain 0 {level:.6f}",
+        f"VS source 0 {level:.6f}",
+        f"VG gate 0 PWL(0 0 1n 0 {1e-9 + edge:g} {vdd})",
+        ".control",
+        f"tran 1p {3e-9 + edge:g}",
+        f"meas tran qdrain integ i(vd) from=0 to={3e-9 + edge:g}",
+        f"meas tran qsource integ i(vs) from=0 to={3e-9 + edge:g}",
+        "let q = qdrain + qsource",
+        "print q",
+        ".endc",
+        ".end",
+    ])
+    charge = spice.run(spice.compose(deck, header=header), ["q"], folder=folder)["q"]
+    if charge <= 0:
+        raise BenchError(f"the lone M_S2 drew {charge:g} C as it turned on")
+    return charge
+
+
 # ============================================================================
 # Comparison
 # ============================================================================
@@ -155,6 +186,35 @@ def compare(waves, capacitance, header, vdd, folder):
     return error, start, resistance
 
 
+def predicted_start(waves, capacitance, header, vdd, edge, folder):
+    """Model started before the edge, lifted by the lone device's charge.
+
+    Returns the deviation in % of the measured start difference, and the
+    measured and predicted lift of the nodes in V.
+    """
+    start = s2model.conduction_start(waves["time"], waves["v(s2)"], vdd,
+                                     waves["v(xdut.n1)"], waves["v(xdut.n2)"])
+    low = np.flatnonzero(waves["v(s2)"][:start["first"]] <= 1e-3)
+    if len(low) == 0:
+        raise BenchError("the S2 gate is never low before the redistribution")
+    before = int(low[-1])
+    v1 = waves["v(xdut.n1)"][before]
+    v2 = waves["v(xdut.n2)"][before]
+    measured = (start["v1"] - v1 + start["v2"] - v2) / 2
+
+    charge = switch_charge(header, (v1 + v2) / 2, vdd, edge, folder / "charge")
+    lift = charge / sum(capacitance)
+    resistance = switch_resistance(header, {"v1": v1 + lift, "v2": v2 + lift}, vdd,
+                                   folder / "resistance")
+    window = slice(start["first"], start["last"] + 1)
+    time = waves["time"][window] - start["time"]
+    model = s2model.voltages(time, *capacitance, resistance, v1 + lift, v2 + lift)
+    simulated = (waves["v(xdut.n1)"][window], waves["v(xdut.n2)"][window])
+    error = s2model.deviation_pct(np.stack(model), np.stack(simulated),
+                                  start["v2"] - start["v1"])
+    return error, measured, lift
+
+
 def main():
     folder = Path(setting("SIGNOFF_DIR"))
     header = path_setting("SIGNOFF_HEADER")
@@ -168,7 +228,7 @@ def main():
     print(f"c2_ff = {capacitance[1] * 1e15:.4f}")
 
     errors = []
-    for edge, name in EDGES.items():
+    for edge, (name, rise) in EDGES.items():
         waves = s2model.read_waveforms(folder / "tran" / name,
                                        ["v(xdut.n1)", "v(xdut.n2)", "v(s2)"])
         error, start, resistance = compare(waves, capacitance, header, vdd,
@@ -179,6 +239,14 @@ def main():
         print(f"tau_{edge}_ns = {float(tau) * 1e9:.4f}")
         print(f"err_{edge}_pct = {error:.4f}")
         errors.append(error)
+
+        # cross-check of the start, not part of the row
+        if edge == "fast":
+            error, measured, lift = predicted_start(waves, capacitance, header, vdd, rise,
+                                                    folder / "predicted")
+            print(f"lift_mv = {measured * 1e3:.3f}")
+            print(f"lift_predicted_mv = {lift * 1e3:.3f}")
+            print(f"err_predicted_pct = {error:.4f}")
     print(f"err_pct = {max(errors):.4f}")
 
 

@@ -126,8 +126,7 @@ when a simulation fails, a waveform or measure is missing, or the sequence
 check of the redist bench fails.
 
 The figures of every corner point are listed in the following table. They
-come from ``signoff sim signoff/pixel.toml s2model --out build/s2all`` at
-commit "M_S2 conduction model, its command bench and tests".
+come from ``signoff sim signoff/pixel.toml s2model --out build/s2all``.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +207,37 @@ zero and a single resistance at mid-swing fits the early part of the decay
 less well. The model's VC1 lags the simulation in the first 2 ns and its
 final level sits about 1 mV below it at tt, 27 C, where the MOS capacitors
 are not quite linear over the swing.
+
+The start can also be predicted instead of read. A lone M_S2 with both
+terminals at the mean node level draws a charge Q_on as its gate rises in
+0.1 ns, and Q_on / (C1 + C2) predicts the lift of both nodes. The bench
+prints this cross-check under its own names, and it is not part of the row.
+It is listed in the following table from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lift, pixel (mV)
+     - lift, Q_on / (C1 + C2) (mV)
+     - error from the predicted start (%)
+   * - tt, -40 C, 27 C, 85 C
+     - 87.6, 84.7, 82.3
+     - 84.8, 81.4, 78.5
+     - 3.53, 3.62, 4.07
+   * - ss, -40 C, 27 C, 85 C
+     - 92.3, 89.4, 86.9
+     - 90.2, 86.8, 83.8
+     - 4.09, 3.19, 3.34
+   * - ff, -40 C, 27 C, 85 C
+     - 83.1, 80.3, 78.0
+     - 79.6, 76.2, 73.3
+     - 3.92, 4.43, 5.18
+
+The predicted lift is 2 % to 6 % short, because the lone device has none of
+the coupling from the S2 line's wiring to N1 and N2 in the layout. The
+predicted start is therefore a cross-check only, and the row keeps the start
+read at the end of the edge.
 
 4 Waveforms
 ===========

@@ -267,6 +267,10 @@ def test_bench_meets_the_row_at_tt():
     assert 60 < found["r_fast_kohm"] < 200
     assert found["start_fast_mv"] > 2 * found["start_slow_mv"]
 
+    # the lift of both nodes during the fast edge against the charge that a
+    # lone M_S2 draws as it turns on, shared over C1 + C2
+    assert found["lift_predicted_mv"] == pytest.approx(found["lift_mv"], rel=0.1)
+
 
 def test_bench_fails_without_a_netlist(tmp_path):
     header = tmp_path / "header.spice"
