@@ -234,8 +234,9 @@ It is listed in the following table from the same run.
      - 79.6, 76.2, 73.3
      - 3.92, 4.43, 5.18
 
-The predicted lift is 2 % to 6 % short, because the lone device has none of
-the coupling from the S2 line's wiring to N1 and N2 in the layout. The
+The predicted lift is 2 % to 6 % short of the lift in the pixel. The lone
+device leaves out the 0.19 fF of wiring between the S2 line and the storage
+nodes of the extracted pixel, and the shortfall was not traced further. The
 predicted start is therefore a cross-check only, and the row keeps the start
 read at the end of the edge.
 
