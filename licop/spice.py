@@ -210,16 +210,25 @@ def parse(log, figures=()):
 # Running
 # ============================================================================
 
-def run(deck, figures=(), folder=None, seed=SEED, ngspice="ngspice", timeout=TIMEOUT):
+def run(deck, figures=(), folder=None, seed=SEED, ngspice="ngspice", timeout=TIMEOUT,
+        launcher=()):
     """Run a deck with ngspice -b and return its figures.
 
     The folder is made if needed and holds run.sp, .spiceinit and run.log.
     Without a folder, each run gets a fresh one under the system's temporary
-    directory.
+    directory. A seed of None writes no .option seed, for a deck whose
+    header holds its own. launcher is a command that ngspice is started
+    under, such as unshare.
     """
     executable = shutil.which(ngspice)
     if executable is None:
         raise SpiceError(f"ngspice not found: {ngspice}")
+    launcher = list(launcher)
+    if launcher:
+        found = shutil.which(launcher[0])
+        if found is None:
+            raise SpiceError(f"{launcher[0]} not found, so ngspice cannot be started under it")
+        launcher[0] = found
 
     lines = deck.splitlines()
     if not lines:
@@ -232,14 +241,14 @@ def run(deck, figures=(), folder=None, seed=SEED, ngspice="ngspice", timeout=TIM
 
     # The seed must be a netlist option. ngspice ignores rndseed and option
     # seed from .spiceinit for agauss in parameters.
-    settings = f".option seed={seed} {ITERATIONS}"
+    settings = f".option {ITERATIONS}" if seed is None else f".option seed={seed} {ITERATIONS}"
     text = "\n".join([lines[0], settings, *lines[1:]]) + "\n"
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     try:
         result = subprocess.run(
-            [executable, "-b", "run.sp"],
+            [*launcher, executable, "-b", "run.sp"],
             cwd=folder,
             stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE,
