@@ -295,6 +295,7 @@ def replace(text, cell, resistances):
     device's drain and source, and takes the instance's name after R.
     """
     lines, start, end = _body(text, cell)
+    given = {name.lower(): name for name in resistances}
     left = {name.lower(): _positive(value, f"resistance of {name}")
             for name, value in resistances.items()}
     for number in range(start + 1, end):
@@ -308,7 +309,8 @@ def replace(text, cell, resistances):
         ohms = left.pop(words[0].lower())
         lines[number] = f"R{words[0]} {words[1]} {words[3]} {ohms:.6g}"
     if left:
-        raise NoiseError(f"{cell} has no device {', '.join(sorted(left))}")
+        names = sorted(given[name] for name in left)
+        raise NoiseError(f"{cell} has no device {', '.join(names)}")
     return "\n".join(lines) + "\n"
 
 
