@@ -169,8 +169,10 @@ the items that cover them are listed in the following table.
      - The static .noise case replaces each conducting switch by a resistor
        of its operating-point resistance, and trnoise sources sized from it
        run in the transient.
-     - pixel bench ktc (stretch row) and item ktc_method (pixel step, not
-       built yet)
+     - pixel bench ktc (stretch row) at tt, ss and ff, which exits
+       non-zero when trnoise and .noise disagree on the static case, and
+       tests/test_noise.py (.noise of a resistor onto a capacitor within
+       5 % of kT/C). Figures in doc/ktc.rst.
    * - M3
      - A DC load never shows the line charge that VBOOST delivers within a
        1 us phase (256 pC for one global edge, twice that at PD reset).

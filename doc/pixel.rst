@@ -318,9 +318,9 @@ listed in the following table.
    * - ktc (stretch)
      - ktc.noise_mv
      - at most 0.5 mV
-     - not measured
-     -
-     - M_S2 model step
+     - 0.538 mV
+     - ff
+     - 0.499 mV to 0.538 mV, met at ss only (doc/ktc.rst)
 
 The faults of the specification are caught as listed in the following table.
 

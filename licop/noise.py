@@ -243,12 +243,12 @@ def read_spectrum(path):
 @dataclass(frozen=True)
 class Device:
     """One four-terminal subcircuit instance of a cell, nets in lower case."""
-    name: str
-    drain: str
-    gate: str
+    name:   str
+    drain:  str
+    gate:   str
     source: str
-    bulk: str
-    model: str
+    bulk:   str
+    model:  str
 
 
 def _body(text, cell):

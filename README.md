@@ -22,6 +22,7 @@ The project needs the following tools on the machine. They are not installed by 
 | signoff | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction and the specification benches |
 | ngspice | benches and the project's own simulations |
 | Magic, netgen, KLayout | called by signoff |
+| unshare (util-linux), with the right to make a PID namespace | fixes the seed of ngspice's trnoise, which ngspice takes from its process id (doc/ktc.rst) |
 | sky130A under $PDK_ROOT | models, rules and technology files |
 
 Only a configuration whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that still fails is listed in signoff/pending, the one list of unbuilt rows, cells and faults.
@@ -38,9 +39,10 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments; each drawn in its own ring or ring-less into a block (part.py) |
 | licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel) |
 | licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
+| licop/noise.py | kT/C and thermal densities, trnoise sizing, .noise spectra and the switch-to-resistor netlist edit |
 | licop/build.py | builds the GDS of every cell from its schematic |
 | cells/ | one SPICE subcircuit per cell, NAME.spice |
-| benches/ | ngspice decks of the specification rows |
+| benches/ | ngspice decks of the specification rows, and command benches such as ktc.py |
 | signoff/ | sign-off configurations NAME.toml, the locked limits and the pending list |
 | tests/ | pytest suite, with own inputs in tests/cases and fault patches in tests/faults |
 | doc/ | datasheets and the design review |
