@@ -78,7 +78,7 @@ def transient(header, netlist, folder):
     # the half-range search prints its measures on every pass, and the last
     # values are those of the deck's own final run
     wanted = ["fdreset", "range", "reached", "n1", "n2"]
-    return spice.run(deck, wanted, folder=folder, repeats=True)
+    return spice.run(deck, wanted, folder=folder, repeats=True, seed=None)
 
 
 def check_sequence(figures):
@@ -132,7 +132,9 @@ def switch_resistance(header, start, vdd, folder):
         ".endc",
         ".end",
     ])
-    resistance = spice.run(spice.compose(deck, header=header), ["r"], folder=folder)["r"]
+    # the header holds the seed
+    resistance = spice.run(spice.compose(deck, header=header), ["r"], folder=folder,
+                           seed=None)["r"]
     if resistance <= 0:
         raise BenchError(f"the lone M_S2 gave a resistance of {resistance:g} ohm")
     return resistance
@@ -162,7 +164,8 @@ def switch_charge(header, level, vdd, edge, folder):
         ".endc",
         ".end",
     ])
-    charge = spice.run(spice.compose(deck, header=header), ["q"], folder=folder)["q"]
+    charge = spice.run(spice.compose(deck, header=header), ["q"], folder=folder,
+                       seed=None)["q"]
     if charge <= 0:
         raise BenchError(f"the lone M_S2 drew {charge:g} C as it turned on")
     return charge

@@ -107,7 +107,8 @@ def _start(title, text, cell, ports, held, sources, folder, extra):
 
 def _finish(lines, figures, corner, temp, folder, header):
     deck = spice.compose("\n".join(lines + [".endc", ".end"]), corner, temp, header=header)
-    return spice.run(deck, figures, folder=folder)
+    # a signoff header holds its own seed
+    return spice.run(deck, figures, folder=folder, seed=None if header else spice.SEED)
 
 
 def matrix(text, cell, ports, held, sources, corner="tt", temp=27, folder=None, extra=(),
