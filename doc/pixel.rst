@@ -260,8 +260,9 @@ signoff/pixel.toml``) are listed in the following table.
 
 ``signoff run signoff/pixel.toml`` ends in SIGNOFF PASS. DRC, LVS and
 extraction pass for pixel8t and pixel8t_array, the three faults are caught,
-and every pixel row is met on the extracted netlist. The rows are listed in
-the following table.
+and every pixel row is met on the extracted netlist. The stretch row ktc,
+which gates nothing, is met at ss only. The rows are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
