@@ -109,19 +109,25 @@ def storage_capacitance(header, netlist, figures, vdd, folder):
     return found["n1"], found["n2"]
 
 
+def lone_switch():
+    """Instance line of M_S2 at the schematic's size, on nets drain, gate,
+    source and a grounded bulk."""
+    device = schematic.load(CELL).device(SWITCH)
+    params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
+    return f"XS2 drain gate source 0 {device.model} {params}"
+
+
 def switch_resistance(header, start, vdd, folder):
     """R_S2 in ohm of a lone M_S2 at mid-swing bias.
 
     The source sits at the mean of the two node levels at the model's start
     and the drain half the initial difference above it, with the gate at VDD.
     """
-    device = schematic.load(CELL).device(SWITCH)
-    params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
     middle = (start["v1"] + start["v2"]) / 2
     across = (start["v2"] - start["v1"]) / 2
     deck = "\n".join([
         "lone M_S2 at mid-swing bias",
-        f"XS2 drain gate source 0 {device.model} {params}",
+        lone_switch(),
         f"VD drain 0 {middle + across:.6f}",
         f"VG gate 0 {vdd}",
         f"VS source 0 {middle:.6f}",
@@ -147,11 +153,9 @@ def switch_charge(header, level, vdd, edge, folder):
     Both terminals sit at one level, so no conduction current mixes with the
     channel and overlap charge.
     """
-    device = schematic.load(CELL).device(SWITCH)
-    params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
     deck = "\n".join([
         "lone M_S2 channel charge",
-        f"XS2 drain gate source 0 {device.model} {params}",
+        lone_switch(),
         f"VD drain 0 {level:.6f}",
         f"VS source 0 {level:.6f}",
         f"VG gate 0 PWL(0 0 1n 0 {1e-9 + edge:g} {vdd})",

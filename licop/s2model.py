@@ -16,9 +16,10 @@ broadcast against each other.
 """
 
 import math
-from pathlib import Path
 
 import numpy as np
+
+from licop import spice
 
 
 class ModelError(ValueError):
@@ -29,23 +30,19 @@ class ModelError(ValueError):
 # Input checks
 # ============================================================================
 
-def _positive(name, value):
-    array = np.asarray(value, dtype=float)
-    if array.size == 0:
-        raise ModelError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise ModelError(f"{name} holds a value that is not finite")
-    if np.any(array <= 0):
-        raise ModelError(f"{name} must be positive, got {array[array <= 0].flat[0]:g}")
-    return array
-
-
 def _finite(name, value):
     array = np.asarray(value, dtype=float)
     if array.size == 0:
         raise ModelError(f"{name} is empty")
     if not np.all(np.isfinite(array)):
         raise ModelError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _positive(name, value):
+    array = _finite(name, value)
+    if np.any(array <= 0):
+        raise ModelError(f"{name} must be positive, got {array[array <= 0].flat[0]:g}")
     return array
 
 
@@ -185,42 +182,19 @@ def conduction_start(time, gate, high, v1, v2, tolerance=1e-3, points=20):
 
 def read_waveforms(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames, as a dict of arrays under the names asked for.
+    wr_vecnames, as a dict of arrays under "time" and the names asked for.
 
-    The first column is the time. A missing file, a missing column or a row
-    that does not read as numbers raises ModelError.
+    A missing file, a missing column, a row that does not read as numbers
+    or a time that does not rise raises ModelError.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no waveform file {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise ModelError(f"the waveform file {path} is empty")
-
-    header = lines[0].split()
-    columns = {name.lower(): index for index, name in enumerate(header)}
-    wanted = ["time", *names]
-    missing = [name for name in wanted if name.lower() not in columns]
+    try:
+        time, vectors = spice.read_table(path, "time")
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from None
+    columns = {name.lower(): vector for name, vector in vectors.items()}
+    missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise ModelError(f"{path} has no column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise ModelError(f"{path} line {number} has {len(fields)} fields, "
-                             f"the header {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{path} line {number} does not read as numbers") from None
-    if len(rows) < 2:
-        raise ModelError(f"{path} holds fewer than two time points")
-
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path} holds a value that is not finite")
-    time = table[:, columns["time"]]
     if np.any(np.diff(time) <= 0):
         raise ModelError(f"the time column of {path} does not rise")
-    return {name: table[:, columns[name.lower()]] for name in wanted}
+    return {"time": time, **{name: columns[name.lower()] for name in names}}

@@ -15,6 +15,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 BENCHES = ROOT / "benches"
@@ -206,6 +208,42 @@ def parse(log, figures=(), repeats=False):
     if missing:
         raise SpiceError(f"figures not printed: {', '.join(missing)}")
     return values
+
+
+def read_table(path, scale):
+    """Scale and vectors of a file that wrdata wrote, as numpy arrays.
+
+    The file must be written with wr_singlescale and wr_vecnames set, so it
+    holds one line of vector names, the scale first, and then one line per
+    point.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no table {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SpiceError(f"{path} holds fewer than two points")
+    names = lines[0]
+    if names[0] != scale:
+        raise SpiceError(f"{path} does not start with the scale {scale}")
+    vectors = [name for name in names[1:] if name != scale]
+    if len(set(vectors)) != len(vectors):
+        raise SpiceError(f"{path} names a vector twice")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise SpiceError(f"{path} line {number} holds {len(words)} values "
+                             f"for {len(names)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise SpiceError(f"{path} line {number} is garbled") from None
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise SpiceError(f"{path} holds a value that is not finite")
+    vectors = {name: table[:, column] for column, name in enumerate(names)
+               if column and name != scale}
+    return table[:, 0], vectors
 
 
 # ============================================================================

@@ -178,12 +178,12 @@ def test_garbled_transient_fails():
 
 
 def test_short_row_fails():
-    with pytest.raises(ModelError, match="fields"):
+    with pytest.raises(ModelError, match="values"):
         s2model.read_waveforms(CASES / "s2model_short_row.txt", NAMES)
 
 
 def test_missing_transient_fails(tmp_path):
-    with pytest.raises(ModelError, match="no waveform file"):
+    with pytest.raises(ModelError, match="no table"):
         s2model.read_waveforms(tmp_path / "fast.txt", NAMES)
 
 
