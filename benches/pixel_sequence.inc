@@ -15,13 +15,7 @@ IPC     vdd    vpc    0.5u
 XPCREF  vpc    vpc    0      0    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1
 + ad=0.23325 as=0.1218 pd=1.865 ps=1.42
 
-* At W/L 8/2 the sink keeps 90 % of its current down to about 0.1 V at tt,
-* ss and ff over -40 C to 85 C.
-ICOL    vdd    cref   0.5u
-XCOLREF cref   cref   0      0    sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSINK   col    cref   0      0    sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+.include column_sink.inc
 
 * ============================================================================
 * Pixel under test

@@ -31,13 +31,7 @@ EDGES = {"fast": ("fast.txt", 0.1e-9), "slow": ("slow.txt", 10e-9)}
 # reset read just before S2 closes
 PORTS = ["rst", "tg", "pc", "s1", "s2", "sel", "col", "vdd", "0", "pd"]
 RST_LOW = 2.1
-SINK = [
-    "ICOL    vdd    cref   0.5u",
-    "XCOLREF cref   cref   0      0    sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1",
-    "+ ad=2.32 as=2.32 pd=16.58 ps=16.58",
-    "XSINK   col    cref   0      0    sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1",
-    "+ ad=2.32 as=2.32 pd=16.58 ps=16.58",
-]
+SINK = [f".include {ROOT / 'benches' / 'column_sink.inc'}"]
 
 
 class BenchError(RuntimeError):
@@ -117,6 +111,19 @@ def lone_switch():
     return f"XS2 drain gate source 0 {device.model} {params}"
 
 
+def lone(header, title, sources, control, figure, folder):
+    """Runs a lone M_S2 between sources and returns the positive figure
+    that the control lines print."""
+    deck = "\n".join([title, lone_switch(), *sources, ".control", *control,
+                      f"print {figure}", ".endc", ".end"])
+    # the header holds the seed
+    value = spice.run(spice.compose(deck, header=header), [figure], folder=folder,
+                      seed=None)[figure]
+    if value <= 0:
+        raise BenchError(f"{title}: {figure} came out as {value:g}")
+    return value
+
+
 def switch_resistance(header, start, vdd, folder):
     """R_S2 in ohm of a lone M_S2 at mid-swing bias.
 
@@ -125,25 +132,10 @@ def switch_resistance(header, start, vdd, folder):
     """
     middle = (start["v1"] + start["v2"]) / 2
     across = (start["v2"] - start["v1"]) / 2
-    deck = "\n".join([
-        "lone M_S2 at mid-swing bias",
-        lone_switch(),
-        f"VD drain 0 {middle + across:.6f}",
-        f"VG gate 0 {vdd}",
-        f"VS source 0 {middle:.6f}",
-        ".control",
-        "op",
-        f"let r = {across:.6f} / (-i(vd))",
-        "print r",
-        ".endc",
-        ".end",
-    ])
-    # the header holds the seed
-    resistance = spice.run(spice.compose(deck, header=header), ["r"], folder=folder,
-                           seed=None)["r"]
-    if resistance <= 0:
-        raise BenchError(f"the lone M_S2 gave a resistance of {resistance:g} ohm")
-    return resistance
+    sources = [f"VD drain 0 {middle + across:.6f}", f"VG gate 0 {vdd}",
+               f"VS source 0 {middle:.6f}"]
+    control = ["op", f"let r = {across:.6f} / (-i(vd))"]
+    return lone(header, "lone M_S2 at mid-swing bias", sources, control, "r", folder)
 
 
 def switch_charge(header, level, vdd, edge, folder):
@@ -153,26 +145,14 @@ def switch_charge(header, level, vdd, edge, folder):
     Both terminals sit at one level, so no conduction current mixes with the
     channel and overlap charge.
     """
-    deck = "\n".join([
-        "lone M_S2 channel charge",
-        lone_switch(),
-        f"VD drain 0 {level:.6f}",
-        f"VS source 0 {level:.6f}",
-        f"VG gate 0 PWL(0 0 1n 0 {1e-9 + edge:g} {vdd})",
-        ".control",
-        f"tran 1p {3e-9 + edge:g}",
-        f"meas tran qdrain integ i(vd) from=0 to={3e-9 + edge:g}",
-        f"meas tran qsource integ i(vs) from=0 to={3e-9 + edge:g}",
-        "let q = qdrain + qsource",
-        "print q",
-        ".endc",
-        ".end",
-    ])
-    charge = spice.run(spice.compose(deck, header=header), ["q"], folder=folder,
-                       seed=None)["q"]
-    if charge <= 0:
-        raise BenchError(f"the lone M_S2 drew {charge:g} C as it turned on")
-    return charge
+    stop = 3e-9 + edge
+    sources = [f"VD drain 0 {level:.6f}", f"VS source 0 {level:.6f}",
+               f"VG gate 0 PWL(0 0 1n 0 {1e-9 + edge:g} {vdd})"]
+    control = [f"tran 1p {stop:g}",
+               f"meas tran qdrain integ i(vd) from=0 to={stop:g}",
+               f"meas tran qsource integ i(vs) from=0 to={stop:g}",
+               "let q = qdrain + qsource"]
+    return lone(header, "lone M_S2 channel charge", sources, control, "q", folder)
 
 
 # ============================================================================

@@ -19,13 +19,7 @@ HOLD = 10e-3
 HELD_LINES = {"rst": 2.1, "tg": 0.0, "pc": 0.0, "s1": 0.0, "s2": 0.0, "sel": 0.0, "col": 0.0,
               "vdd": 3.3, "pd": 2.0}
 READ_LINES = HELD_LINES | {"sel": 3.3}
-SINK = [
-    "ICOL    vdd    cref   0.5u",
-    "XCOLREF cref   cref   0      0    sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1",
-    "+ ad=2.32 as=2.32 pd=16.58 ps=16.58",
-    "XSINK   col    cref   0      0    sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1",
-    "+ ad=2.32 as=2.32 pd=16.58 ps=16.58",
-]
+SINK = [f".include {ROOT / 'benches' / 'column_sink.inc'}"]
 
 
 def signoff(*args):
