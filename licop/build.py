@@ -6,26 +6,46 @@
 import argparse
 import math
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import klayout.db as db
 
 from licop import draw, schematic, tech
 from licop.blocks import pixel
-from licop.primitives import fingers, guard_ring, moscap, photodiode, series_pair, strap
+from licop.primitives import fingers, guard_ring, moscap, mos, photodiode, series_pair, strap
 
 # gap between the strap chains of two rail groups
 STRAP_GAP = 0.5
 
 
-def _size(device):
-    """Model, w and l of a single-finger device; nf and mult must be 1."""
-    for key in ("nf", "mult", "m"):
-        if device.params.get(key, 1) != 1:
-            raise schematic.SchematicError(
-                f"device {device.name} has {key}={device.params[key]:g}; "
-                "this generator draws one finger of each device line")
-    return device.model, device.size("w"), device.size("l")
+class BuildError(ValueError):
+    """A cell that licop cannot build."""
+
+
+@contextmanager
+def _naming(cell, device):
+    """Put the device and its schematic in front of any refusal."""
+    try:
+        yield
+    except (draw.DrawError, schematic.SchematicError) as error:
+        raise type(error)(f"{device} in {cell.source}: {error}") from None
+    except ValueError as error:
+        raise BuildError(f"{device} in {cell.source}: {error}") from None
+
+
+def _size(cell, name):
+    """Model, w and l of one single-finger device of a schematic."""
+    device = cell.device(name)
+    with _naming(cell, device.name):
+        for key in ("nf", "mult", "m"):
+            if device.params.get(key, 1) != 1:
+                raise schematic.SchematicError(
+                    f"{key}={device.params[key]:g}; this generator draws one finger of each "
+                    "device line")
+        model, w, l = device.model, device.size("w"), device.size("l")
+        mos.check_size(model, w, l)
+    return model, w, l
 
 
 def _ports(cell, count):
@@ -35,44 +55,44 @@ def _ports(cell, count):
     return cell.ports
 
 
-def build_moscap(layout, name):
-    cell = schematic.load(name)
-    model, w, l = _size(cell.device("XM1"))
+def build_moscap(layout, name, folder=None):
+    cell = schematic.load(name, folder)
+    model, w, l = _size(cell, "XM1")
     top, bottom = _ports(cell, 2)
     return moscap.moscap(layout, name, w, l, top=top, bottom=bottom, device=model)
 
 
-def build_switch_pair(layout, name):
-    cell = schematic.load(name)
-    first, second = _size(cell.device("XRST")), _size(cell.device("XTG"))
+def build_switch_pair(layout, name, folder=None):
+    cell = schematic.load(name, folder)
+    first, second = _size(cell, "XRST"), _size(cell, "XTG")
     if first != second:
         raise schematic.SchematicError(f"{name}: XRST and XTG must be identical")
     ports = _ports(cell, 6)
     return series_pair.matched_cell(layout, name, first, second, nets=tuple(ports[:5]),
-                                    body=ports[5])
+                                    body=ports[5], names=("XRST", "XTG"))
 
 
-def build_sf_stack(layout, name):
-    cell = schematic.load(name)
+def build_sf_stack(layout, name, folder=None):
+    cell = schematic.load(name, folder)
     ports = _ports(cell, 5)
-    return series_pair.cell(layout, name, _size(cell.device("XSF1")),
-                            _size(cell.device("XPC")), nets=tuple(ports),
-                            body=ports[4], tie=ports[4])
+    return series_pair.cell(layout, name, _size(cell, "XSF1"), _size(cell, "XPC"),
+                            nets=tuple(ports), body=ports[4], tie=ports[4],
+                            names=("XSF1", "XPC"))
 
 
-def build_series_pair(layout, name):
-    cell = schematic.load(name)
+def build_series_pair(layout, name, folder=None):
+    cell = schematic.load(name, folder)
     ports = _ports(cell, 6)
-    return series_pair.cell(layout, name, _size(cell.device("XS1")),
-                            _size(cell.device("XS2")), nets=tuple(ports[:5]), body=ports[5])
+    return series_pair.cell(layout, name, _size(cell, "XS1"), _size(cell, "XS2"),
+                            nets=tuple(ports[:5]), body=ports[5], names=("XS1", "XS2"))
 
 
-def build_cap_pair(layout, name):
-    cell = schematic.load(name)
-    first, second = cell.device("XC1"), cell.device("XC2")
-    if _size(first) != _size(second):
+def build_cap_pair(layout, name, folder=None):
+    cell = schematic.load(name, folder)
+    first, second = _size(cell, "XC1"), _size(cell, "XC2")
+    if first != second:
         raise schematic.SchematicError(f"{name}: XC1 and XC2 must be identical")
-    model, w, l = _size(first)
+    model, w, l = first
     return moscap.cap_pair(layout, name, w, l, nets=tuple(_ports(cell, 3)), device=model)
 
 
@@ -104,20 +124,21 @@ def _photodiode(cell, anode, cathode):
     return diode
 
 
-def build_photodiode(layout, name):
-    cell = schematic.load(name)
+def build_photodiode(layout, name, folder=None):
+    cell = schematic.load(name, folder)
     cathode, anode = _ports(cell, 2)
     diode = _photodiode(cell, anode, cathode)
-    width, height = island(diode.size("area"), diode.size("perim"))
-    return photodiode.cell(layout, name, width, height, nets=(cathode, anode))
+    with _naming(cell, diode.name):
+        width, height = island(diode.size("area"), diode.size("perim"))
+        return photodiode.cell(layout, name, width, height, nets=(cathode, anode))
 
 
-def build_fingers(layout, name):
-    cell = schematic.load(name)
+def build_fingers(layout, name, folder=None):
+    cell = schematic.load(name, folder)
     active = [device for device in cell.devices if device.name.upper().startswith("XM")]
     if not active:
         raise schematic.SchematicError(f"{name}: no finger devices (XM...) in the schematic")
-    sizes = {_size(device) for device in active}
+    sizes = {_size(cell, device.name) for device in active}
     if len(sizes) != 1:
         raise schematic.SchematicError(f"{name}: the fingers differ in size")
     drain, gate, tie = _ports(cell, 3)
@@ -125,22 +146,23 @@ def build_fingers(layout, name):
                            tie=tie)
 
 
-def build_guard_ring(layout, name):
-    cell = schematic.load(name)
+def build_guard_ring(layout, name, folder=None):
+    cell = schematic.load(name, folder)
     ports = _ports(cell, 4)
-    return guard_ring.guarded_nmos(layout, name, *_size(cell.device("XM1")),
+    return guard_ring.guarded_nmos(layout, name, *_size(cell, "XM1"),
                                    nets=tuple(ports[:3]), body=ports[3])
 
 
-def build_strap(layout, name):
-    cell = schematic.load(name)
+def build_strap(layout, name, folder=None):
+    cell = schematic.load(name, folder)
     segments = [device for device in cell.devices if device.model == strap.DEVICE]
     if len(segments) != 2 or segments[0].params != segments[1].params:
         raise schematic.SchematicError(f"{name}: a strap holds two identical segments")
-    width = segments[0].size("w")
-    length = segments[0].size("l") + 2 * strap.PAD
-    return strap.strap(layout, name, round(length, 6), width, STRAP_GAP,
-                       joined=len(cell.ports) == 3, nets=tuple(cell.ports))
+    with _naming(cell, segments[0].name):
+        width = segments[0].size("w")
+        length = segments[0].size("l") + 2 * strap.PAD
+        return strap.strap(layout, name, round(length, 6), width, STRAP_GAP,
+                           joined=len(cell.ports) == 3, nets=tuple(cell.ports))
 
 
 # pixel roles and their schematic devices
@@ -149,10 +171,10 @@ PIXEL_DEVICES = {"RST": "XRST", "TG": "XTG", "SF1": "XSF1", "PC": "XPC", "S1": "
                  "CFD": "XCFD"}
 
 
-def build_pixel(layout, name):
-    cell = schematic.load(name)
+def build_pixel(layout, name, folder=None):
+    cell = schematic.load(name, folder)
     ports = _ports(cell, len(pixel.PORTS))
-    sizes = {role: _size(cell.device(device)) for role, device in PIXEL_DEVICES.items()}
+    sizes = {role: _size(cell, device) for role, device in PIXEL_DEVICES.items()}
     diode = _photodiode(cell, ports[pixel.PORTS.index("VSS")], ports[pixel.PORTS.index("PD")])
     return pixel.pixel(layout, name, sizes, (diode.size("area"), diode.size("perim")),
                        ports=ports)
@@ -179,11 +201,11 @@ def _pins(canvas):
     return found
 
 
-def build_pixel_array(layout, name):
+def build_pixel_array(layout, name, folder=None):
     """Two by two pixels at the abutment step, each line labelled once per row or column."""
-    cell = schematic.load(name)
+    cell = schematic.load(name, folder)
     ports = set(cell.ports)
-    single = build_pixel(layout, "pixel8t")
+    single = build_pixel(layout, "pixel8t", folder)
     pitch = pixel.step(min(pixel.box_limit()))
     rows = {"RST", "TG", "PC", "S1", "S2", "SEL", "VDD"}
     canvas = draw.Canvas(layout, name)
@@ -290,7 +312,7 @@ def clean(canvas):
     canvas.close_gaps("nsdm", tech.rule("sdm.space"), keep_out=canvas.region("psdm"))
     canvas.close_gaps("psdm", tech.rule("sdm.space"), keep_out=canvas.region("nsdm"))
     canvas.close_gaps("npc", tech.rule("npc.space"),
-                      keep_out=_grown(canvas, "licon", "diff", tech.rule("licon.poly_diff_space")))
+                      keep_out=_grown(canvas, "licon", "diff", tech.rule("npc.diff_licon_space")))
     canvas.close_gaps("hvi", tech.rule("hvi.space"))
     tip = tech.rule("hvntm.ptap_space")
     canvas.close_gaps("hvntm", tech.rule("hvntm.space"),
@@ -310,9 +332,13 @@ def clean(canvas):
         raise draw.DrawError(f"{canvas.name} breaks the LVTN rules: {'; '.join(problems)}")
 
 
-def build(name, folder):
+def build(name, folder, cells=None):
+    """Write build folder/NAME.gds from the schematic in cells (default cells/)."""
+    if name not in BUILDERS:
+        raise BuildError(f"licop has no generator for a cell named {name!r}; it builds "
+                         f"{', '.join(sorted(BUILDERS))}")
     layout = draw.new_layout()
-    canvas = BUILDERS[name](layout, name)
+    canvas = BUILDERS[name](layout, name, cells)
     clean(canvas)
     path = Path(folder) / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -140,6 +140,12 @@ class Canvas:
         self.cell.shapes(self.layer(layer)).insert(shape)
         return (left, bottom, right, top)
 
+    def box_in(self, x1, y1, x2, y2):
+        """A box snapped to the grid, in this frame, without drawing it."""
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        return (left, bottom, right, top)
+
     def cuts(self, cut, x1, y1, x2, y2, size, space):
         """Fill a window with a centred array of square cuts; return the count."""
         left, bottom, columns, rows = cut_array(cut, x1, y1, x2, y2, size, space)
@@ -239,11 +245,12 @@ def write(canvas, path):
 # Stacks
 # ============================================================================
 
-def li_to_met1(canvas, x1, y1, x2, y2):
+def li_to_met1(canvas, x1, y1, x2, y2, avoid=None):
     """Contact a li box to met1 with mcons inside it; return the met1 box.
 
     The met1 encloses the mcons, not the li, so it stays clear of the li of
-    a neighbouring gate bar.
+    a neighbouring gate bar. A pad that must grow to its minimum area grows
+    away from the box avoid, where one is given.
     """
     size = tech.rule("mcon.size")
     space = tech.rule("mcon.space")
@@ -265,14 +272,19 @@ def li_to_met1(canvas, x1, y1, x2, y2):
     if short > 1e-9:
         grow = snap_up(short / (height if along_x else width) / 2)
         axis = 0 if along_x else 1
-        box[axis] -= grow
-        box[axis + 2] += grow
+        if avoid is None:
+            box[axis] -= grow
+            box[axis + 2] += grow
+        elif avoid[axis] + avoid[axis + 2] > box[axis] + box[axis + 2]:
+            box[axis] -= 2 * grow
+        else:
+            box[axis + 2] += 2 * grow
     return canvas.box("met1", *box)
 
 
-def li_pin(canvas, net, box):
+def li_pin(canvas, net, box, avoid=None):
     """Bring a li box up to met1 and label it as a port."""
-    met1 = li_to_met1(canvas, *box)
+    met1 = li_to_met1(canvas, *box, avoid=avoid)
     canvas.pin("met1", net, *met1)
     return met1
 

@@ -36,6 +36,7 @@ class Gate:
     l: float
     terminals: tuple
     centre: tuple = (0.0, 0.0)
+    pieces: tuple = ()      # box of each terminal's diffusion piece
 
     def describe(self):
         (area1, perimeter1), (area2, perimeter2) = self.terminals
@@ -75,6 +76,10 @@ def _touching(edge, candidates):
     """Pieces that share a stretch of edge with the gate."""
     side = db.Edges([edge])
     return [index for index, outline in candidates if not (side & outline).is_empty()]
+
+
+def _box(box, dbu):
+    return tuple(round(value * dbu, 6) for value in (box.left, box.bottom, box.right, box.top))
 
 
 def measure(cell):
@@ -130,9 +135,10 @@ def measure(cell):
             perimeter = pieces[index].perimeter() * dbu / shares[index]
             junctions.append((round(area, 6), round(perimeter, 6)))
         centre = gate.bbox().center()
+        boxes = tuple(_box(pieces[index].bbox(), dbu) for index in terminals)
         result.append(Gate(_model(gate, nwell, lvtn, where), round(w * dbu, 6),
                            round(l * dbu, 6), tuple(junctions),
-                           (round(centre.x * dbu, 6), round(centre.y * dbu, 6))))
+                           (round(centre.x * dbu, 6), round(centre.y * dbu, 6)), boxes))
     return sorted(result, key=lambda gate: (gate.centre[1], gate.centre[0]))
 
 

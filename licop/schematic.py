@@ -35,6 +35,17 @@ class Subckt:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    path: Path = None
+
+    @property
+    def source(self):
+        """The schematic's file, relative to the project where it lies inside it."""
+        if self.path is None:
+            return f"subcircuit {self.name}"
+        try:
+            return str(Path(self.path).resolve().relative_to(ROOT))
+        except ValueError:
+            return str(self.path)
 
     def device(self, name):
         for device in self.devices:
@@ -77,7 +88,12 @@ def parse(text, name):
         if head == ".subckt" and found is not None:
             raise SchematicError(f"subcircuit {name} has no .ends before {words[1]}")
         if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            found = Subckt(words[1], words[2:])
+            ports = words[2:]
+            twice = sorted({port for port in ports if ports.count(port) > 1})
+            if twice:
+                raise SchematicError(f"subcircuit {name} names the port "
+                                     f"{', '.join(twice)} more than once")
+            found = Subckt(words[1], ports)
         elif head == ".ends" and found is not None:
             return found
         elif found is not None and head[0] in "xr":
@@ -102,7 +118,9 @@ def load(name, folder=None):
     path = Path(folder or CELLS) / f"{name}.spice"
     if not path.exists():
         raise SchematicError(f"no schematic {path}")
-    return parse(path.read_text(), name)
+    cell = parse(path.read_text(), name)
+    cell.path = path
+    return cell
 
 
 def mos_devices(subckt):

@@ -96,6 +96,7 @@ RULES = {
     "npc.licon_enclosure":      0.10,    # licon.15
     "npc.width":                0.27,    # npc.1
     "npc.space":                0.27,    # npc.2
+    "npc.diff_licon_space":     0.09,    # licon.4
     "li.width":                 0.17,    # li.1
     "li.space":                 0.17,    # li.3
     "li.licon_enclosure_end":   0.08,    # li.5

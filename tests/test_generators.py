@@ -745,17 +745,18 @@ def test_builder_garbled_width_fails(cells, tmp_path, name):
 
 
 BELOW_MINIMUM = {
-    "prim_moscap":       ("w=3 ", "w=0.415 ", r"^w = 0\.415"),
-    "prim_cap_pair":     ("l=3 ", "l=0.495 ", r"^l = 0\.495"),
-    "prim_switch_pair":  ("w=0.42 ", "w=0.415 ", r"^w = 0\.415"),
-    "prim_sf_stack":     ("w=0.42 ", "w=0.415 ", r"^w = 0\.415"),
-    "prim_series_pair":  ("w=0.42 ", "w=0.415 ", r"^w = 0\.415"),
-    "prim_photodiode":   ("area=44 perim=27", "area=2.85 perim=20.57", r"^height = 0\.285"),
-    "prim_fingers_n":    ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
-    "prim_fingers_p":    ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
-    "prim_guard_ring":   ("l=0.5 ", "l=0.495 ", r"^l = 0\.495"),
-    "prim_strap_split":  ("w=1 ", "w=0.135 ", r"^width = 0\.135"),
-    "prim_strap_joined": ("w=1 ", "w=0.135 ", r"^width = 0\.135"),
+    "prim_moscap":       ("w=3 ", "w=0.415 ", r"^XM1 in .*prim_moscap\.spice: w = 0\.415"),
+    "prim_cap_pair":     ("l=3 ", "l=0.495 ", r"^XC1 in .*prim_cap_pair\.spice: l = 0\.495"),
+    "prim_switch_pair":  ("w=0.42 ", "w=0.415 ", r"^XRST in .*prim_switch_pair\.spice: w = 0\.415"),
+    "prim_sf_stack":     ("w=0.42 ", "w=0.415 ", r"^XPC in .*prim_sf_stack\.spice: w = 0\.415"),
+    "prim_series_pair":  ("w=0.42 ", "w=0.415 ", r"^XS1 in .*prim_series_pair\.spice: w = 0\.415"),
+    "prim_photodiode":   ("area=44 perim=27", "area=2.85 perim=20.57",
+                          r"^XD1 in .*prim_photodiode\.spice: height = 0\.285"),
+    "prim_fingers_n":    ("l=0.5 ", "l=0.495 ", r"^XM1 in .*prim_fingers_n\.spice: l = 0\.495"),
+    "prim_fingers_p":    ("l=0.5 ", "l=0.495 ", r"^XM1 in .*prim_fingers_p\.spice: l = 0\.495"),
+    "prim_guard_ring":   ("l=0.5 ", "l=0.495 ", r"^XM1 in .*prim_guard_ring\.spice: l = 0\.495"),
+    "prim_strap_split":  ("w=1 ", "w=0.135 ", r"^RA in .*prim_strap_split\.spice: width = 0\.135"),
+    "prim_strap_joined": ("w=1 ", "w=0.135 ", r"^RA in .*prim_strap_joined\.spice: width = 0\.135"),
 }
 
 

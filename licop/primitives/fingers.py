@@ -9,7 +9,7 @@ on met1 and the gates by their poly bar.
 """
 
 from licop import draw as drawing
-from licop import tech
+from licop import netlist, tech
 from licop.draw import Canvas, DrawError
 from licop.primitives import guard_ring, mos
 from licop.primitives.part import Part, union
@@ -38,6 +38,16 @@ def draw(canvas, device, w, l, nf, nets=("D", "G"), tie=None, x=0.0, y=0.0, flip
                 extent=union([left.extent, main.extent, right.extent]),
                 wells=[box.well for box in (left, main, right) if box.well])
 
+    # fingers left to right, then the dummies, each with its shared strip as drain
+    for finger in range(nf):
+        strips = (main.sd[finger + 1], main.sd[finger])
+        if finger % 2:
+            strips = strips[::-1]
+        part.add_device(f"XM{finger + 1}", device, (drain, gate, tie), main.channels[finger],
+                        strips)
+    part.add_device("XDL", device, (tie, tie, tie), left.channels[0], (left.sd[1], left.sd[0]))
+    part.add_device("XDR", device, (tie, tie, tie), right.channels[0], (right.sd[0], right.sd[1]))
+
     # each dummy's gate and strips on one li plate
     for dummy in (left, right):
         part.add_port(tie, "li", frame.box("li", dummy.diff[0], dummy.bar_li[1],
@@ -46,7 +56,8 @@ def draw(canvas, device, w, l, nf, nets=("D", "G"), tie=None, x=0.0, y=0.0, flip
         part.add_port(tie, "li", strip)
 
     # drains on met1
-    drains = [drawing.li_to_met1(frame, *strip) for strip in main.strips[1::2]]
+    drains = [drawing.li_to_met1(frame, *window, avoid=avoid)
+              for window, avoid in main.pads[1::2]]
     if len(drains) > 1:
         height = tech.rule("mcon.size") + 2 * tech.rule("met1.mcon_enclosure")
         drains.append(frame.box("met1", drains[0][0], drains[0][1], drains[-1][2],
@@ -63,6 +74,12 @@ def fingers(layout, name, device, w, l, nf, nets=("D", "G"), tie=None):
     tie = tie or ("VSS" if kind == "n" else "VDD")
     canvas = Canvas(layout, name)
     part = draw(canvas, device, w, l, nf, nets, tie)
+    circuit = netlist.Circuit([nets[0], nets[1], tie], part.devices)
+    if kind == "n":
+        circuit.substrate = tie
+    else:
+        circuit.well = tie
+    canvas.circuit = circuit
     canvas.pin("met1", nets[0], *part.port(nets[0], "met1"))
     pins = part.boxes(nets[0]) + [drawing.li_pin(canvas, nets[1], part.port(nets[1]))]
     ring = guard_ring.enclose(canvas, [part], kind="p" if kind == "n" else "n", metal=pins)

@@ -11,7 +11,7 @@ share it.
 
 from dataclasses import dataclass
 
-from licop import tech
+from licop import netlist, tech
 from licop.draw import Canvas, DrawError, li_pin, snap_down, snap_up
 from licop.primitives import mos
 from licop.primitives.part import Part
@@ -233,7 +233,7 @@ def connect_away(canvas, ring, strip, bar):
 # ============================================================================
 
 def nmos(canvas, device, w, l, nets=("D", "G", "S"), x=0.0, y=0.0, flip_x=False,
-         flip_y=False):
+         flip_y=False, name="XM1"):
     """One NMOS without a ring; ports on li."""
     mos.require_type(device, "n", "guard_ring.nmos")
     if len(nets) != 3:
@@ -245,15 +245,21 @@ def nmos(canvas, device, w, l, nets=("D", "G", "S"), x=0.0, y=0.0, flip_x=False,
     part.add_port(drain, "li", transistor.strips[0])
     part.add_port(source, "li", transistor.strips[1])
     part.add_port(gate, "li", transistor.bar_li)
+    part.add_pad(drain, *transistor.pads[0])
+    part.add_pad(source, *transistor.pads[1])
+    part.add_device(name, device, nets, transistor.channels[0], transistor.sd)
     return part.exported(frame)
 
 
-def guarded_nmos(layout, name, device, w, l, nets=("D", "G", "S"), body="VSS"):
+def guarded_nmos(layout, name, device, w, l, nets=("D", "G", "S"), body="VSS",
+                 device_name="XM1"):
     """One NMOS inside a p+ ring that is the cell's only substrate tie."""
     if len(nets) != 3:
         raise DrawError(f"guarded_nmos needs three nets (D G S), got {nets!r}")
     canvas = Canvas(layout, name)
-    part = nmos(canvas, device, w, l, nets)
-    pins = [li_pin(canvas, net, part.port(net)) for net in nets]
+    canvas.circuit = netlist.Circuit(list(nets) + [body], substrate=body)
+    part = nmos(canvas, device, w, l, nets, name=device_name)
+    canvas.circuit.devices = part.devices
+    pins = [li_pin(canvas, net, *part.pad(net)) for net in nets]
     enclose(canvas, [part], net=body, metal=pins)
     return canvas

@@ -11,7 +11,7 @@ gates are joined by a poly bar on the gate side, contacted on li.
 from dataclasses import dataclass, field
 
 from licop import tech
-from licop.draw import DrawError, check_min, on_grid, snap_up
+from licop.draw import DrawError, check_min, on_grid, snap_down, snap_up
 
 SD = tech.rule("mos.sd_length")
 BAR = tech.rule("mos.bar_width")
@@ -38,6 +38,9 @@ class Mos:
     extent: tuple = None
     well: tuple = None
     lvtn: tuple = None
+    pads: list = field(default_factory=list)
+    channels: list = field(default_factory=list)
+    sd: list = field(default_factory=list)     # diffusion of each strip
 
     @property
     def kind(self):
@@ -67,6 +70,44 @@ def finger_pitch(l):
     return round(l + SD, 6)
 
 
+def bar_li(w, kind):
+    """Lower edge of the bar's li, measured from the diffusion edge below it."""
+    return round(w + bar_gap(kind) + tech.rule("licon.poly_enclosure"), 6)
+
+
+def pad_limit(w, kind):
+    """Highest top of a strip's met1 pad window below the bar.
+
+    The window holds the mcons, whose met1 stands mcon.5 past them and must
+    keep m1.2 from the bar's pad, which stands m1.4 below the bar's li.
+    """
+    return round(bar_li(w, kind) - tech.rule("met1.mcon_enclosure") - tech.rule("met1.space")
+                 - tech.rule("met1.mcon_enclosure_end"), 6)
+
+
+def strip_contacts(w, kind, bar=True):
+    """Lowest and highest y of a strip's licon column, from the diffusion's lower edge.
+
+    The column is centred, but moves away from the bar, or loses a licon,
+    where the strip's li would come within li.3 of the bar's li.
+    """
+    size = tech.rule("licon.size")
+    space = tech.rule("licon.space")
+    enclosure = tech.rule("licon.diff_enclosure")
+    end = tech.rule("li.licon_enclosure_end")
+    ceiling = bar_li(w, kind) - tech.rule("li.space") - end if bar else w
+    count = int((w - 2 * enclosure + space) // (size + space) + 1e-9)
+    while count > 0:
+        span = count * size + (count - 1) * space
+        low = snap_up((w - span) / 2)
+        if low + span > ceiling + 1e-9:
+            low = snap_down(ceiling - span)
+        if low >= enclosure - 1e-9:
+            return round(low, 6), round(low + span, 6)
+        count -= 1
+    raise DrawError(f"w = {w} um holds no source or drain licon (licon.5a, li.3)")
+
+
 def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
          implants=True, skip=()):
     """Draw a device with its diffusion's lower-left corner at (x, y).
@@ -81,36 +122,48 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
         raise DrawError(f"gate_side = {gate_side!r} must be 'top' or 'bottom'")
     flip = gate_side == "bottom"
 
-    def ybox(layer, x1, y1, x2, y2):
+    def yspan(x1, y1, x2, y2):
         # y measured up from the diffusion's lower edge, mirrored for a bottom gate
         if flip:
             y1, y2 = w - y1, w - y2
-        return canvas.box(layer, x1, y + y1, x2, y + y2)
+        return (x1, y + min(y1, y2), x2, y + max(y1, y2))
+
+    def ybox(layer, x1, y1, x2, y2):
+        return canvas.box(layer, *yspan(x1, y1, x2, y2))
 
     pitch = finger_pitch(l)
     length = 2 * SD + nf * l + (nf - 1) * SD
     diff = canvas.box("diff", x, y, x + length, y + w)
     mos = Mos(device, w, l, nf, diff, [])
 
-    # source and drain strips
-    size = tech.rule("licon.size")
-    enclosure = tech.rule("licon.diff_enclosure")
-    end = tech.rule("li.licon_enclosure_end")
     for strip in range(nf + 1):
-        centre = x + SD / 2 + strip * pitch
+        start = x + strip * pitch
+        mos.sd.append(canvas.box_in(start, y, start + SD, y + w))
+    for finger in range(nf):
+        start = x + SD + finger * pitch
+        mos.channels.append(canvas.box_in(start, y, start + l, y + w))
+
+    # source and drain strips, short of the bar's li and met1
+    size = tech.rule("licon.size")
+    end = tech.rule("li.licon_enclosure_end")
+    low, high = strip_contacts(w, mos.kind, bar)
+    li_low, li_high = min(0.0, low - end), max(w, high + end)
+    bar_edge = bar_li(w, mos.kind)
+    for strip in range(nf + 1):
+        left = x + SD / 2 + strip * pitch - size / 2
         if strip in skip:
             mos.strips.append(None)
+            mos.pads.append(None)
             continue
-        count = int((w - 2 * enclosure + tech.rule("licon.space")) //
-                    (size + tech.rule("licon.space")))
-        span = count * size + (count - 1) * tech.rule("licon.space")
-        bottom = snap_up((w - span) / 2)
-        canvas.cuts("licon", centre - size / 2, y + bottom,
-                    centre + size / 2, y + bottom + span,
-                    size, tech.rule("licon.space"))
-        li = canvas.box("li", centre - size / 2, y + min(0.0, bottom - end),
-                        centre + size / 2, y + max(w, bottom + span + end))
-        mos.strips.append(li)
+        canvas.cuts("licon", *yspan(left, low, left + size, high), size,
+                    tech.rule("licon.space"))
+        mos.strips.append(ybox("li", left, li_low, left + size, li_high))
+        if bar:
+            pad = (yspan(left, li_low, left + size, min(li_high, pad_limit(w, mos.kind))),
+                   yspan(left, bar_edge, left + size, bar_edge + size))
+        else:
+            pad = (mos.strips[-1], None)
+        mos.pads.append(pad)
 
     # gates, endcap on the far side, bar on the gate side
     bar_bottom = w + bar_gap(mos.kind)

@@ -10,7 +10,7 @@ nothing, and the transistor next to it accepts only its own diffusion as a
 terminal, so the island is joined to it on li.
 """
 
-from licop import tech
+from licop import netlist, tech
 from licop.draw import Canvas, DrawError, check_min, li_pin, on_grid
 from licop.primitives import guard_ring
 from licop.primitives.part import Part
@@ -19,7 +19,7 @@ DEVICE = "sky130_fd_pr__diode_pw2nd_11v0"
 
 
 def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=False,
-         contact=None, notch=None):
+         contact=None, notch=None, name="XD1"):
     """A width by height island with its lower-left corner at (x, y); the port is on li.
 
     contact is the distance of the licon's left edge from the island's left
@@ -29,8 +29,8 @@ def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=Fal
     """
     on_grid(width, "width")
     on_grid(height, "height")
-    for value, name in ((width, "width"), (height, "height")):
-        check_min(value, tech.rule("diff.width"), name, "hvdifftap.14")
+    for value, side in ((width, "width"), (height, "height")):
+        check_min(value, tech.rule("diff.width"), side, "hvdifftap.14")
     frame = canvas.at(x, y, flip_x, flip_y)
 
     pieces = [(0, 0, width, height)]
@@ -74,6 +74,7 @@ def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=Fal
 
     part = Part(diffs=[("diode", box) for box in islands], extent=pad)
     part.add_port(net, "li", pad)
+    part.add_device(name, DEVICE, (None, net), islands[0])
     return part.exported(frame)
 
 
@@ -90,6 +91,7 @@ def cell(layout, name, width, height, nets=("PD", "VSS")):
     cathode, anode = nets
     canvas = Canvas(layout, name)
     part = draw(canvas, width, height, cathode)
+    canvas.circuit = netlist.Circuit([cathode, anode], part.devices, substrate=anode)
     pin = li_pin(canvas, cathode, part.port(cathode))
     guard_ring.enclose(canvas, [part], net=anode, metal=[pin])
     return canvas

@@ -10,7 +10,7 @@ switch pair is the equal-size form, and a stacked form puts its two devices
 in two rows, mirrored about the row line, with COM joined on li.
 """
 
-from licop import tech
+from licop import netlist, tech
 from licop.draw import Canvas, DrawError, li_pin, snap_up
 from licop.primitives import guard_ring, mos
 from licop.primitives.part import Part, union
@@ -46,9 +46,11 @@ def native_gap():
     return round(tech.rule("lvtn.gate_enclosure") + space, 6)
 
 
-def _check(first, second, nets):
+def _check(first, second, nets, names=("XA", "XB")):
     if len(nets) != NETS:
         raise DrawError(f"a series pair needs five nets (A GA COM GB B), got {nets!r}")
+    if len(names) != 2:
+        raise DrawError(f"a series pair needs two device names, got {names!r}")
     for size, role in ((first, "first"), (second, "second")):
         if len(size) != 3:
             raise DrawError(f"the {role} device must be (model, w, l), got {size!r}")
@@ -83,7 +85,7 @@ def length(first, second, gate_sides=None):
 
 
 def draw(canvas, first, second, nets=("A", "GA", "COM", "GB", "B"), x=0.0, y=0.0,
-         flip_x=False, flip_y=False, gate_sides=None):
+         flip_x=False, flip_y=False, gate_sides=None, names=("XA", "XB")):
     """Draw the pair with both diffusions' lower edges on y and the first's left
     edge on x.
 
@@ -91,7 +93,7 @@ def draw(canvas, first, second, nets=("A", "GA", "COM", "GB", "B"), x=0.0, y=0.0
     widths differ, where the narrower device's bar goes below so that it
     stays clear of the wider diffusion. Every port is on li.
     """
-    _check(first, second, nets)
+    _check(first, second, nets, names)
     gate_sides = _sides(first, second, gate_sides)
     frame = canvas.at(x, y, flip_x, flip_y)
     left = mos.draw(frame, *first, gate_side=gate_sides[0])
@@ -107,22 +109,27 @@ def draw(canvas, first, second, nets=("A", "GA", "COM", "GB", "B"), x=0.0, y=0.0
     part.add_port(common, "li", left.strips[1])
     part.add_port(gate_b, "li", right.bar_li)
     part.add_port(b, "li", right.strips[1])
+    part.add_pad(a, *left.pads[0])
+    part.add_pad(common, *left.pads[1])
+    part.add_pad(b, *right.pads[1])
+    part.add_device(names[0], first[0], (a, gate_a, common), left.channels[0], left.sd)
+    part.add_device(names[1], second[0], (common, gate_b, b), right.channels[0], right.sd)
     return part.exported(frame)
 
 
 def switch_pair(canvas, first, second, nets=("VDD", "RST", "FD", "TG", "PD"), x=0.0,
-                y=0.0, flip_x=False, flip_y=False, stacked=False):
+                y=0.0, flip_x=False, flip_y=False, stacked=False, names=("XA", "XB")):
     """Two identical switches mirrored about their common node.
 
     In a row, A-GA-COM-GB-B share COM on one diffusion. Stacked, the second
     device is the first mirrored below the row line, and the two COM strips
     are joined on li.
     """
-    _check(first, second, nets)
+    _check(first, second, nets, names)
     if tuple(first) != tuple(second):
         raise DrawError(f"a matched pair needs identical devices, got {first!r} and {second!r}")
     if not stacked:
-        return draw(canvas, first, second, nets, x, y, flip_x, flip_y)
+        return draw(canvas, first, second, nets, x, y, flip_x, flip_y, names=names)
 
     device, w, l = first
     frame = canvas.at(x, y, flip_x, flip_y)
@@ -143,6 +150,11 @@ def switch_pair(canvas, first, second, nets=("VDD", "RST", "FD", "TG", "PD"), x=
     part.add_port(common, "li", link)
     part.add_port(gate_b, "li", lower.bar_li)
     part.add_port(b, "li", lower.strips[0])
+    part.add_pad(a, *upper.pads[0])
+    part.add_pad(b, *lower.pads[0])
+    part.add_device(names[0], device, (a, gate_a, common), upper.channels[0], upper.sd)
+    part.add_device(names[1], device, (common, gate_b, b), lower.channels[0],
+                    (lower.sd[1], lower.sd[0]))
     return part.exported(frame)
 
 
@@ -150,15 +162,24 @@ def switch_pair(canvas, first, second, nets=("VDD", "RST", "FD", "TG", "PD"), x=
 # Cells with their own ring
 # ============================================================================
 
-def cell(layout, name, first, second, nets, body="VSS", tie=None):
+def _ports(nets, body):
+    return list(nets) + ([body] if body not in nets else [])
+
+
+def cell(layout, name, first, second, nets, body="VSS", tie=None, names=("XA", "XB")):
     """A series pair in its own p+ ring, every port on met1.
 
     tie names the net, A or B, whose strip is joined to the ring instead of
     brought out.
     """
+    if tie is not None and tie not in (nets[0], nets[4]):
+        raise DrawError(f"tie = {tie!r} must be the A or B net of {nets!r}")
+    if tie is not None and tie != body:
+        raise DrawError(f"tie = {tie!r} joins the ring, so it must be the body net {body!r}")
     canvas = Canvas(layout, name)
-    part = draw(canvas, first, second, nets)
-    pins = [li_pin(canvas, net, part.port(net)) for net in nets if net != tie]
+    part = draw(canvas, first, second, nets, names=names)
+    canvas.circuit = netlist.Circuit(_ports(nets, body), part.devices, substrate=body)
+    pins = [li_pin(canvas, net, *part.pad(net)) for net in nets if net != tie]
     ring = guard_ring.enclose(canvas, [part], net=body, metal=pins)
     if tie is not None:
         bar = part.port(nets[1] if tie == nets[0] else nets[3])
@@ -166,10 +187,11 @@ def cell(layout, name, first, second, nets, body="VSS", tie=None):
     return canvas
 
 
-def matched_cell(layout, name, first, second, nets, body="VSS"):
+def matched_cell(layout, name, first, second, nets, body="VSS", names=("XA", "XB")):
     """The matched switch pair in its own p+ ring."""
     canvas = Canvas(layout, name)
-    part = switch_pair(canvas, first, second, nets)
-    pins = [li_pin(canvas, net, part.port(net)) for net in nets]
+    part = switch_pair(canvas, first, second, nets, names=names)
+    canvas.circuit = netlist.Circuit(_ports(nets, body), part.devices, substrate=body)
+    pins = [li_pin(canvas, net, *part.pad(net)) for net in nets]
     guard_ring.enclose(canvas, [part], net=body, metal=pins)
     return canvas

@@ -8,8 +8,9 @@ kit's sky130_fd_pr__res_generic_m1 between its two end pads and its
 resistance is extracted and simulated with the strap.
 """
 
-from licop import draw, tech
+from licop import draw, netlist, tech
 from licop.draw import DrawError, check_min, on_grid
+from licop.primitives.part import Device
 
 DEVICE = "sky130_fd_pr__res_generic_m1"
 
@@ -48,6 +49,11 @@ def strap(layout, name, length, width, gap, joined, nets=("A1", "A2", "B1", "B2"
                 (2 * length + gap - PAD, nets[3])]
     for x, net in ends:
         canvas.pin("met1", net, x, 0, x + PAD, width)
+    inner = (nets[1], nets[1]) if joined else (nets[1], nets[2])
+    devices = [Device("RA", DEVICE, (nets[0], inner[0]), (PAD, 0, length - PAD, width)),
+               Device("RB", DEVICE, (inner[1], nets[-1]),
+                      (length + gap + PAD, 0, 2 * length + gap - PAD, width))]
+    canvas.circuit = netlist.Circuit(list(nets), devices)
     return canvas
 
 
