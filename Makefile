@@ -2,7 +2,7 @@
 # Makefile   layouts, sign-off and tests
 # ----------------------------------------------------------------------------
 VENV     = build/venv
-CONFIGS  = primitives pixel rowdrv pump
+CONFIGS  = primitives sweep pixel rowdrv pump
 
 # PYTHON given on the command line is used as it is. Otherwise the clone's
 # own venv is built on first use and its bin folder is put first on PATH, so
@@ -33,8 +33,11 @@ $(VENV)/.installed: pyproject.toml
 # Layouts and sign-off
 # ============================================================================
 
+# the sweep's netlists go to build/sweep, where signoff compares them with
+# the committed schematics
 gds: $(SETUP)
 	$(PYTHON) -m licop.build --out build/gds
+	$(PYTHON) -m licop.sweep --gds build/gds --netlists build/sweep
 
 # every configuration runs, then any FAIL or ERROR fails the target
 signoff: gds

@@ -12,6 +12,9 @@ from licop import tech
 DBU = 0.001
 STEPS = round(tech.GRID / DBU)
 
+# below this, a length in um is taken for one given in metres
+METRES = 1e-4
+
 
 class DrawError(ValueError):
     """Input that cannot be drawn legally."""
@@ -23,6 +26,13 @@ class DrawError(ValueError):
 
 def on_grid(value, name="value"):
     """Return value in database units, failing when it is off the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DrawError(f"{name} = {value!r} must be a number in um, not {type(value).__name__}")
+    if not math.isfinite(value):
+        raise DrawError(f"{name} = {value} um is not a finite length")
+    if 0 < abs(value) < METRES:
+        raise DrawError(f"{name} = {value:g} um looks like a length in metres; licop takes "
+                        f"um (w=3, not w=3u)")
     units = value / DBU
     whole = round(units)
     if abs(units - whole) > 1e-6 or whole % STEPS:

@@ -163,6 +163,17 @@ def lines(circuit, cell):
     return result
 
 
+def _wrapped(head, words, width=78):
+    """A SPICE line of words, continued with + past width characters."""
+    lines, line = [], head
+    for word in words:
+        if len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
 def subckt(name, canvas):
     """SPICE text of a drawn cell that carries its circuit."""
     circuit = getattr(canvas, "circuit", None)
@@ -171,7 +182,7 @@ def subckt(name, canvas):
     rule = "* " + "-" * 76
     body = [rule, f"* {name}.spice   drawn cell, measured from its layout", rule,
             "* written by licop.netlist from the layout; a rebuild overwrites it",
-            f".subckt {name} {' '.join(circuit.ports)}"]
+            *_wrapped(f".subckt {name}", circuit.ports)]
     body += lines(circuit, canvas.cell)
     body.append(".ends")
     return "\n".join(body) + "\n"

@@ -200,6 +200,24 @@ def ratio(first, second):
     return first / (first + second)
 
 
+def mismatch_pct(pairs):
+    """Largest |C1 - C2| of the pairs in percent of the pair's mean, and its index."""
+    worst, where = None, None
+    for index, pair in enumerate(pairs):
+        if len(pair) != 2:
+            raise StorageError(f"pair {index} holds {len(pair)} capacitances, not two")
+        for value in pair:
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise StorageError(f"pair {index} holds a capacitance of {value!r} F")
+        first, second = pair
+        spread = abs(first - second) / ((first + second) / 2) * 100
+        if worst is None or spread > worst:
+            worst, where = spread, index
+    if worst is None:
+        raise StorageError("no capacitor pair to compare")
+    return worst, where
+
+
 def drift(leakage, capacitance, time):
     """Change in V of a node that loses leakage A for time s."""
     if not math.isfinite(capacitance) or capacitance <= 0:

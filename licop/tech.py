@@ -146,6 +146,8 @@ RULES = {
     "mos.sd_length":            0.29,
     # derived: gate bar, licon with licon.8 above and below
     "mos.bar_width":            0.27,
+    # derived: photodiode island, so its HV tip implant keeps hvntm.1
+    "diode.width":              0.33,
     # derived: guard ring tap, as wide as its licons (licon.7 asks
     # enclosure along the side only)
     "ring.width":               0.17,

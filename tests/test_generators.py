@@ -507,14 +507,16 @@ def test_photodiode_island_under_its_markers(canvas):
     assert region(canvas, "licon").count() == 1
 
 
-# the corner contact needs licon.5c on both sides and li.5 above it
+# The corner contact needs licon.5c on both sides and li.5 above it, and the
+# HV tip implant around the island needs hvntm.1, which Magic checks on a
+# 0.29 um island.
 def test_photodiode_smallest_island_holds_its_contact(canvas):
-    photodiode.draw(canvas, 0.29, 0.37)
+    photodiode.draw(canvas, 0.33, 0.37)
 
 
 @pytest.mark.parametrize("width, height, message", [
-    (0.285, 1.0, r"^width = 0\.285 um is below 0\.29"),
-    (1.0, 0.285, r"^height = 0\.285 um is below 0\.29"),
+    (0.325, 1.0, r"^width = 0\.325 um is below 0\.33 um \(hvntm\.1"),
+    (1.0, 0.325, r"^height = 0\.325 um is below 0\.33 um \(hvntm\.1"),
     (1.0, 0.365, "cannot hold its contact"),
     (1.0025, 1.0, r"^width = 1\.0025 um is off"),
     (1.0, 1.0025, r"^height = 1\.0025 um is off"),

@@ -75,14 +75,40 @@ def bar_li(w, kind):
     return round(w + bar_gap(kind) + tech.rule("licon.poly_enclosure"), 6)
 
 
-def pad_limit(w, kind):
-    """Highest top of a strip's met1 pad window below the bar.
+def pad_clearance():
+    """A bar's li to the nearest mcon of a strip's met1 pad.
 
-    The window holds the mcons, whose met1 stands mcon.5 past them and must
-    keep m1.2 from the bar's pad, which stands m1.4 below the bar's li.
+    The strip's met1 stands m1.5 past its mcons and must keep m1.2 from the
+    bar's pad, which stands m1.4 past the bar's li.
     """
-    return round(bar_li(w, kind) - tech.rule("met1.mcon_enclosure") - tech.rule("met1.space")
-                 - tech.rule("met1.mcon_enclosure_end"), 6)
+    return round(tech.rule("met1.mcon_enclosure") + tech.rule("met1.space")
+                 + tech.rule("met1.mcon_enclosure_end"), 6)
+
+
+def pad_limit(w, kind):
+    """Highest top of a strip's met1 pad window below the bar."""
+    return round(bar_li(w, kind) - pad_clearance(), 6)
+
+
+def clip_pad(pad, bars):
+    """A strip's pad window kept pad_clearance from every bar li above or below it.
+
+    A window clipped on both sides grows its pad evenly.
+    """
+    window, avoid = pad
+    x1, y1, x2, y2 = window
+    clearance = pad_clearance()
+    sides = set()
+    for bar in bars:
+        if bar[1] >= y2 - 1e-9:
+            y2, side = min(y2, round(bar[1] - clearance, 6)), "top"
+        else:
+            y1, side = max(y1, round(bar[3] + clearance, 6)), "bottom"
+        sides.add(side)
+    if y2 - y1 < tech.rule("mcon.size") - 1e-9:
+        raise DrawError(f"a strip's met1 pad has {y2 - y1:.3f} um between the gate bars, "
+                        f"less than one mcon (m1.2)")
+    return (x1, y1, x2, y2), (None if len(sides) == 2 else avoid)
 
 
 def strip_contacts(w, kind, bar=True):

@@ -30,7 +30,7 @@ def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=Fal
     on_grid(width, "width")
     on_grid(height, "height")
     for value, side in ((width, "width"), (height, "height")):
-        check_min(value, tech.rule("diff.width"), side, "hvdifftap.14")
+        check_min(value, tech.rule("diode.width"), side, "hvntm.1 less hvntm.3 on each side")
     frame = canvas.at(x, y, flip_x, flip_y)
 
     pieces = [(0, 0, width, height)]
@@ -38,7 +38,7 @@ def draw(canvas, width, height, net="PD", x=0.0, y=0.0, flip_x=False, flip_y=Fal
         cut_width, cut_height = (round(value, 6) for value in notch)
         on_grid(cut_width, "notch width")
         on_grid(cut_height, "notch height")
-        minimum = tech.rule("diff.width")
+        minimum = tech.rule("diode.width")
         if (cut_width <= 0 or cut_height <= 0 or width - cut_width < minimum - 1e-9
                 or height - cut_height < minimum - 1e-9):
             raise DrawError(f"a {cut_width} um by {cut_height} um notch leaves no "

@@ -110,7 +110,7 @@ def draw(canvas, first, second, nets=("A", "GA", "COM", "GB", "B"), x=0.0, y=0.0
     part.add_port(gate_b, "li", right.bar_li)
     part.add_port(b, "li", right.strips[1])
     part.add_pad(a, *left.pads[0])
-    part.add_pad(common, *left.pads[1])
+    part.add_pad(common, *mos.clip_pad(left.pads[1], [left.bar_li, right.bar_li]))
     part.add_pad(b, *right.pads[1])
     part.add_device(names[0], first[0], (a, gate_a, common), left.channels[0], left.sd)
     part.add_device(names[1], second[0], (common, gate_b, b), right.channels[0], right.sd)
