@@ -8,7 +8,8 @@ import pytest
 
 from licop import build, draw, schematic, tech
 from licop.draw import DrawError
-from licop.primitives import fingers, guard_ring, mos, moscap, photodiode, series_pair, strap
+from licop.primitives import (fingers, guard_ring, kinds, mos, moscap, photodiode, series_pair,
+                              strap)
 from licop.primitives.part import Part
 from licop.schematic import SchematicError
 
@@ -875,3 +876,52 @@ def test_builder_labels_follow_the_schematic_ports(tmp_path, monkeypatch, name):
 
     layout = read(build_into(tmp_path, name))
     assert set(ports) <= set(labels(layout, layout.top_cell()))
+
+
+# ============================================================================
+# Refusals a designer meets first
+# ============================================================================
+
+def test_build_refuses_an_unknown_cell(tmp_path):
+    with pytest.raises(build.BuildError, match="no generator for a cell named 'prim_nothing'"):
+        build.build("prim_nothing", tmp_path)
+
+
+def test_size_in_metres_names_the_device(cells, tmp_path):
+    cells("prim_guard_ring", "w=1 l=0.5", "w=1u l=0.5u")
+    with pytest.raises(DrawError, match=r"^XM1 in .*prim_guard_ring\.spice: w = 1e-06 um "
+                                        r"looks like a length in metres"):
+        build_into(tmp_path, "prim_guard_ring")
+
+
+def test_repeated_port_in_the_schematic_fails(cells, tmp_path):
+    cells("prim_guard_ring", ".subckt prim_guard_ring D G S VSS",
+          ".subckt prim_guard_ring D G D VSS")
+    with pytest.raises(SchematicError, match="names the port D more than once"):
+        build_into(tmp_path, "prim_guard_ring")
+
+
+@pytest.mark.parametrize("value, message", [
+    ("3", "must be a number in um, not str"),
+    (3e-6, "looks like a length in metres"),
+    (float("inf"), "is not a finite length"),
+    (None, "must be a number in um, not NoneType"),
+])
+def test_size_of_the_wrong_kind_fails(value, message):
+    with pytest.raises(DrawError, match=rf"^w = .*{message}"):
+        moscap.moscap(draw.new_layout(), "cap", value, 3.0)
+
+
+# one 0.34 um period of widths, where the strip contacts step by one licon
+@pytest.mark.parametrize("kind_name, extra", [
+    ("nmos", {}), ("moscap", {}), ("switch_pair", {}), ("fingers_n", {"nf": 2}),
+    ("fingers_p", {"nf": 4}), ("series_pair", {"w2": 1.5, "l2": 0.5}),
+])
+def test_strips_keep_their_spacing_over_a_period(kind_name, extra):
+    for step in range(69):
+        size = {"w": round(0.42 + 0.005 * step, 3), "l": 0.5, **extra}
+        canvas = kinds.draw(draw.new_layout(), "cell", kind_name, size)
+        build.clean(canvas)
+        for layer, space in (("li", "li.space"), ("met1", "met1.space"), ("npc", "npc.space")):
+            found = canvas.region(layer).merged().space_check(draw.on_grid(tech.rule(space)))
+            assert found.is_empty(), (size, layer, [pair.first for pair in found.each()][:2])

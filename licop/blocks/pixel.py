@@ -128,6 +128,15 @@ def device_band(canvas, sizes, x=0.0, y=0.0):
         raise DrawError(f"the device band needs sizes for {', '.join(missing)}")
     if sizes["RST"] != sizes["TG"]:
         raise DrawError("M_RST and M_TG must be identical, they are a matched pair")
+    # SF1 and SF2 share the VDD strip, and the sinks' bars face the PC and SEL lines
+    if sizes["SF1"][1] != sizes["SF2"][1]:
+        raise DrawError(f"SF1 and SF2 must have the same width, because they share the VDD "
+                        f"strip (SF1 w = {sizes['SF1'][1]:g} um, SF2 w = {sizes['SF2'][1]:g} um)")
+    for sink, follower in (("PC", "SF1"), ("SEL", "SF2")):
+        if sizes[sink][1] >= sizes[follower][1]:
+            raise DrawError(f"{sink} w = {sizes[sink][1]:g} um must be narrower than {follower} "
+                            f"(w = {sizes[follower][1]:g} um), so that the {sink} bar faces "
+                            f"the {sink} line below the band")
     frame = canvas.at(x, y)
     parts = {}
 

@@ -30,10 +30,11 @@ def draw(canvas, device, w, l, nf, nets=("D", "G"), tie=None, x=0.0, y=0.0, flip
     drain, gate = nets
     frame = canvas.at(x, y, flip_x, flip_y)
 
-    left = mos.draw(frame, device, w, l, gate_side="bottom")
+    # the dummies' far side faces the main bar
+    left = mos.draw(frame, device, w, l, gate_side="bottom", flush=True)
     main = mos.draw(frame, device, w, l, nf=nf, x=left.diff[2] - mos.SD, skip=(0,))
     right = mos.draw(frame, device, w, l, x=main.diff[2] - mos.SD, gate_side="bottom",
-                     skip=(0,))
+                     skip=(0,), flush=True)
     part = Part(diffs=[(kind, box.diff) for box in (left, main, right)],
                 extent=union([left.extent, main.extent, right.extent]),
                 wells=[box.well for box in (left, main, right) if box.well])
@@ -48,10 +49,12 @@ def draw(canvas, device, w, l, nf, nets=("D", "G"), tie=None, x=0.0, y=0.0, flip
     part.add_device("XDL", device, (tie, tie, tie), left.channels[0], (left.sd[1], left.sd[0]))
     part.add_device("XDR", device, (tie, tie, tie), right.channels[0], (right.sd[0], right.sd[1]))
 
-    # each dummy's gate and strips on one li plate
-    for dummy in (left, right):
+    # each dummy's gate and strips on one li plate, as tall as the strips' li
+    # so that no notch is left where a strip stands past the diffusion
+    for dummy, strips in ((left, left.strips), (right, [main.strips[-1], right.strips[1]])):
+        top = max([dummy.diff[3]] + [strip[3] for strip in strips])
         part.add_port(tie, "li", frame.box("li", dummy.diff[0], dummy.bar_li[1],
-                                           dummy.diff[2], dummy.diff[3]))
+                                           dummy.diff[2], top))
     for strip in main.strips[2:-1:2]:
         part.add_port(tie, "li", strip)
 

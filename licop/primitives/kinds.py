@@ -26,7 +26,7 @@ class Kind:
     ports: tuple        # port names in order
     shared: str         # the ring's net, or None
     make: object        # (layout, name, size, ports) -> canvas
-    defaults: tuple = ()
+    models: int = 0     # devices whose model a size may name
 
 
 def _nfet(size, key="model"):
@@ -43,24 +43,27 @@ KINDS = {
     "moscap": Kind(
         ("w", "l"), ("TOP", "BOT"), "BOT",
         lambda layout, name, size, ports: moscap.moscap(
-            layout, name, size["w"], size["l"], top=ports[0], bottom=ports[1])),
+            layout, name, size["w"], size["l"], top=ports[0], bottom=ports[1],
+            device=_nfet(size)), models=1),
     "cap_pair": Kind(
         ("w", "l"), ("C1", "C2", "VSS"), "VSS",
         lambda layout, name, size, ports: moscap.cap_pair(
-            layout, name, size["w"], size["l"], nets=tuple(ports))),
+            layout, name, size["w"], size["l"], nets=tuple(ports), device=_nfet(size)),
+        models=1),
     "switch_pair": Kind(
         ("w", "l"), ("A", "GA", "COM", "GB", "B", "VSS"), "VSS",
         lambda layout, name, size, ports: series_pair.matched_cell(
             layout, name, (_nfet(size), size["w"], size["l"]),
-            (_nfet(size), size["w"], size["l"]), tuple(ports[:5]), body=ports[5])),
+            (_nfet(size), size["w"], size["l"]), tuple(ports[:5]), body=ports[5]), models=1),
     "series_pair": Kind(
         ("w", "l", "w2", "l2"), ("A", "GA", "COM", "GB", "B", "VSS"), "VSS",
         lambda layout, name, size, ports: series_pair.cell(
-            layout, name, *_pair(size), tuple(ports[:5]), body=ports[5])),
+            layout, name, *_pair(size), tuple(ports[:5]), body=ports[5]), models=2),
     "sf_stack": Kind(
         ("w", "l", "w2", "l2"), ("VDD", "G", "X", "GB", "VSS"), "VSS",
         lambda layout, name, size, ports: series_pair.cell(
-            layout, name, *_pair(size), tuple(ports), body=ports[4], tie=ports[4])),
+            layout, name, *_pair(size), tuple(ports), body=ports[4], tie=ports[4]),
+        models=2),
     "fingers_n": Kind(
         ("w", "l", "nf"), ("D", "G", "VSS"), "VSS",
         lambda layout, name, size, ports: fingers.fingers(
@@ -75,7 +78,7 @@ KINDS = {
         ("w", "l"), ("D", "G", "S", "VSS"), "VSS",
         lambda layout, name, size, ports: guard_ring.guarded_nmos(
             layout, name, _nfet(size), size["w"], size["l"], tuple(ports[:3]),
-            body=ports[3])),
+            body=ports[3]), models=1),
     "photodiode": Kind(
         ("w", "l"), ("PD", "VSS"), "VSS",
         lambda layout, name, size, ports: photodiode.cell(
@@ -115,6 +118,8 @@ def size_of(kind_name, values):
     if missing:
         raise DrawError(f"a {kind_name} size lacks {', '.join(missing)}")
     for key, value in size.items():
+        if key in ("model", "model2")[found.models:]:
+            raise DrawError(f"a {kind_name} takes no {key}")
         if key.startswith("model"):
             if value not in MODELS:
                 raise DrawError(f"{key} = {value!r} must be one of {', '.join(MODELS)}")

@@ -111,35 +111,37 @@ def clip_pad(pad, bars):
     return (x1, y1, x2, y2), (None if len(sides) == 2 else avoid)
 
 
-def strip_contacts(w, kind, bar=True):
+def strip_contacts(w, kind, bar=True, flush=False):
     """Lowest and highest y of a strip's licon column, from the diffusion's lower edge.
 
     The column is centred, but moves away from the bar, or loses a licon,
-    where the strip's li would come within li.3 of the bar's li.
+    where the strip's li would come within li.3 of the bar's li. flush keeps
+    the li within the diffusion on the side away from the bar.
     """
     size = tech.rule("licon.size")
     space = tech.rule("licon.space")
-    enclosure = tech.rule("licon.diff_enclosure")
     end = tech.rule("li.licon_enclosure_end")
-    ceiling = bar_li(w, kind) - tech.rule("li.space") - end if bar else w
-    count = int((w - 2 * enclosure + space) // (size + space) + 1e-9)
+    side = tech.rule("licon.diff_enclosure")
+    enclosure = end if flush else side
+    ceiling = bar_li(w, kind) - tech.rule("li.space") - end if bar else w - side
+    count = int((w - side - enclosure + space) // (size + space) + 1e-9)
     while count > 0:
         span = count * size + (count - 1) * space
-        low = snap_up((w - span) / 2)
-        if low + span > ceiling + 1e-9:
-            low = snap_down(ceiling - span)
-        if low >= enclosure - 1e-9:
+        highest = snap_down(ceiling - span)
+        if highest >= enclosure - 1e-9:
+            low = min(max(snap_up((w - span) / 2), snap_up(enclosure)), highest)
             return round(low, 6), round(low + span, 6)
         count -= 1
     raise DrawError(f"w = {w} um holds no source or drain licon (licon.5a, li.3)")
 
 
 def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
-         implants=True, skip=()):
+         implants=True, skip=(), flush=False):
     """Draw a device with its diffusion's lower-left corner at (x, y).
 
     Strips listed in skip get no contacts, because a neighbour that shares the
-    diffusion already contacts them.
+    diffusion already contacts them. flush keeps the strips' li within the
+    diffusion on the far side, where a neighbour's bar may face it.
     """
     check_size(device, w, l, nf)
     on_grid(x, "x")
@@ -172,7 +174,7 @@ def draw(canvas, device, w, l, nf=1, x=0.0, y=0.0, gate_side="top", bar=True,
     # source and drain strips, short of the bar's li and met1
     size = tech.rule("licon.size")
     end = tech.rule("li.licon_enclosure_end")
-    low, high = strip_contacts(w, mos.kind, bar)
+    low, high = strip_contacts(w, mos.kind, bar, flush)
     li_low, li_high = min(0.0, low - end), max(w, high + end)
     bar_edge = bar_li(w, mos.kind)
     for strip in range(nf + 1):

@@ -47,8 +47,9 @@ def pair(canvas, w, l, nets=("C1", "C2", "BOT"), device=DEVICE, x=0.0, y=0.0, se
     w2, l2 = second if second is not None else (w, l)
     right = draw(canvas, w2, l2, (second_top, bottom), device, mirror - x, y, flip_x=True,
                  name=names[1])
-    part = Part(diffs=left.diffs + right.diffs, extent=union([left.extent, right.extent]),
-                devices=left.devices + right.devices)
+    part = Part(diffs=left.diffs + right.diffs, extent=union([left.extent, right.extent]))
+    for device in left.devices + right.devices:
+        part.add_device(device.name, device.model, device.nodes, device.box, device.terminals)
     for piece in (left, right):
         for net, boxes in piece.ports.items():
             for layer, box in boxes:
