@@ -9,9 +9,14 @@ from pathlib import Path
 
 import numpy
 
-from licop import noise, spice, storage
+# signoff runs the bench with whatever python3 is first on PATH, so the
+# clone's own licop is put ahead of any installed copy
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-BENCHES = Path(__file__).resolve().parent
+from licop import noise, spice, storage  # noqa: E402
+
+BENCHES = ROOT / "benches"
 CELL    = "pixel8t"
 PROBE   = "pixel8t_probe"
 NFET    = "sky130_fd_pr__nfet_g5v0d10v5"
