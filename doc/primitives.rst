@@ -277,7 +277,7 @@ The generators refuse the following inputs.
    * - matched pair, capacitor pair
      - identical devices
    * - pixel M_S1 and M_S2
-     - N1 and N2 strips over the gates of C1 and C2 (M_S2 up to 3.61 um long with M_S1 at 2.75 um)
+     - N1 and N2 strips over the gates of C1 and C2, and the device band within the 13.40 um room (M_S2 from 0.76 um to 2.90 um long with M_S1 at 2.75 um)
    * - guard ring inside
      - at least 1 um in each direction
    * - finger count
