@@ -24,8 +24,15 @@ The project needs the following tools on the machine. They are not installed by 
 | Magic, netgen, KLayout | called by signoff |
 | unshare (util-linux), with the right to make a PID namespace | fixes the seed of ngspice's trnoise, which ngspice takes from its process id (doc/ktc.rst) |
 | sky130A under $PDK_ROOT | models, rules and technology files |
+| Python 3.11 (python3) | makes build/venv. Outside make, signoff runs the command benches and fault builds with the python3 first on PATH, which must then hold numpy and klayout |
+| make | build, sign-off and tests |
+| rsync | copies the locked specification into the project |
 
 Only a configuration whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that still fails is listed in signoff/pending, the one list of unbuilt rows, cells and faults.
+
+The row-driver column and the charge pump are not signed off yet. Their cells, rows and faults are on signoff/pending.
+
+`signoff lock` compares the project with ../shared/lock, the locked specification, so a checkout needs ../shared beside it for that check. The locked files are copied into the project with `rsync -rl --exclude pending ../shared/lock/ .`. The pending list is left out because the project's own copy may drop or narrow the locked rows.
 
 ## Layout
 
