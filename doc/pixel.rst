@@ -197,6 +197,44 @@ table. S1 and S2 open on 50 ns edges, and every other edge takes 10 ns.
      - 11 to 12.5
      - SEL high, S2 high from 11.5 to 11.9
 
+The sequence drives VDD and every row line from ideal sources at the
+levels of the port table, not from row drivers. The other rails are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rail
+     - level
+     - source in the benches
+   * - VBOOST
+     - 4.0 V at tt, 3.9 V at ss, 4.1 V at ff
+     - ideal source, at the low edge of the pump's window at ss and at its
+       high edge at ff
+   * - VPC
+     - 0.985 V at tt, 27 C
+     - ideal 0.5 uA reference into a diode-connected 0.42/2 device, a copy
+       of M_PC
+   * - COL sink
+     - 0.5 uA, and 90 % of it down to about 0.1 V on COL at every corner
+       from -40 C to 85 C
+     - ideal 0.5 uA reference into a diode-connected 8/2 device, mirrored
+       by an 8/2 sink on COL (benches/column_sink.inc)
+
+Every device of the table is an nfet_g5v0d10v5, and the PC line follows VPC
+while PC is asserted. The VPC level is the operating point of ``signoff
+sim signoff/pixel.toml ktc --corner tt``.
+
+The pixel's own benches start transfer 50 ns after their S2 edge ends,
+which holds only for an unloaded S2 line. In a 2000-row column the S2 lines
+of every row fall together, 8 nF through group B's 54.6 ohm route. They
+stay above the M_S2 threshold (0.74 V) until about 0.65 us and reach 50 mV
+at about 1.83 us, from the route alone (Design review of the plan, Section
+2b, case S1, with the figures checked in the Design review, Section 4.1).
+Transfer in an array must therefore wait until the loaded S2 line is below
+50 mV. Otherwise M_S2 still conducts as N1 falls, N2 follows it down and a
+saturated pixel reads dark.
+
 4 Layout
 ========
 
