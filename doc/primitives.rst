@@ -29,7 +29,22 @@ that the primitives sign-off judges.
 Each generator takes its device sizes and port names from the cell's
 schematic in cells/, so a change to the schematic is followed by the layout.
 Input that cannot be drawn legally is refused with an error that names the
-parameter and the rule.
+parameter, the value and the rule, and a builder puts the schematic device
+and its file in front (``XSEL in cells/pixel8t.spice: w = 1.503 um is off
+the 0.005 um grid``). A length must be a number in um. A string is refused,
+and so is a value under 1e-4 um, which is taken for a length in metres
+(w=3u).
+
+Each source and drain strip carries a column of licons and a li strip over
+it. The column is centred on the diffusion, but moves away from the gate
+bar, or loses one licon, where the strip's li would come within 0.17 um of
+the bar's li (li.3). A strip's met1 pad holds its mcons at least 0.23 um from
+the bar's li, so that its met1 keeps 0.14 um (m1.2) from the bar's pad, and
+a pad that must grow to the minimum met1 area grows away from the bar. The
+shared strip of a series pair whose bars lie on opposite sides is held clear
+of both. Before these rules, 49 of 1117 moscap widths at L 2.5 um (a
+0.34 um period, the licon pitch) and about a third of the switch-pair widths
+from 0.42 um to 3.0 um failed the kit's DRC.
 
 1.1 Guard ring
 --------------
@@ -117,6 +132,18 @@ works out itself are the following.
    * - native gate to other gate
      - 0.415
      - lvtn.4b and lvtn.3b, along a shared diffusion
+   * - strip li to bar li
+     - 0.17
+     - li.3, which sets the highest licon of a strip
+   * - bar li to a strip's mcon
+     - 0.23
+     - m1.4 of the bar's pad, m1.2, and m1.5 of the strip's pad
+   * - npc fill to a diffusion licon
+     - 0.09
+     - licon.4 (the fill between two gate bars)
+   * - photodiode island side
+     - 0.33
+     - hvntm.1, less hvntm.3 on each side
 
 2 Cells
 =======
@@ -282,8 +309,16 @@ The generators refuse the following inputs.
      - at least 1 um in each direction
    * - finger count
      - even and at least 2, so both ends are sources
+   * - any length
+     - a number in um, at least 1e-4 um unless it is 0
    * - photodiode
-     - area and perimeter of a rectangle on the grid, at least 0.29 um by 0.37 um; in the pixel, exactly the island that the room leaves
+     - area and perimeter of a rectangle on the grid, at least 0.33 um by 0.37 um; in the pixel, exactly the island that the room leaves
+   * - pixel SF1 and SF2
+     - equal widths, because they share the VDD strip
+   * - pixel PC and SEL
+     - narrower than SF1 and SF2, so their gate bars lie below the band
+   * - port list of a cell
+     - no name twice
    * - strap width and gap
      - at least 0.14 um (met1 width and spacing)
 

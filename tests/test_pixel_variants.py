@@ -103,3 +103,28 @@ def test_resized_pixel_is_drc_clean(checked, name):
     items = [item for item in checked["items"] if item["name"].split("/")[0] == name]
     assert items, f"signoff judged no {name}"
     assert all(item["status"] == "pass" for item in items), items
+
+
+def lengthened(folder, length):
+    text = (CELLS / "pixel8t.spice").read_text()
+    text, count = re.subn(r"^(XS2\s.*?\bl=)[0-9.]+", rf"\g<1>{length:g}", text,
+                          flags=re.MULTILINE)
+    assert count == 1
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pixel8t.spice").write_text(text)
+    return folder
+
+
+# the range of M_S2 lengths that the primitives datasheet gives, M_S1 at 2.75 um
+@pytest.mark.parametrize("length", [0.76, 2.9])
+def test_s2_length_within_the_range_builds(tmp_path, length):
+    build.build("pixel8t", tmp_path / "gds", cells=lengthened(tmp_path / "cells", length))
+
+
+@pytest.mark.parametrize("length, message", [
+    (0.755, "N1 strip of M_S1 and M_S2 does not lie over the gate"),
+    (2.905, "device band is 13.405 um wide"),
+])
+def test_s2_length_past_the_range_is_refused(tmp_path, length, message):
+    with pytest.raises(DrawError, match=message):
+        build.build("pixel8t", tmp_path / "gds", cells=lengthened(tmp_path / "cells", length))
