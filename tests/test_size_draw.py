@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import importlib.util
 import json
+import os
 import re
 import subprocess
 import sys
@@ -151,6 +152,32 @@ def test_markers_read_back():
     assert size_draw.markers(text) == ([(1.5, -2.0), (3e-05, 4.0)], 2)
 
 
+def lvs_report(names, failing):
+    return {"drc": [{"name": name, "status": "pass", "text": "no violation"} for name in names],
+            "lvs": [{"name": name, "status": "fail" if name in failing else "pass",
+                     "text": "nets differ" if name in failing else "match"} for name in names]}
+
+
+@pytest.mark.parametrize("failing_alone, expected", [
+    ((), ["lvs of the sweep cell only: nets differ"] * 2),
+    (("swept_alone2",), [None, "lvs: nets differ"]),
+])
+def test_lvs_failure_is_placed_by_the_sizes_alone(tmp_path, monkeypatch, failing_alone,
+                                                  expected):
+    samples = [size_draw.Sample("strap", dict(size)) for size in (NARROW, WIDE)]
+    cell = size_draw.write_cell(tmp_path, "swept", "strap", samples)
+    _, unsure = size_draw.findings(cell, lvs_report(["swept"], ["swept"]))
+    for index, sample in enumerate(samples):
+        sample.unsure = unsure[index]
+
+    def alone(folder, config, cells):
+        return lvs_report([one.name for one in cells], failing_alone)
+
+    monkeypatch.setattr(size_draw, "sign_off", alone)
+    size_draw.second_round(tmp_path, [cell])
+    assert [sample.reasons[0] if sample.reasons else None for sample in samples] == expected
+
+
 # ============================================================================
 # Report
 # ============================================================================
@@ -171,7 +198,7 @@ def fake_signoff(folder, monkeypatch, report=None):
     script = tools / "signoff"
     script.write_text(FAKE.format(write=write))
     script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
 
 
 def one_cell():

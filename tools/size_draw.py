@@ -66,7 +66,7 @@ def strap_range(width=None):
     return round(max(4 * strap.PAD, width), 6), STRAP_LENGTH
 
 
-def on_grid(rng, low, high):
+def grid_value(rng, low, high):
     first = math.ceil(round(low / tech.GRID, 6))
     last = math.floor(round(high / tech.GRID, 6))
     return round(rng.randint(first, last) * tech.GRID, 6)
@@ -74,7 +74,7 @@ def on_grid(rng, low, high):
 
 def mos_size(rng, model):
     width, length = mos_range(model)
-    return on_grid(rng, *width), on_grid(rng, *length)
+    return grid_value(rng, *width), grid_value(rng, *length)
 
 
 def random_size(rng, kind_name):
@@ -90,10 +90,10 @@ def random_size(rng, kind_name):
             size["model"], size["model2"] = models
     elif kind_name == "photodiode":
         width, height = diode_range()
-        size = {"w": on_grid(rng, *width), "l": on_grid(rng, *height)}
+        size = {"w": grid_value(rng, *width), "l": grid_value(rng, *height)}
     elif kind_name == "strap":
-        width = on_grid(rng, *strap_range())
-        size = {"w": width, "l": on_grid(rng, *strap_range(width))}
+        width = grid_value(rng, *strap_range())
+        size = {"w": width, "l": grid_value(rng, *strap_range(width))}
     else:
         w, l = mos_size(rng, "pfet" if kind_name == "fingers_p" else "nfet")
         size = {"w": w, "l": l}
@@ -233,6 +233,7 @@ def sign_off(folder, config, cells):
 # signoff prints six significant digits of a marker's centre
 SLACK = 0.05
 
+# a failed drc item, as signoff words it
 MARKERS = re.compile(r"(?P<tool>[^:]+): (?P<count>\d+) of '(?P<text>.*)' at "
                      r"(?P<places>.*?)(?: and (?P<more>\d+) more)?", re.S)
 PLACE = re.compile(r"\((-?[0-9.]+(?:e[+-]?[0-9]+)?), (-?[0-9.]+(?:e[+-]?[0-9]+)?)\)")
