@@ -671,3 +671,114 @@ following table.
      - tests/test_native.py
      - Open as the tool row item:lvtn_rules on signoff/pending.
 
+
+
+9 Findings of the size sweep
+============================
+
+The following cases were found when the primitives were drawn at sizes of a
+designer's own, first in a trial of single cells and then by the size sweep
+(``signoff run signoff/sweep.toml``), a test that walks one 0.34 um period
+of widths for every MOS kind (tests/test_generators.py), random draws of
+tools/size_draw.py and a test that builds the pixel with one device resized
+(tests/test_pixel_variants.py). No limit was eased. They are listed in the
+following table.
+
+.. list-table:: Findings of the size sweep
+   :header-rows: 1
+   :widths: 6 28 7 25 18 16
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - W1
+     - A strip's licon column was centred on the diffusion, so its li came
+       0.155 um from the gate bar's li (li.3) at 49 of 1117 moscap widths
+       at L 2.5 um (every 0.34 um, from 0.6 um), and under the bar of a
+       finger array or beside the bars of a switch pair at about a third
+       of the widths from 0.42 um to 3.0 um. The signed-off cells passed
+       only because their sizes missed the period.
+     - serious
+     - The column moves away from the bar, or loses one licon, so the
+       strip's li keeps 0.17 um from the bar's li. The pixel's C1 and C2
+       contacts moved by 5 nm, and its figures are unchanged.
+     - the sweep's drc, the period test, and the fault strip_contacts
+     - Fixed.
+   * - W2
+     - A strip's met1 pad came within 0.14 um of the gate pad (m1.2), for
+       example in the guarded NMOS at 0.89/0.5 and the finger arrays at
+       0.6 um. A pad grown to the minimum met1 area grew toward the bar.
+       The shared strip of a series pair with unequal widths faced the
+       narrower device's bar on its other side (2/1 with 0.42/1).
+     - serious
+     - A strip's mcons stay 0.23 um from the bar's li, a pad grows away
+       from the bar, and the shared strip is held clear of both bars.
+     - the sweep's drc and the period test
+     - Fixed.
+   * - W3
+     - The npc between the two gate bars of a series pair kept a
+       0.25 um notch (npc.2) once a strip held two licons, because the
+       clean-up kept its npc fill 0.19 um (licon.14) from the diffusion
+       licons. The rule for npc there is licon.4, 0.09 um.
+     - minor
+     - The fill keeps licon.4.
+     - the sweep's drc
+     - Fixed.
+   * - W4
+     - Magic reported hvntm.1 on a 0.29 um by 0.37 um photodiode island,
+       which a test had held to be the smallest legal one.
+     - minor
+     - An island side must be at least 0.33 um, and smaller ones are
+       refused.
+     - the sweep's drc, and the refused sizes of the size list
+     - Fixed.
+   * - W5
+     - The dummies of a finger array are drawn with their bars below, so
+       their li stood 0.04 um past the diffusion toward the array's bar
+       (li.3 at 0.61 um wide, and at four sizes with six or eight fingers
+       that size_draw found with seed 3).
+     - minor
+     - The dummies keep their li on the diffusion on that side, and their
+       li plates reach as high as the strips.
+     - the period test, and the five sizes added to the size list
+     - Fixed.
+   * - W6
+     - The pixel drew overlapping licons on the VDD strip that SF1 and SF2
+       share when their widths differed (licon.2, li.3, poly.4), and put
+       the SEL bar on top, with an mcon off li (ct.4), when SEL was as wide
+       as SF2.
+     - minor
+     - The pixel generator refuses unequal followers and sinks as wide as
+       their follower, with an error that names both widths.
+     - tests/test_pixel_variants.py
+     - Fixed by refusal.
+   * - W7
+     - RST and TG at W 0.6 um, or C_FD at W 2.3 um, change the room that
+       the photodiode is left.
+     - minor
+     - The generator refuses the schematic until XD1 takes the island that
+       the room leaves, and names both. With the new island the pixel has
+       zero DRC errors in both decks, as it has with PC at W 0.6 um and
+       with both followers at W 2 um.
+     - tests/test_pixel_variants.py
+     - Refused as designed.
+   * - W8
+     - benches/ktc.py failed with "No module named 'licop'" when signoff
+       was run from a plain shell, so the ktc row went unmeasured outside
+       make.
+     - minor
+     - The bench puts the project on its path, as the s2model bench does.
+     - ``signoff sim signoff/pixel.toml ktc --corner tt`` from a plain
+       shell
+     - Fixed.
+   * - W9
+     - The primitives datasheet gave M_S2 up to 3.61 um long with M_S1 at
+       2.75 um, but the build refuses anything above 2.90 um.
+     - minor
+     - The datasheet gives 0.76 um to 2.90 um.
+     - tests/test_pixel_variants.py, one grid step inside and outside each
+       end
+     - Fixed.

@@ -394,3 +394,119 @@ storage range ends at the 0.9 V knee. The hand value at 1.5 V is 27.26 fF:
 the oxide capacitance of the kit's model card (toxe 11.6 nm) over the C-V
 length, plus both gate overlaps. The simulation is 3.4 % below it
 (tests/test_moscap_capacitance.py).
+
+7 Netlist of a drawn cell
+=========================
+
+Every primitive records each device that it draws, with its nets, and a
+cell drawn in its own ring carries that circuit. licop.netlist writes it as a
+SPICE subcircuit of kit device lines whose W, L and junction areas and
+perimeters are measured from the written layout by licop.junctions, never
+taken from the arguments. A piece of diffusion shared by two gates is split
+between them, as in the hand schematics. The diode line takes the area and
+perimeter of the island under the diode marker, and a strap segment the
+width and length of its marked body. Measurement fails on a device with no
+gate in its channel, on a drawn gate that no device claims, on a drain and
+a source that are not the two sides of one gate, on a port named twice and
+on a body net that the ring does not give.
+
+For every cell of the primitives sign-off the generated subcircuit equals
+the hand schematic in cells/ device by device: model, terminals, W, L, nf
+and the four junction figures, or area and perimeter, or W and L of a strap
+(tests/test_netlist.py).
+
+A designer draws one cell at a size of their own from the command line. The
+kinds are moscap, cap_pair, switch_pair, series_pair, sf_stack, fingers_n,
+fingers_p, nmos (one device in its ring), photodiode (--w and --l are the
+island's width and height) and strap (the segment's width and length). The
+series pair takes --w2, --l2 and a --model for each device.
+
+.. code-block:: console
+
+   $ python -m licop.primitives moscap --w 4 --l 2.5 --name mycap --out mycap
+   $ cd mycap && signoff run mycap.toml --only drc,lvs,pex
+   ...
+   SIGNOFF PARTIAL mycap (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
+
+The folder then holds mycap.gds, mycap.spice and mycap.toml, and the three
+checks run on them with no file written by hand. The configuration holds no
+specification row, and signoff's spec check needs one, so the cell is signed
+off only once benches and rows are added to it.
+
+8 Size sweep
+============
+
+tests/cases/primitive_sizes.toml lists a fixed set of sizes for every kind:
+the sizes that failed in the trial, one 0.34 um period of moscap widths at
+L 2.5 um and of switch-pair widths at L 1 um in 0.005 um steps, a coarse
+grid of W and L from each minimum to 6 um (with nf 2 and 4 for the finger
+arrays), unequal widths in both orders and native devices on either side of
+a series pair, and the sizes that later checks found. The sizes that a
+generator must refuse are listed there as well.
+
+licop.sweep draws all sizes of one kind side by side into one cell,
+prim_sweep_KIND, each variant with its own numbered pins (TOP_3). The rings
+share one baseline, and a met1 rail along it makes the ring net one port,
+because rings that all tap the substrate would otherwise short their ports
+in extraction. The schematic of each sweep cell is the netlist of Section 7,
+committed in cells/ and compared with a fresh build by signoff's rebuilt
+check. `make gds` builds the cells and `make` signs them off with
+``signoff run signoff/sweep.toml``. The sizes and the run's figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sizes
+     - devices
+   * - prim_sweep_moscap
+     - 119
+     - 119
+   * - prim_sweep_cap_pair
+     - 49
+     - 98
+   * - prim_sweep_switch_pair
+     - 124
+     - 248
+   * - prim_sweep_series_pair
+     - 46
+     - 92
+   * - prim_sweep_sf_stack
+     - 25
+     - 50
+   * - prim_sweep_fingers_n
+     - 104
+     - 536
+   * - prim_sweep_fingers_p
+     - 103
+     - 530
+   * - prim_sweep_nmos
+     - 50
+     - 50
+   * - prim_sweep_photodiode
+     - 26
+     - 26
+   * - prim_sweep_strap
+     - 21
+     - 42
+
+In ``signoff run signoff/sweep.toml``, which ended in SIGNOFF PASS, every
+cell has zero DRC errors in the kit's KLayout deck and Magic's full rules,
+and LVS matches every device and port. The run took 2 min 58 s held to two
+cores (taskset), 90 s of it for the fault. The configuration's one
+specification row, pair_match, holds every swept capacitor pair to a C1 to C2
+difference of at most 1 % of their mean after extraction, because the pixel
+relies on mirrored pairs. The bench (benches/pairmatch.py) drives every top
+plate at 1.5 V with the same AC signal and reads each plate's current. The
+worst pair is the smallest (0.42 um by 0.5 um, 1.03 fF), at 0.201 % to
+0.206 % over tt, ss and ff. The fault strip_contacts brings back the
+contacts of the trial and must fail the sweep's drc.
+
+tools/size_draw.py draws random sizes within each kind's legal range from a
+seed, builds them into sweep cells and runs signoff's drc and lvs on them.
+It prints the counts of clean, failing and refused sizes and gates nothing.
+``python tools/size_draw.py --seed 1 --count 200`` gave 200 clean sizes of
+200, and seeds 2 to 6 at the same count gave 200 of 200 each. An earlier
+run with seed 3, before the fix of finding W5 in the design review, failed
+four finger arrays, which are now in the size list.

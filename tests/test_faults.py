@@ -109,6 +109,37 @@ def test_device_fault_keeps_the_junctions(name, tmp_path):
 
 
 # ============================================================================
+# Sweep fault
+# ============================================================================
+
+def test_strip_contact_patch_is_a_layout_fault():
+    path = FAULTS / "strip_contacts.patch"
+    assert "deliberate test bug" in header(path).lower()
+    assert touched(path) == ["licop/primitives/mos.py"]
+
+
+# the moscap of the trial, 4 um by 2.5 um, breaks li.3 again once patched
+def test_strip_contact_patch_breaks_li_spacing(tmp_path):
+    root = copy_project(tmp_path / "copy")
+    script = ("from licop import build, draw, tech\n"
+              "from licop.primitives import moscap\n"
+              "canvas = moscap.moscap(draw.new_layout(), 'cap', 4.0, 2.5)\n"
+              "build.clean(canvas)\n"
+              "space = draw.on_grid(tech.rule('li.space'))\n"
+              "print(canvas.region('li').merged().space_check(space).count())\n")
+    counts = []
+    for patched in (False, True):
+        if patched:
+            apply(FAULTS / "strip_contacts.patch", root)
+        run = subprocess.run([sys.executable, "-c", script], cwd=root, capture_output=True,
+                             text=True, timeout=300)
+        assert run.returncode == 0, run.stderr
+        counts.append(int(run.stdout))
+    assert counts[0] == 0
+    assert counts[1] > 0
+
+
+# ============================================================================
 # Configuration
 # ============================================================================
 

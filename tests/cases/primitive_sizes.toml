@@ -98,10 +98,13 @@ sizes = [
   [6, 0.6, 6, 2],
 ]
 
-# nf 1 and 3 leave a drain at an end, where the dummy would short it
+# nf 1 and 3 are refused, because the array puts a source at both ends. The
+# first sizes failed li.3 before the dummies kept their li on the diffusion:
+# one found by the period test, four by size_draw with seed 3.
 [fingers_n]
 sizes = [
-  [0.6, 0.5, 4], [0.42, 0.5, 2], [0.42, 0.5, 4], [0.42, 1, 2], [0.42, 1, 4], [0.42, 2, 2],
+  [0.6, 0.5, 4], [0.61, 0.5, 2], [1.97, 5.855, 8], [4.01, 5.965, 8], [2.99, 5.17, 6],
+  [2.315, 3.7, 6], [0.42, 0.5, 2], [0.42, 0.5, 4], [0.42, 1, 2], [0.42, 1, 4], [0.42, 2, 2],
   [0.42, 2, 4], [0.42, 3, 2], [0.42, 3, 4], [0.42, 4, 2], [0.42, 4, 4], [0.42, 5, 2],
   [0.42, 5, 4], [0.42, 6, 2], [0.42, 6, 4], [1, 0.5, 2], [1, 0.5, 4], [1, 1, 2],
   [1, 1, 4], [1, 2, 2], [1, 2, 4], [1, 3, 2], [1, 3, 4], [1, 4, 2],
@@ -123,6 +126,7 @@ refused = [[1, 0.5, 1], [1, 0.5, 3]]
 
 [fingers_p]
 sizes = [
+  [0.61, 0.5, 2], [1.97, 5.855, 8], [4.01, 5.965, 8], [2.99, 5.17, 6], [2.315, 3.7, 6],
   [0.42, 0.5, 2], [0.42, 0.5, 4], [0.42, 1, 2], [0.42, 1, 4], [0.42, 2, 2], [0.42, 2, 4],
   [0.42, 3, 2], [0.42, 3, 4], [0.42, 4, 2], [0.42, 4, 4], [0.42, 5, 2], [0.42, 5, 4],
   [0.42, 6, 2], [0.42, 6, 4], [1, 0.5, 2], [1, 0.5, 4], [1, 1, 2], [1, 1, 4],

@@ -8,7 +8,7 @@ After a fresh clone, two commands build and check everything.
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout into build/gds/ and runs `signoff run` on every configuration in signoff/ |
+| `make` | builds every layout into build/gds/ (with the sweep cells and their netlists) and runs `signoff run` on every configuration in signoff/ |
 | `make check` | runs the pytest suite in tests/ |
 
 On first use both commands create a venv in build/venv with `python3 -m venv` and install licop into it with its test extras. licop is installed again whenever pyproject.toml changes, and build/venv/bin is put first on PATH, so the command benches of signoff run the same Python. `make gds` builds the layouts alone, and `make doc` installs matplotlib (the doc extra) and redraws the plots of the datasheets. `make PYTHON=...` uses another interpreter, which must already hold licop and pytest. `.ci/run` checks the tools and PDK_ROOT, runs `make check` and `make`, and prints signoff/pending and the wall time.
@@ -43,16 +43,19 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/tech.py, licop/draw.py | sky130A layers and rules, klayout.db drawing helpers |
 | licop/schematic.py, licop/spice.py | schematic reader, batch ngspice runner |
 | licop/junctions.py | junction areas and perimeters measured from a layout, compared with the schematic |
-| licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments; each drawn in its own ring or ring-less into a block (part.py) |
+| licop/netlist.py | SPICE subcircuit of a drawn cell, measured from its layout |
+| licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments; each drawn in its own ring or ring-less into a block (part.py); kinds.py lists them by kind and size for the command line (`python -m licop.primitives`) |
+| licop/sweep.py | sweep cells that hold every size of tests/cases/primitive_sizes.toml |
 | licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel) |
 | licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
 | licop/s2model.py | RC model of M_S2 conducting between C1 and C2, and its comparison with a transient |
 | licop/noise.py | kT/C and thermal densities, trnoise sizing, .noise spectra and the switch-to-resistor netlist edit |
 | licop/build.py | builds the GDS of every cell from its schematic |
-| cells/ | one SPICE subcircuit per cell, NAME.spice |
+| cells/ | one SPICE subcircuit per cell, NAME.spice; those of the sweep cells (prim_sweep_KIND) are written by `python -m licop.sweep` |
 | benches/ | ngspice decks of the specification rows, and command benches (NAME.py) that run several decks per corner |
 | signoff/ | sign-off configurations NAME.toml, the locked limits and the pending list |
 | tests/ | pytest suite, with own inputs in tests/cases and fault patches in tests/faults |
+| tools/size_draw.py | random sizes of every primitive through signoff's drc and lvs, a score that gates nothing |
 | doc/ | datasheets, the design review and the scripts that draw their plots |
 
 A block named NAME is therefore spread over cells/NAME.spice, licop/blocks/NAME.py, its decks in benches/, signoff/NAME.toml, its own test inputs in tests/cases/ and its fault patches in tests/faults/.
