@@ -32,6 +32,14 @@ def cell_name(kind_name):
     return f"{PREFIX}{kind_name}"
 
 
+def config_text(cells, layout="build/gds/{cell}.gds", schematic="cells/{cell}.spice"):
+    """A signoff configuration of drawn cells with no specification, for
+    signoff run --only drc,lvs,pex in a throw-away project."""
+    names = ", ".join(f'"{cell}"' for cell in cells)
+    return (f'kind = "analog"\nkit  = "sky130"\n\n[library]\ncells     = [{names}]\n'
+            f'layout    = "{layout}"\nschematic = "{schematic}"\n')
+
+
 # ============================================================================
 # Size list
 # ============================================================================

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from licop import build, draw, schematic
+from licop import build, draw, schematic, sweep
 from licop.blocks import pixel
 from licop.draw import DrawError
 from licop.primitives import photodiode
@@ -63,17 +63,6 @@ def test_resized_pixel_is_refused(tmp_path, name):
         build.build("pixel8t", tmp_path / "gds", cells=folder)
 
 
-CONFIG = """\
-kind = "analog"
-kit  = "sky130"
-
-[library]
-cells     = [{cells}]
-layout    = "build/gds/{{cell}}.gds"
-schematic = "cells/{{cell}}.spice"
-"""
-
-
 @pytest.fixture(scope="module")
 def checked(tmp_path_factory):
     """Every variant built and renamed, after a throw-away signoff drc."""
@@ -88,8 +77,7 @@ def checked(tmp_path_factory):
         gds.mkdir(parents=True, exist_ok=True)
         draw.write(canvas, gds / f"{name}.gds")
     (root / "signoff").mkdir()
-    cells = ", ".join(f'"{name}"' for name in VARIANTS)
-    (root / "signoff" / "variants.toml").write_text(CONFIG.format(cells=cells))
+    (root / "signoff" / "variants.toml").write_text(sweep.config_text(VARIANTS))
     run = subprocess.run(["signoff", "run", "signoff/variants.toml", "--only", "drc"],
                          cwd=root, capture_output=True, text=True, timeout=900)
     report = root / "build" / "signoff" / "variants" / "report.json"

@@ -170,15 +170,6 @@ def write_cell(folder, name, kind_name, members):
 # Sign-off
 # ============================================================================
 
-CONFIG = """\
-kind = "analog"
-kit  = "sky130"
-
-[library]
-cells     = [{cells}]
-layout    = "build/gds/{{cell}}.gds"
-schematic = "cells/{{cell}}.spice"
-"""
 
 
 def read_report(path, names):
@@ -207,8 +198,8 @@ def sign_off(folder, config, cells):
         raise CannotRun("signoff is not on PATH")
     folder = Path(folder)
     (folder / "signoff").mkdir(parents=True, exist_ok=True)
-    names = ", ".join(f'"{cell.name}"' for cell in cells)
-    (folder / "signoff" / f"{config}.toml").write_text(CONFIG.format(cells=names))
+    (folder / "signoff" / f"{config}.toml").write_text(
+        sweep.config_text(cell.name for cell in cells))
 
     # a report left by an earlier run must never be read as this one's
     report = folder / "build" / "signoff" / config / "report.json"

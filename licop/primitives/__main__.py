@@ -13,24 +13,17 @@ import re
 import sys
 from pathlib import Path
 
-from licop import build, draw, netlist
+from licop import build, draw, netlist, sweep
 from licop.draw import DrawError
 from licop.primitives import kinds
 
-CONFIG = """\
+HEADER = """\
 # ----------------------------------------------------------------------------
 # {name}.toml   sign-off of one {kind} cell
 # ----------------------------------------------------------------------------
 # Written by python -m licop.primitives with the cell's GDS and netlist. It
 # holds no [[spec]] row, which signoff's spec check needs, so run it with
 # --only drc,lvs,pex until benches and rows are added.
-kind = "analog"
-kit  = "sky130"
-
-[library]
-cells     = ["{name}"]
-layout    = "{{cell}}.gds"
-schematic = "{{cell}}.spice"
 """
 
 
@@ -47,7 +40,8 @@ def write(kind_name, size, name, out):
     draw.write(canvas, gds)
     spice = netlist.write(name, canvas, folder / f"{name}.spice")
     config = folder / f"{name}.toml"
-    config.write_text(CONFIG.format(name=name, kind=kind_name))
+    config.write_text(HEADER.format(name=name, kind=kind_name)
+                      + sweep.config_text([name], "{cell}.gds", "{cell}.spice"))
     return gds, spice, config
 
 
