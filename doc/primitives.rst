@@ -42,9 +42,11 @@ the bar's li (li.3). A strip's met1 pad holds its mcons at least 0.23 um from
 the bar's li, so that its met1 keeps 0.14 um (m1.2) from the bar's pad, and
 a pad that must grow to the minimum met1 area grows away from the bar. The
 shared strip of a series pair whose bars lie on opposite sides is held clear
-of both. Before these rules, 49 of 1117 moscap widths at L 2.5 um (a
-0.34 um period, the licon pitch) and about a third of the switch-pair widths
-from 0.42 um to 3.0 um failed the kit's DRC.
+of both. Drawn by the generators as they stood before these rules, 49 of
+1117 moscap widths at L 2.5 um (0.42 um to 6.0 um in 0.005 um steps, failing
+on a 0.34 um period, the licon pitch) and 198 of 517 switch-pair widths at
+L 1 um (0.42 um to 3.0 um) broke li.3, m1.2 or npc.2 in a KLayout spacing
+check of those layers. Drawn now, none does.
 
 1.1 Guard ring
 --------------
@@ -429,7 +431,7 @@ series pair takes --w2, --l2 and a --model for each device.
    SIGNOFF PARTIAL mycap (not signed off): 3 passed; not run: lock, lef, spec, rebuilt, goals, faults
 
 The folder then holds mycap.gds, mycap.spice and mycap.toml, and the three
-checks run on them with no file written by hand. The configuration holds no
+checks run on them with no other file. The configuration holds no
 specification row, and signoff's spec check needs one, so the cell is signed
 off only once benches and rows are added to it.
 
