@@ -45,8 +45,9 @@ shared strip of a series pair whose bars lie on opposite sides is held clear
 of both. Drawn by the generators as they stood before these rules, 49 of
 1117 moscap widths at L 2.5 um (0.42 um to 6.0 um in 0.005 um steps, failing
 on a 0.34 um period, the licon pitch) and 198 of 517 switch-pair widths at
-L 1 um (0.42 um to 3.0 um) broke li.3, m1.2 or npc.2 in a KLayout spacing
-check of those layers. Drawn now, none does.
+L 1 um (0.42 um to 3.0 um) broke li.3, m1.2 or npc.2 in the spacing check
+of the period test in tests/test_generators.py, run over those widths. Drawn
+now, none does.
 
 1.1 Guard ring
 --------------
