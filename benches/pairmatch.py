@@ -8,7 +8,6 @@ the same 1 V AC signal, so no current crosses between the plates, and prints
 the largest difference of C1 and C2 within a pair in percent of their mean.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -27,13 +26,6 @@ class BenchError(RuntimeError):
     """A run whose figure cannot be trusted."""
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; signoff runs this bench")
-    return value
-
-
 def ports(netlist):
     """Port names of the cell's subcircuit, continuation lines included."""
     text = re.sub(r"\n\+", " ", netlist.read_text())
@@ -44,9 +36,9 @@ def ports(netlist):
 
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR"))
-    header = Path(setting("SIGNOFF_HEADER"))
-    netlist = Path(setting("SIGNOFF_NETLIST"))
+    folder = Path(spice.setting("SIGNOFF_DIR"))
+    header = spice.path_setting("SIGNOFF_HEADER")
+    netlist = spice.path_setting("SIGNOFF_NETLIST")
 
     names = ports(netlist)
     plates = [name for name in names if re.fullmatch(r"C[12]_[0-9]+", name)]

@@ -9,7 +9,6 @@ inputs of the model under other names. Exits non-zero when a simulation or a
 waveform fails.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -36,24 +35,6 @@ SINK = [f".include {ROOT / 'benches' / 'column_sink.inc'}"]
 
 class BenchError(RuntimeError):
     """A run whose figure cannot be trusted."""
-
-
-# ============================================================================
-# Environment
-# ============================================================================
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def path_setting(name):
-    path = Path(setting(name))
-    if not path.is_file():
-        raise BenchError(f"{name} names {path}, which is missing")
-    return path
 
 
 # ============================================================================
@@ -203,10 +184,10 @@ def predicted_start(waves, capacitance, header, vdd, edge, folder):
 
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR"))
-    header = path_setting("SIGNOFF_HEADER")
-    netlist = path_setting("SIGNOFF_NETLIST")
-    vdd = spice.number(setting("SIGNOFF_VDD"))
+    folder = Path(spice.setting("SIGNOFF_DIR"))
+    header = spice.path_setting("SIGNOFF_HEADER")
+    netlist = spice.path_setting("SIGNOFF_NETLIST")
+    vdd = spice.number(spice.setting("SIGNOFF_VDD"))
 
     figures = transient(header, netlist, folder / "tran")
     check_sequence(figures)

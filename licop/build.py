@@ -15,10 +15,6 @@ from licop import draw, schematic, tech
 from licop.blocks import pixel
 from licop.primitives import fingers, guard_ring, moscap, mos, photodiode, series_pair, strap
 
-# gap between the strap chains of two rail groups
-STRAP_GAP = 0.5
-
-
 class BuildError(ValueError):
     """A cell that licop cannot build."""
 
@@ -161,7 +157,7 @@ def build_strap(layout, name, folder=None):
     with _naming(cell, segments[0].name):
         width = segments[0].size("w")
         length = segments[0].size("l") + 2 * strap.PAD
-        return strap.strap(layout, name, round(length, 6), width, STRAP_GAP,
+        return strap.strap(layout, name, round(length, 6), width, strap.GAP,
                            joined=len(cell.ports) == 3, nets=tuple(cell.ports))
 
 

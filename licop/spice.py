@@ -61,6 +61,22 @@ class SpiceError(RuntimeError):
 # Deck pieces
 # ============================================================================
 
+def setting(name):
+    """A variable that signoff sets for a command bench; fails when it is unset."""
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set; signoff sets it for a command bench")
+    return value
+
+
+def path_setting(name):
+    """A file that signoff names for a command bench; fails when it is missing."""
+    path = Path(setting(name))
+    if not path.is_file():
+        raise SpiceError(f"{name} names {path}, which is missing")
+    return path
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -259,3 +259,30 @@ def test_comparison_rejects_unusable_inputs():
     with pytest.raises(ValueError):
         spice.agrees(1.0, 1.0, math.inf)
 
+
+
+# ============================================================================
+# Command-bench settings
+# ============================================================================
+
+def test_setting_reads_the_variable(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert spice.setting("SIGNOFF_VDD") == "3.3"
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_missing_setting_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", value)
+    with pytest.raises(SpiceError, match="SIGNOFF_VDD is not set"):
+        spice.setting("SIGNOFF_VDD")
+
+
+def test_path_setting_needs_the_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    with pytest.raises(SpiceError, match="which is missing"):
+        spice.path_setting("SIGNOFF_HEADER")
+    (tmp_path / "absent.spice").write_text("* header\n")
+    assert spice.path_setting("SIGNOFF_HEADER") == tmp_path / "absent.spice"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from licop import draw, netlist, schematic, storage, sweep
+from licop import draw, netlist, schematic, spice, storage, sweep
 from licop.draw import DrawError
 from licop.primitives import __main__ as command
 from licop.primitives import kinds
@@ -202,5 +202,16 @@ def test_pairmatch_reads_wrapped_ports(tmp_path):
 def test_pairmatch_needs_signoff(monkeypatch):
     bench = load_bench("pairmatch")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(bench.BenchError, match="SIGNOFF_DIR"):
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_DIR is not set"):
+        bench.main()
+
+
+def test_pairmatch_needs_its_netlist(monkeypatch, tmp_path):
+    bench = load_bench("pairmatch")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_NETLIST names .*missing"):
         bench.main()

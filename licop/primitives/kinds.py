@@ -86,12 +86,8 @@ KINDS = {
     "strap": Kind(
         ("w", "l"), ("A1", "A2", "B1", "B2"), None,
         lambda layout, name, size, ports: strap.strap(
-            layout, name, size["l"], size["w"], STRAP_GAP, joined=False, nets=tuple(ports))),
+            layout, name, size["l"], size["w"], strap.GAP, joined=False, nets=tuple(ports))),
 }
-
-# gap between the two segments of a strap cell
-STRAP_GAP = 0.5
-
 
 def kind(name):
     if name not in KINDS:

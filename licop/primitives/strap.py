@@ -14,8 +14,10 @@ from licop.primitives.part import Device
 
 DEVICE = "sky130_fd_pr__res_generic_m1"
 
-# unmarked pad at each end of a segment
+# unmarked pad at each end of a segment, and the gap between the segments of
+# a cell (and between the strap chains of two rail groups)
 PAD = 0.5
+GAP = 0.5
 
 
 def strap(layout, name, length, width, gap, joined, nets=("A1", "A2", "B1", "B2")):
