@@ -215,3 +215,22 @@ def test_pairmatch_needs_its_netlist(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(spice.SpiceError, match="SIGNOFF_NETLIST names .*missing"):
         bench.main()
+
+
+# ideal 10 fF and 10.1 fF plates: 10 fF by hand, and 0.1/10.05 = 0.995 %
+def test_pairmatch_reads_known_capacitors(monkeypatch, tmp_path, capsys):
+    bench = load_bench("pairmatch")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    cells = tmp_path / "flat.spice"
+    cells.write_text(".subckt prim_sweep_cap_pair C1_1 C2_1 C1_2 C2_2 VSS\n"
+                     "CA C1_1 VSS 10f\nCB C2_1 VSS 10.1f\nCC C1_2 VSS 20f\nCD C2_2 VSS 20f\n"
+                     ".ends\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", cells)):
+        monkeypatch.setenv(name, str(value))
+    bench.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["smallest_ff"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(printed["mismatch_pct"]) == pytest.approx(0.1 / 10.05 * 100, rel=1e-3)
+    assert printed["worst_pair"] == "1"
