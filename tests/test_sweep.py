@@ -217,7 +217,7 @@ def test_pairmatch_needs_its_netlist(monkeypatch, tmp_path):
         bench.main()
 
 
-# ideal 10 fF and 10.1 fF plates: 10 fF by hand, and 0.1/10.05 = 0.995 %
+# ideal 10 fF and 10.1 fF plates: the hand values are 10 fF and 0.1/10.05 = 0.995 %
 def test_pairmatch_reads_known_capacitors(monkeypatch, tmp_path, capsys):
     bench = load_bench("pairmatch")
     header = tmp_path / "header.spice"
