@@ -15,9 +15,12 @@ XRSTN2 rst_lsb RSTIN   VSSC   VSUB   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRSTN3 rst_ls  rst_inb VSSC   VSUB   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSTP2 rst_lsb rst_ls  VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1
+* The latch PMOS are weak, so that 2000 level shifters switching at once
+* draw little enough through the group's route that the input NMOS, whose
+* source sits on that route, still wins.
+XRSTP2 rst_lsb rst_ls  VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRSTP3 rst_ls  rst_lsb VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1
+XRSTP3 rst_ls  rst_lsb VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRSTP4 RST     rst_lsb VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,9 +41,9 @@ XTGN2  tg_lsb  TGIN    VSSA   VSUB   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTGN3  tg_ls   tg_inb  VSSA   VSUB   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTGP2  tg_lsb  tg_ls   VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1
+XTGP2  tg_lsb  tg_ls   VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTGP3  tg_ls   tg_lsb  VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1
+XTGP3  tg_ls   tg_lsb  VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTGP4  TG      tg_lsb  VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
