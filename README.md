@@ -21,7 +21,7 @@ The project needs the following tools on the machine. They are not installed by 
 |---|---|
 | signoff | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction and the specification benches |
 | ngspice | benches and the project's own simulations |
-| Magic, netgen, KLayout | called by signoff |
+| Magic, netgen, KLayout | called by signoff, and Magic also by licop.busres and its tests |
 | unshare (util-linux), with the right to make a PID namespace | fixes the seed of ngspice's trnoise, which ngspice takes from its process id (doc/ktc.rst) |
 | sky130A under $PDK_ROOT | models, rules and technology files |
 | Python 3.11 (python3) | makes build/venv. Outside make, signoff runs the command benches and fault builds with the python3 first on PATH, which must then hold numpy and klayout |
@@ -49,6 +49,7 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel) |
 | licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
 | licop/s2model.py | RC model of M_S2 conducting between C1 and C2, and its comparison with a transient |
+| licop/busres.py | strap segment and pad route resistance (Eqs. (4) and (5) of the attenuation study) from the kit's Magic sheet resistance, and a segment's resistance extracted by Magic; `python -m licop.busres` prints them |
 | licop/noise.py | kT/C and thermal densities, trnoise sizing, .noise spectra and the switch-to-resistor netlist edit |
 | licop/build.py | builds the GDS of every cell from its schematic |
 | cells/ | one SPICE subcircuit per cell, NAME.spice; those of the sweep cells (prim_sweep_KIND) are written by `python -m licop.sweep` |
