@@ -302,14 +302,17 @@ XSINKd  cold     cref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1
 * Sequence
 * ============================================================================
 * Times in us: PD reset 0.05 to 0.9, exposure 1 to 2.5, FD reset to 3,
-* reset sample from 3.1 with S2 falling at 4.6, transfer 6.8 to 7.6, then
-* S1 and PC fall together at 8.8. The 3.3 V logic inputs switch in 2 ns.
+* reset sample from 3.1 with S2 falling at 4.6, transfer 9.6 to 10.4, then
+* S1 and PC fall together at 15.5. The 3.3 V logic inputs switch in 2 ns.
+* Under the shared rail the loaded S2 lines take about 4 us to fall below
+* 50 mV, and the TG lines' fall at the end of transfer lifts them again, so
+* both waits are long enough for either variant.
 VLIGHT  light 0 PWL(0 0 1u 0 1.01u 1 2.5u 1 2.51u 0)
 VRSTIN  rstin 0 PWL(0 0 50n 0 52n {vdd} 3u {vdd} 3.002u 0)
-VTGIN   tgin  0 PWL(0 0 50n 0 52n {vdd} 0.9u {vdd} 0.902u 0 6.8u 0 6.802u {vdd}
-+ 7.6u {vdd} 7.602u 0)
-VPCIN   pcin  0 PWL(0 0 3.1u 0 3.102u {vdd} 8.8u {vdd} 8.802u 0)
-VS1IN   s1in  0 PWL(0 0 3.1u 0 3.102u {vdd} 8.8u {vdd} 8.802u 0)
+VTGIN   tgin  0 PWL(0 0 50n 0 52n {vdd} 0.9u {vdd} 0.902u 0 9.6u 0 9.602u {vdd}
++ 10.4u {vdd} 10.402u 0)
+VPCIN   pcin  0 PWL(0 0 3.1u 0 3.102u {vdd} 15.5u {vdd} 15.502u 0)
+VS1IN   s1in  0 PWL(0 0 3.1u 0 3.102u {vdd} 15.5u {vdd} 15.502u 0)
 VS2IN   s2in  0 PWL(0 0 3.1u 0 3.102u {vdd} 4.6u {vdd} 4.602u 0)
 VS2TWIN s2twin 0 PWL(0 0 3.1u 0 3.11u {vdd} 4.6u {vdd} 4.65u 0)
 VSELIN  selin 0 0
@@ -318,201 +321,249 @@ VSELIN  selin 0 0
 * Measures
 * ============================================================================
 .control
-tran 1n 9.85u 0 10n
-meas tran an10_0 find v(xpa0.n1) at=8.79u
-meas tran an11_0 find v(xpa0.n1) at=9.8u
-meas tran an20_0 find v(xpa0.n2) at=8.79u
-meas tran an21_0 find v(xpa0.n2) at=9.8u
-meas tran bn10_0 find v(xpb0.n1) at=8.79u
-meas tran bn11_0 find v(xpb0.n1) at=9.8u
-meas tran bn20_0 find v(xpb0.n2) at=8.79u
-meas tran bn21_0 find v(xpb0.n2) at=9.8u
-meas tran s2base_0 find v(s2_0) at=8.79u
-meas tran s2peak_0 max v(s2_0) from=8.79u to=9.8u
-meas tran s2transfer_0 find v(s2_0) at=6.8u
-meas tran an10_1 find v(xpa1.n1) at=8.79u
-meas tran an11_1 find v(xpa1.n1) at=9.8u
-meas tran an20_1 find v(xpa1.n2) at=8.79u
-meas tran an21_1 find v(xpa1.n2) at=9.8u
-meas tran bn10_1 find v(xpb1.n1) at=8.79u
-meas tran bn11_1 find v(xpb1.n1) at=9.8u
-meas tran bn20_1 find v(xpb1.n2) at=8.79u
-meas tran bn21_1 find v(xpb1.n2) at=9.8u
-meas tran s2base_1 find v(s2_1) at=8.79u
-meas tran s2peak_1 max v(s2_1) from=8.79u to=9.8u
-meas tran s2transfer_1 find v(s2_1) at=6.8u
-meas tran an10_2 find v(xpa2.n1) at=8.79u
-meas tran an11_2 find v(xpa2.n1) at=9.8u
-meas tran an20_2 find v(xpa2.n2) at=8.79u
-meas tran an21_2 find v(xpa2.n2) at=9.8u
-meas tran bn10_2 find v(xpb2.n1) at=8.79u
-meas tran bn11_2 find v(xpb2.n1) at=9.8u
-meas tran bn20_2 find v(xpb2.n2) at=8.79u
-meas tran bn21_2 find v(xpb2.n2) at=9.8u
-meas tran s2base_2 find v(s2_2) at=8.79u
-meas tran s2peak_2 max v(s2_2) from=8.79u to=9.8u
-meas tran s2transfer_2 find v(s2_2) at=6.8u
-meas tran an10_3 find v(xpa3.n1) at=8.79u
-meas tran an11_3 find v(xpa3.n1) at=9.8u
-meas tran an20_3 find v(xpa3.n2) at=8.79u
-meas tran an21_3 find v(xpa3.n2) at=9.8u
-meas tran bn10_3 find v(xpb3.n1) at=8.79u
-meas tran bn11_3 find v(xpb3.n1) at=9.8u
-meas tran bn20_3 find v(xpb3.n2) at=8.79u
-meas tran bn21_3 find v(xpb3.n2) at=9.8u
-meas tran s2base_3 find v(s2_3) at=8.79u
-meas tran s2peak_3 max v(s2_3) from=8.79u to=9.8u
-meas tran s2transfer_3 find v(s2_3) at=6.8u
-meas tran an10_4 find v(xpa4.n1) at=8.79u
-meas tran an11_4 find v(xpa4.n1) at=9.8u
-meas tran an20_4 find v(xpa4.n2) at=8.79u
-meas tran an21_4 find v(xpa4.n2) at=9.8u
-meas tran bn10_4 find v(xpb4.n1) at=8.79u
-meas tran bn11_4 find v(xpb4.n1) at=9.8u
-meas tran bn20_4 find v(xpb4.n2) at=8.79u
-meas tran bn21_4 find v(xpb4.n2) at=9.8u
-meas tran s2base_4 find v(s2_4) at=8.79u
-meas tran s2peak_4 max v(s2_4) from=8.79u to=9.8u
-meas tran s2transfer_4 find v(s2_4) at=6.8u
-meas tran an10_5 find v(xpa5.n1) at=8.79u
-meas tran an11_5 find v(xpa5.n1) at=9.8u
-meas tran an20_5 find v(xpa5.n2) at=8.79u
-meas tran an21_5 find v(xpa5.n2) at=9.8u
-meas tran bn10_5 find v(xpb5.n1) at=8.79u
-meas tran bn11_5 find v(xpb5.n1) at=9.8u
-meas tran bn20_5 find v(xpb5.n2) at=8.79u
-meas tran bn21_5 find v(xpb5.n2) at=9.8u
-meas tran s2base_5 find v(s2_5) at=8.79u
-meas tran s2peak_5 max v(s2_5) from=8.79u to=9.8u
-meas tran s2transfer_5 find v(s2_5) at=6.8u
-meas tran an10_6 find v(xpa6.n1) at=8.79u
-meas tran an11_6 find v(xpa6.n1) at=9.8u
-meas tran an20_6 find v(xpa6.n2) at=8.79u
-meas tran an21_6 find v(xpa6.n2) at=9.8u
-meas tran bn10_6 find v(xpb6.n1) at=8.79u
-meas tran bn11_6 find v(xpb6.n1) at=9.8u
-meas tran bn20_6 find v(xpb6.n2) at=8.79u
-meas tran bn21_6 find v(xpb6.n2) at=9.8u
-meas tran s2base_6 find v(s2_6) at=8.79u
-meas tran s2peak_6 max v(s2_6) from=8.79u to=9.8u
-meas tran s2transfer_6 find v(s2_6) at=6.8u
-meas tran an10_7 find v(xpa7.n1) at=8.79u
-meas tran an11_7 find v(xpa7.n1) at=9.8u
-meas tran an20_7 find v(xpa7.n2) at=8.79u
-meas tran an21_7 find v(xpa7.n2) at=9.8u
-meas tran bn10_7 find v(xpb7.n1) at=8.79u
-meas tran bn11_7 find v(xpb7.n1) at=9.8u
-meas tran bn20_7 find v(xpb7.n2) at=8.79u
-meas tran bn21_7 find v(xpb7.n2) at=9.8u
-meas tran s2base_7 find v(s2_7) at=8.79u
-meas tran s2peak_7 max v(s2_7) from=8.79u to=9.8u
-meas tran s2transfer_7 find v(s2_7) at=6.8u
-meas tran an10_8 find v(xpa8.n1) at=8.79u
-meas tran an11_8 find v(xpa8.n1) at=9.8u
-meas tran an20_8 find v(xpa8.n2) at=8.79u
-meas tran an21_8 find v(xpa8.n2) at=9.8u
-meas tran bn10_8 find v(xpb8.n1) at=8.79u
-meas tran bn11_8 find v(xpb8.n1) at=9.8u
-meas tran bn20_8 find v(xpb8.n2) at=8.79u
-meas tran bn21_8 find v(xpb8.n2) at=9.8u
-meas tran s2base_8 find v(s2_8) at=8.79u
-meas tran s2peak_8 max v(s2_8) from=8.79u to=9.8u
-meas tran s2transfer_8 find v(s2_8) at=6.8u
-meas tran an10_9 find v(xpa9.n1) at=8.79u
-meas tran an11_9 find v(xpa9.n1) at=9.8u
-meas tran an20_9 find v(xpa9.n2) at=8.79u
-meas tran an21_9 find v(xpa9.n2) at=9.8u
-meas tran bn10_9 find v(xpb9.n1) at=8.79u
-meas tran bn11_9 find v(xpb9.n1) at=9.8u
-meas tran bn20_9 find v(xpb9.n2) at=8.79u
-meas tran bn21_9 find v(xpb9.n2) at=9.8u
-meas tran s2base_9 find v(s2_9) at=8.79u
-meas tran s2peak_9 max v(s2_9) from=8.79u to=9.8u
-meas tran s2transfer_9 find v(s2_9) at=6.8u
-meas tran an10_10 find v(xpa10.n1) at=8.79u
-meas tran an11_10 find v(xpa10.n1) at=9.8u
-meas tran an20_10 find v(xpa10.n2) at=8.79u
-meas tran an21_10 find v(xpa10.n2) at=9.8u
-meas tran bn10_10 find v(xpb10.n1) at=8.79u
-meas tran bn11_10 find v(xpb10.n1) at=9.8u
-meas tran bn20_10 find v(xpb10.n2) at=8.79u
-meas tran bn21_10 find v(xpb10.n2) at=9.8u
-meas tran s2base_10 find v(s2_10) at=8.79u
-meas tran s2peak_10 max v(s2_10) from=8.79u to=9.8u
-meas tran s2transfer_10 find v(s2_10) at=6.8u
-meas tran an10_11 find v(xpa11.n1) at=8.79u
-meas tran an11_11 find v(xpa11.n1) at=9.8u
-meas tran an20_11 find v(xpa11.n2) at=8.79u
-meas tran an21_11 find v(xpa11.n2) at=9.8u
-meas tran bn10_11 find v(xpb11.n1) at=8.79u
-meas tran bn11_11 find v(xpb11.n1) at=9.8u
-meas tran bn20_11 find v(xpb11.n2) at=8.79u
-meas tran bn21_11 find v(xpb11.n2) at=9.8u
-meas tran s2base_11 find v(s2_11) at=8.79u
-meas tran s2peak_11 max v(s2_11) from=8.79u to=9.8u
-meas tran s2transfer_11 find v(s2_11) at=6.8u
-meas tran an10_12 find v(xpa12.n1) at=8.79u
-meas tran an11_12 find v(xpa12.n1) at=9.8u
-meas tran an20_12 find v(xpa12.n2) at=8.79u
-meas tran an21_12 find v(xpa12.n2) at=9.8u
-meas tran bn10_12 find v(xpb12.n1) at=8.79u
-meas tran bn11_12 find v(xpb12.n1) at=9.8u
-meas tran bn20_12 find v(xpb12.n2) at=8.79u
-meas tran bn21_12 find v(xpb12.n2) at=9.8u
-meas tran s2base_12 find v(s2_12) at=8.79u
-meas tran s2peak_12 max v(s2_12) from=8.79u to=9.8u
-meas tran s2transfer_12 find v(s2_12) at=6.8u
-meas tran an10_13 find v(xpa13.n1) at=8.79u
-meas tran an11_13 find v(xpa13.n1) at=9.8u
-meas tran an20_13 find v(xpa13.n2) at=8.79u
-meas tran an21_13 find v(xpa13.n2) at=9.8u
-meas tran bn10_13 find v(xpb13.n1) at=8.79u
-meas tran bn11_13 find v(xpb13.n1) at=9.8u
-meas tran bn20_13 find v(xpb13.n2) at=8.79u
-meas tran bn21_13 find v(xpb13.n2) at=9.8u
-meas tran s2base_13 find v(s2_13) at=8.79u
-meas tran s2peak_13 max v(s2_13) from=8.79u to=9.8u
-meas tran s2transfer_13 find v(s2_13) at=6.8u
-meas tran an10_14 find v(xpa14.n1) at=8.79u
-meas tran an11_14 find v(xpa14.n1) at=9.8u
-meas tran an20_14 find v(xpa14.n2) at=8.79u
-meas tran an21_14 find v(xpa14.n2) at=9.8u
-meas tran bn10_14 find v(xpb14.n1) at=8.79u
-meas tran bn11_14 find v(xpb14.n1) at=9.8u
-meas tran bn20_14 find v(xpb14.n2) at=8.79u
-meas tran bn21_14 find v(xpb14.n2) at=9.8u
-meas tran s2base_14 find v(s2_14) at=8.79u
-meas tran s2peak_14 max v(s2_14) from=8.79u to=9.8u
-meas tran s2transfer_14 find v(s2_14) at=6.8u
-meas tran an10_15 find v(xpa15.n1) at=8.79u
-meas tran an11_15 find v(xpa15.n1) at=9.8u
-meas tran an20_15 find v(xpa15.n2) at=8.79u
-meas tran an21_15 find v(xpa15.n2) at=9.8u
-meas tran bn10_15 find v(xpb15.n1) at=8.79u
-meas tran bn11_15 find v(xpb15.n1) at=9.8u
-meas tran bn20_15 find v(xpb15.n2) at=8.79u
-meas tran bn21_15 find v(xpb15.n2) at=9.8u
-meas tran s2base_15 find v(s2_15) at=8.79u
-meas tran s2peak_15 max v(s2_15) from=8.79u to=9.8u
-meas tran s2transfer_15 find v(s2_15) at=6.8u
-meas tran cn10_0 find v(xpc0.n1) at=8.79u
-meas tran cn11_0 find v(xpc0.n1) at=9.8u
-meas tran cn20_0 find v(xpc0.n2) at=8.79u
-meas tran cn21_0 find v(xpc0.n2) at=9.8u
-meas tran dn10_0 find v(xpd0.n1) at=8.79u
-meas tran dn11_0 find v(xpd0.n1) at=9.8u
-meas tran dn20_0 find v(xpd0.n2) at=8.79u
-meas tran dn21_0 find v(xpd0.n2) at=9.8u
-meas tran cn10_15 find v(xpc15.n1) at=8.79u
-meas tran cn11_15 find v(xpc15.n1) at=9.8u
-meas tran cn20_15 find v(xpc15.n2) at=8.79u
-meas tran cn21_15 find v(xpc15.n2) at=9.8u
-meas tran dn10_15 find v(xpd15.n1) at=8.79u
-meas tran dn11_15 find v(xpd15.n1) at=9.8u
-meas tran dn20_15 find v(xpd15.n2) at=8.79u
-meas tran dn21_15 find v(xpd15.n2) at=9.8u
+tran 1n 16.55u 0 10n
+meas tran an10_0 find v(xpa0.n1) at=15.49u
+meas tran an11_0 find v(xpa0.n1) at=16.5u
+meas tran an20_0 find v(xpa0.n2) at=15.49u
+meas tran an21_0 find v(xpa0.n2) at=16.5u
+meas tran bn10_0 find v(xpb0.n1) at=15.49u
+meas tran bn11_0 find v(xpb0.n1) at=16.5u
+meas tran bn20_0 find v(xpb0.n2) at=15.49u
+meas tran bn21_0 find v(xpb0.n2) at=16.5u
+meas tran s2base_0 find v(s2_0) at=15.49u
+meas tran s2peak_0 max v(s2_0) from=15.49u to=16.5u
+meas tran s2transfer_0 find v(s2_0) at=9.6u
+meas tran s2edge_0 max v(s2_0) from=15.3u to=15.49u
+meas tran an2t_0 find v(xpa0.n2) at=9.6u
+meas tran bn2t_0 find v(xpb0.n2) at=9.6u
+meas tran an10_1 find v(xpa1.n1) at=15.49u
+meas tran an11_1 find v(xpa1.n1) at=16.5u
+meas tran an20_1 find v(xpa1.n2) at=15.49u
+meas tran an21_1 find v(xpa1.n2) at=16.5u
+meas tran bn10_1 find v(xpb1.n1) at=15.49u
+meas tran bn11_1 find v(xpb1.n1) at=16.5u
+meas tran bn20_1 find v(xpb1.n2) at=15.49u
+meas tran bn21_1 find v(xpb1.n2) at=16.5u
+meas tran s2base_1 find v(s2_1) at=15.49u
+meas tran s2peak_1 max v(s2_1) from=15.49u to=16.5u
+meas tran s2transfer_1 find v(s2_1) at=9.6u
+meas tran s2edge_1 max v(s2_1) from=15.3u to=15.49u
+meas tran an2t_1 find v(xpa1.n2) at=9.6u
+meas tran bn2t_1 find v(xpb1.n2) at=9.6u
+meas tran an10_2 find v(xpa2.n1) at=15.49u
+meas tran an11_2 find v(xpa2.n1) at=16.5u
+meas tran an20_2 find v(xpa2.n2) at=15.49u
+meas tran an21_2 find v(xpa2.n2) at=16.5u
+meas tran bn10_2 find v(xpb2.n1) at=15.49u
+meas tran bn11_2 find v(xpb2.n1) at=16.5u
+meas tran bn20_2 find v(xpb2.n2) at=15.49u
+meas tran bn21_2 find v(xpb2.n2) at=16.5u
+meas tran s2base_2 find v(s2_2) at=15.49u
+meas tran s2peak_2 max v(s2_2) from=15.49u to=16.5u
+meas tran s2transfer_2 find v(s2_2) at=9.6u
+meas tran s2edge_2 max v(s2_2) from=15.3u to=15.49u
+meas tran an2t_2 find v(xpa2.n2) at=9.6u
+meas tran bn2t_2 find v(xpb2.n2) at=9.6u
+meas tran an10_3 find v(xpa3.n1) at=15.49u
+meas tran an11_3 find v(xpa3.n1) at=16.5u
+meas tran an20_3 find v(xpa3.n2) at=15.49u
+meas tran an21_3 find v(xpa3.n2) at=16.5u
+meas tran bn10_3 find v(xpb3.n1) at=15.49u
+meas tran bn11_3 find v(xpb3.n1) at=16.5u
+meas tran bn20_3 find v(xpb3.n2) at=15.49u
+meas tran bn21_3 find v(xpb3.n2) at=16.5u
+meas tran s2base_3 find v(s2_3) at=15.49u
+meas tran s2peak_3 max v(s2_3) from=15.49u to=16.5u
+meas tran s2transfer_3 find v(s2_3) at=9.6u
+meas tran s2edge_3 max v(s2_3) from=15.3u to=15.49u
+meas tran an2t_3 find v(xpa3.n2) at=9.6u
+meas tran bn2t_3 find v(xpb3.n2) at=9.6u
+meas tran an10_4 find v(xpa4.n1) at=15.49u
+meas tran an11_4 find v(xpa4.n1) at=16.5u
+meas tran an20_4 find v(xpa4.n2) at=15.49u
+meas tran an21_4 find v(xpa4.n2) at=16.5u
+meas tran bn10_4 find v(xpb4.n1) at=15.49u
+meas tran bn11_4 find v(xpb4.n1) at=16.5u
+meas tran bn20_4 find v(xpb4.n2) at=15.49u
+meas tran bn21_4 find v(xpb4.n2) at=16.5u
+meas tran s2base_4 find v(s2_4) at=15.49u
+meas tran s2peak_4 max v(s2_4) from=15.49u to=16.5u
+meas tran s2transfer_4 find v(s2_4) at=9.6u
+meas tran s2edge_4 max v(s2_4) from=15.3u to=15.49u
+meas tran an2t_4 find v(xpa4.n2) at=9.6u
+meas tran bn2t_4 find v(xpb4.n2) at=9.6u
+meas tran an10_5 find v(xpa5.n1) at=15.49u
+meas tran an11_5 find v(xpa5.n1) at=16.5u
+meas tran an20_5 find v(xpa5.n2) at=15.49u
+meas tran an21_5 find v(xpa5.n2) at=16.5u
+meas tran bn10_5 find v(xpb5.n1) at=15.49u
+meas tran bn11_5 find v(xpb5.n1) at=16.5u
+meas tran bn20_5 find v(xpb5.n2) at=15.49u
+meas tran bn21_5 find v(xpb5.n2) at=16.5u
+meas tran s2base_5 find v(s2_5) at=15.49u
+meas tran s2peak_5 max v(s2_5) from=15.49u to=16.5u
+meas tran s2transfer_5 find v(s2_5) at=9.6u
+meas tran s2edge_5 max v(s2_5) from=15.3u to=15.49u
+meas tran an2t_5 find v(xpa5.n2) at=9.6u
+meas tran bn2t_5 find v(xpb5.n2) at=9.6u
+meas tran an10_6 find v(xpa6.n1) at=15.49u
+meas tran an11_6 find v(xpa6.n1) at=16.5u
+meas tran an20_6 find v(xpa6.n2) at=15.49u
+meas tran an21_6 find v(xpa6.n2) at=16.5u
+meas tran bn10_6 find v(xpb6.n1) at=15.49u
+meas tran bn11_6 find v(xpb6.n1) at=16.5u
+meas tran bn20_6 find v(xpb6.n2) at=15.49u
+meas tran bn21_6 find v(xpb6.n2) at=16.5u
+meas tran s2base_6 find v(s2_6) at=15.49u
+meas tran s2peak_6 max v(s2_6) from=15.49u to=16.5u
+meas tran s2transfer_6 find v(s2_6) at=9.6u
+meas tran s2edge_6 max v(s2_6) from=15.3u to=15.49u
+meas tran an2t_6 find v(xpa6.n2) at=9.6u
+meas tran bn2t_6 find v(xpb6.n2) at=9.6u
+meas tran an10_7 find v(xpa7.n1) at=15.49u
+meas tran an11_7 find v(xpa7.n1) at=16.5u
+meas tran an20_7 find v(xpa7.n2) at=15.49u
+meas tran an21_7 find v(xpa7.n2) at=16.5u
+meas tran bn10_7 find v(xpb7.n1) at=15.49u
+meas tran bn11_7 find v(xpb7.n1) at=16.5u
+meas tran bn20_7 find v(xpb7.n2) at=15.49u
+meas tran bn21_7 find v(xpb7.n2) at=16.5u
+meas tran s2base_7 find v(s2_7) at=15.49u
+meas tran s2peak_7 max v(s2_7) from=15.49u to=16.5u
+meas tran s2transfer_7 find v(s2_7) at=9.6u
+meas tran s2edge_7 max v(s2_7) from=15.3u to=15.49u
+meas tran an2t_7 find v(xpa7.n2) at=9.6u
+meas tran bn2t_7 find v(xpb7.n2) at=9.6u
+meas tran an10_8 find v(xpa8.n1) at=15.49u
+meas tran an11_8 find v(xpa8.n1) at=16.5u
+meas tran an20_8 find v(xpa8.n2) at=15.49u
+meas tran an21_8 find v(xpa8.n2) at=16.5u
+meas tran bn10_8 find v(xpb8.n1) at=15.49u
+meas tran bn11_8 find v(xpb8.n1) at=16.5u
+meas tran bn20_8 find v(xpb8.n2) at=15.49u
+meas tran bn21_8 find v(xpb8.n2) at=16.5u
+meas tran s2base_8 find v(s2_8) at=15.49u
+meas tran s2peak_8 max v(s2_8) from=15.49u to=16.5u
+meas tran s2transfer_8 find v(s2_8) at=9.6u
+meas tran s2edge_8 max v(s2_8) from=15.3u to=15.49u
+meas tran an2t_8 find v(xpa8.n2) at=9.6u
+meas tran bn2t_8 find v(xpb8.n2) at=9.6u
+meas tran an10_9 find v(xpa9.n1) at=15.49u
+meas tran an11_9 find v(xpa9.n1) at=16.5u
+meas tran an20_9 find v(xpa9.n2) at=15.49u
+meas tran an21_9 find v(xpa9.n2) at=16.5u
+meas tran bn10_9 find v(xpb9.n1) at=15.49u
+meas tran bn11_9 find v(xpb9.n1) at=16.5u
+meas tran bn20_9 find v(xpb9.n2) at=15.49u
+meas tran bn21_9 find v(xpb9.n2) at=16.5u
+meas tran s2base_9 find v(s2_9) at=15.49u
+meas tran s2peak_9 max v(s2_9) from=15.49u to=16.5u
+meas tran s2transfer_9 find v(s2_9) at=9.6u
+meas tran s2edge_9 max v(s2_9) from=15.3u to=15.49u
+meas tran an2t_9 find v(xpa9.n2) at=9.6u
+meas tran bn2t_9 find v(xpb9.n2) at=9.6u
+meas tran an10_10 find v(xpa10.n1) at=15.49u
+meas tran an11_10 find v(xpa10.n1) at=16.5u
+meas tran an20_10 find v(xpa10.n2) at=15.49u
+meas tran an21_10 find v(xpa10.n2) at=16.5u
+meas tran bn10_10 find v(xpb10.n1) at=15.49u
+meas tran bn11_10 find v(xpb10.n1) at=16.5u
+meas tran bn20_10 find v(xpb10.n2) at=15.49u
+meas tran bn21_10 find v(xpb10.n2) at=16.5u
+meas tran s2base_10 find v(s2_10) at=15.49u
+meas tran s2peak_10 max v(s2_10) from=15.49u to=16.5u
+meas tran s2transfer_10 find v(s2_10) at=9.6u
+meas tran s2edge_10 max v(s2_10) from=15.3u to=15.49u
+meas tran an2t_10 find v(xpa10.n2) at=9.6u
+meas tran bn2t_10 find v(xpb10.n2) at=9.6u
+meas tran an10_11 find v(xpa11.n1) at=15.49u
+meas tran an11_11 find v(xpa11.n1) at=16.5u
+meas tran an20_11 find v(xpa11.n2) at=15.49u
+meas tran an21_11 find v(xpa11.n2) at=16.5u
+meas tran bn10_11 find v(xpb11.n1) at=15.49u
+meas tran bn11_11 find v(xpb11.n1) at=16.5u
+meas tran bn20_11 find v(xpb11.n2) at=15.49u
+meas tran bn21_11 find v(xpb11.n2) at=16.5u
+meas tran s2base_11 find v(s2_11) at=15.49u
+meas tran s2peak_11 max v(s2_11) from=15.49u to=16.5u
+meas tran s2transfer_11 find v(s2_11) at=9.6u
+meas tran s2edge_11 max v(s2_11) from=15.3u to=15.49u
+meas tran an2t_11 find v(xpa11.n2) at=9.6u
+meas tran bn2t_11 find v(xpb11.n2) at=9.6u
+meas tran an10_12 find v(xpa12.n1) at=15.49u
+meas tran an11_12 find v(xpa12.n1) at=16.5u
+meas tran an20_12 find v(xpa12.n2) at=15.49u
+meas tran an21_12 find v(xpa12.n2) at=16.5u
+meas tran bn10_12 find v(xpb12.n1) at=15.49u
+meas tran bn11_12 find v(xpb12.n1) at=16.5u
+meas tran bn20_12 find v(xpb12.n2) at=15.49u
+meas tran bn21_12 find v(xpb12.n2) at=16.5u
+meas tran s2base_12 find v(s2_12) at=15.49u
+meas tran s2peak_12 max v(s2_12) from=15.49u to=16.5u
+meas tran s2transfer_12 find v(s2_12) at=9.6u
+meas tran s2edge_12 max v(s2_12) from=15.3u to=15.49u
+meas tran an2t_12 find v(xpa12.n2) at=9.6u
+meas tran bn2t_12 find v(xpb12.n2) at=9.6u
+meas tran an10_13 find v(xpa13.n1) at=15.49u
+meas tran an11_13 find v(xpa13.n1) at=16.5u
+meas tran an20_13 find v(xpa13.n2) at=15.49u
+meas tran an21_13 find v(xpa13.n2) at=16.5u
+meas tran bn10_13 find v(xpb13.n1) at=15.49u
+meas tran bn11_13 find v(xpb13.n1) at=16.5u
+meas tran bn20_13 find v(xpb13.n2) at=15.49u
+meas tran bn21_13 find v(xpb13.n2) at=16.5u
+meas tran s2base_13 find v(s2_13) at=15.49u
+meas tran s2peak_13 max v(s2_13) from=15.49u to=16.5u
+meas tran s2transfer_13 find v(s2_13) at=9.6u
+meas tran s2edge_13 max v(s2_13) from=15.3u to=15.49u
+meas tran an2t_13 find v(xpa13.n2) at=9.6u
+meas tran bn2t_13 find v(xpb13.n2) at=9.6u
+meas tran an10_14 find v(xpa14.n1) at=15.49u
+meas tran an11_14 find v(xpa14.n1) at=16.5u
+meas tran an20_14 find v(xpa14.n2) at=15.49u
+meas tran an21_14 find v(xpa14.n2) at=16.5u
+meas tran bn10_14 find v(xpb14.n1) at=15.49u
+meas tran bn11_14 find v(xpb14.n1) at=16.5u
+meas tran bn20_14 find v(xpb14.n2) at=15.49u
+meas tran bn21_14 find v(xpb14.n2) at=16.5u
+meas tran s2base_14 find v(s2_14) at=15.49u
+meas tran s2peak_14 max v(s2_14) from=15.49u to=16.5u
+meas tran s2transfer_14 find v(s2_14) at=9.6u
+meas tran s2edge_14 max v(s2_14) from=15.3u to=15.49u
+meas tran an2t_14 find v(xpa14.n2) at=9.6u
+meas tran bn2t_14 find v(xpb14.n2) at=9.6u
+meas tran an10_15 find v(xpa15.n1) at=15.49u
+meas tran an11_15 find v(xpa15.n1) at=16.5u
+meas tran an20_15 find v(xpa15.n2) at=15.49u
+meas tran an21_15 find v(xpa15.n2) at=16.5u
+meas tran bn10_15 find v(xpb15.n1) at=15.49u
+meas tran bn11_15 find v(xpb15.n1) at=16.5u
+meas tran bn20_15 find v(xpb15.n2) at=15.49u
+meas tran bn21_15 find v(xpb15.n2) at=16.5u
+meas tran s2base_15 find v(s2_15) at=15.49u
+meas tran s2peak_15 max v(s2_15) from=15.49u to=16.5u
+meas tran s2transfer_15 find v(s2_15) at=9.6u
+meas tran s2edge_15 max v(s2_15) from=15.3u to=15.49u
+meas tran an2t_15 find v(xpa15.n2) at=9.6u
+meas tran bn2t_15 find v(xpb15.n2) at=9.6u
+meas tran cn10_0 find v(xpc0.n1) at=15.49u
+meas tran cn11_0 find v(xpc0.n1) at=16.5u
+meas tran cn20_0 find v(xpc0.n2) at=15.49u
+meas tran cn21_0 find v(xpc0.n2) at=16.5u
+meas tran dn10_0 find v(xpd0.n1) at=15.49u
+meas tran dn11_0 find v(xpd0.n1) at=16.5u
+meas tran dn20_0 find v(xpd0.n2) at=15.49u
+meas tran dn21_0 find v(xpd0.n2) at=16.5u
+meas tran cn10_15 find v(xpc15.n1) at=15.49u
+meas tran cn11_15 find v(xpc15.n1) at=16.5u
+meas tran cn20_15 find v(xpc15.n2) at=15.49u
+meas tran cn21_15 find v(xpc15.n2) at=16.5u
+meas tran dn10_15 find v(xpd15.n1) at=15.49u
+meas tran dn11_15 find v(xpd15.n1) at=16.5u
+meas tran dn20_15 find v(xpd15.n2) at=15.49u
+meas tran dn21_15 find v(xpd15.n2) at=16.5u
 meas tran ivrstl_peak max i(VRSTL) from=2.9u to=4.6u
-meas tran s1_row0_after find v(s1_0) at=9.8u
+meas tran s1_row0_after find v(s1_0) at=16.5u
 
 let atten_mv = 0
 let atten_pct = 0
@@ -523,13 +574,14 @@ let s2_at_transfer_mv = 0
 let n1_least = 10
 let n1_most = -10
 let n2_least = 10
-let held_0 = an20_0 - an10_0
-let change_0 = (an21_0 - an11_0) - held_0
+let loss_transfer_mv = 0
+let s2_before_edge_mv = 0
+let change_0 = (an21_0 - an11_0) - (an20_0 - an10_0)
 let twin_0 = (bn21_0 - bn11_0) - (bn20_0 - bn10_0)
 let loss_0 = 1000 * abs(change_0 - twin_0)
 if loss_0 > atten_mv
   let atten_mv = loss_0
-  let atten_pct = 100 * loss_0 / (1000 * held_0)
+  let atten_pct = 100 * loss_0 / (1000 * (bn21_0 - bn11_0))
   let worst_row = 0
 end
 if 1000 * (s2peak_0 - s2base_0) > spike_mv
@@ -544,16 +596,22 @@ end
 if an10_0 > n1_most
   let n1_most = an10_0
 end
-if an20_0 < n2_least
-  let n2_least = an20_0
+if bn20_0 < n2_least
+  let n2_least = bn20_0
 end
-let held_1 = an20_1 - an10_1
-let change_1 = (an21_1 - an11_1) - held_1
+let early_0 = 1000 * abs((an20_0 - bn20_0) - (an2t_0 - bn2t_0))
+if early_0 > loss_transfer_mv
+  let loss_transfer_mv = early_0
+end
+if 1000 * s2edge_0 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_0
+end
+let change_1 = (an21_1 - an11_1) - (an20_1 - an10_1)
 let twin_1 = (bn21_1 - bn11_1) - (bn20_1 - bn10_1)
 let loss_1 = 1000 * abs(change_1 - twin_1)
 if loss_1 > atten_mv
   let atten_mv = loss_1
-  let atten_pct = 100 * loss_1 / (1000 * held_1)
+  let atten_pct = 100 * loss_1 / (1000 * (bn21_1 - bn11_1))
   let worst_row = 1
 end
 if 1000 * (s2peak_1 - s2base_1) > spike_mv
@@ -568,16 +626,22 @@ end
 if an10_1 > n1_most
   let n1_most = an10_1
 end
-if an20_1 < n2_least
-  let n2_least = an20_1
+if bn20_1 < n2_least
+  let n2_least = bn20_1
 end
-let held_2 = an20_2 - an10_2
-let change_2 = (an21_2 - an11_2) - held_2
+let early_1 = 1000 * abs((an20_1 - bn20_1) - (an2t_1 - bn2t_1))
+if early_1 > loss_transfer_mv
+  let loss_transfer_mv = early_1
+end
+if 1000 * s2edge_1 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_1
+end
+let change_2 = (an21_2 - an11_2) - (an20_2 - an10_2)
 let twin_2 = (bn21_2 - bn11_2) - (bn20_2 - bn10_2)
 let loss_2 = 1000 * abs(change_2 - twin_2)
 if loss_2 > atten_mv
   let atten_mv = loss_2
-  let atten_pct = 100 * loss_2 / (1000 * held_2)
+  let atten_pct = 100 * loss_2 / (1000 * (bn21_2 - bn11_2))
   let worst_row = 2
 end
 if 1000 * (s2peak_2 - s2base_2) > spike_mv
@@ -592,16 +656,22 @@ end
 if an10_2 > n1_most
   let n1_most = an10_2
 end
-if an20_2 < n2_least
-  let n2_least = an20_2
+if bn20_2 < n2_least
+  let n2_least = bn20_2
 end
-let held_3 = an20_3 - an10_3
-let change_3 = (an21_3 - an11_3) - held_3
+let early_2 = 1000 * abs((an20_2 - bn20_2) - (an2t_2 - bn2t_2))
+if early_2 > loss_transfer_mv
+  let loss_transfer_mv = early_2
+end
+if 1000 * s2edge_2 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_2
+end
+let change_3 = (an21_3 - an11_3) - (an20_3 - an10_3)
 let twin_3 = (bn21_3 - bn11_3) - (bn20_3 - bn10_3)
 let loss_3 = 1000 * abs(change_3 - twin_3)
 if loss_3 > atten_mv
   let atten_mv = loss_3
-  let atten_pct = 100 * loss_3 / (1000 * held_3)
+  let atten_pct = 100 * loss_3 / (1000 * (bn21_3 - bn11_3))
   let worst_row = 3
 end
 if 1000 * (s2peak_3 - s2base_3) > spike_mv
@@ -616,16 +686,22 @@ end
 if an10_3 > n1_most
   let n1_most = an10_3
 end
-if an20_3 < n2_least
-  let n2_least = an20_3
+if bn20_3 < n2_least
+  let n2_least = bn20_3
 end
-let held_4 = an20_4 - an10_4
-let change_4 = (an21_4 - an11_4) - held_4
+let early_3 = 1000 * abs((an20_3 - bn20_3) - (an2t_3 - bn2t_3))
+if early_3 > loss_transfer_mv
+  let loss_transfer_mv = early_3
+end
+if 1000 * s2edge_3 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_3
+end
+let change_4 = (an21_4 - an11_4) - (an20_4 - an10_4)
 let twin_4 = (bn21_4 - bn11_4) - (bn20_4 - bn10_4)
 let loss_4 = 1000 * abs(change_4 - twin_4)
 if loss_4 > atten_mv
   let atten_mv = loss_4
-  let atten_pct = 100 * loss_4 / (1000 * held_4)
+  let atten_pct = 100 * loss_4 / (1000 * (bn21_4 - bn11_4))
   let worst_row = 4
 end
 if 1000 * (s2peak_4 - s2base_4) > spike_mv
@@ -640,16 +716,22 @@ end
 if an10_4 > n1_most
   let n1_most = an10_4
 end
-if an20_4 < n2_least
-  let n2_least = an20_4
+if bn20_4 < n2_least
+  let n2_least = bn20_4
 end
-let held_5 = an20_5 - an10_5
-let change_5 = (an21_5 - an11_5) - held_5
+let early_4 = 1000 * abs((an20_4 - bn20_4) - (an2t_4 - bn2t_4))
+if early_4 > loss_transfer_mv
+  let loss_transfer_mv = early_4
+end
+if 1000 * s2edge_4 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_4
+end
+let change_5 = (an21_5 - an11_5) - (an20_5 - an10_5)
 let twin_5 = (bn21_5 - bn11_5) - (bn20_5 - bn10_5)
 let loss_5 = 1000 * abs(change_5 - twin_5)
 if loss_5 > atten_mv
   let atten_mv = loss_5
-  let atten_pct = 100 * loss_5 / (1000 * held_5)
+  let atten_pct = 100 * loss_5 / (1000 * (bn21_5 - bn11_5))
   let worst_row = 5
 end
 if 1000 * (s2peak_5 - s2base_5) > spike_mv
@@ -664,16 +746,22 @@ end
 if an10_5 > n1_most
   let n1_most = an10_5
 end
-if an20_5 < n2_least
-  let n2_least = an20_5
+if bn20_5 < n2_least
+  let n2_least = bn20_5
 end
-let held_6 = an20_6 - an10_6
-let change_6 = (an21_6 - an11_6) - held_6
+let early_5 = 1000 * abs((an20_5 - bn20_5) - (an2t_5 - bn2t_5))
+if early_5 > loss_transfer_mv
+  let loss_transfer_mv = early_5
+end
+if 1000 * s2edge_5 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_5
+end
+let change_6 = (an21_6 - an11_6) - (an20_6 - an10_6)
 let twin_6 = (bn21_6 - bn11_6) - (bn20_6 - bn10_6)
 let loss_6 = 1000 * abs(change_6 - twin_6)
 if loss_6 > atten_mv
   let atten_mv = loss_6
-  let atten_pct = 100 * loss_6 / (1000 * held_6)
+  let atten_pct = 100 * loss_6 / (1000 * (bn21_6 - bn11_6))
   let worst_row = 6
 end
 if 1000 * (s2peak_6 - s2base_6) > spike_mv
@@ -688,16 +776,22 @@ end
 if an10_6 > n1_most
   let n1_most = an10_6
 end
-if an20_6 < n2_least
-  let n2_least = an20_6
+if bn20_6 < n2_least
+  let n2_least = bn20_6
 end
-let held_7 = an20_7 - an10_7
-let change_7 = (an21_7 - an11_7) - held_7
+let early_6 = 1000 * abs((an20_6 - bn20_6) - (an2t_6 - bn2t_6))
+if early_6 > loss_transfer_mv
+  let loss_transfer_mv = early_6
+end
+if 1000 * s2edge_6 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_6
+end
+let change_7 = (an21_7 - an11_7) - (an20_7 - an10_7)
 let twin_7 = (bn21_7 - bn11_7) - (bn20_7 - bn10_7)
 let loss_7 = 1000 * abs(change_7 - twin_7)
 if loss_7 > atten_mv
   let atten_mv = loss_7
-  let atten_pct = 100 * loss_7 / (1000 * held_7)
+  let atten_pct = 100 * loss_7 / (1000 * (bn21_7 - bn11_7))
   let worst_row = 7
 end
 if 1000 * (s2peak_7 - s2base_7) > spike_mv
@@ -712,16 +806,22 @@ end
 if an10_7 > n1_most
   let n1_most = an10_7
 end
-if an20_7 < n2_least
-  let n2_least = an20_7
+if bn20_7 < n2_least
+  let n2_least = bn20_7
 end
-let held_8 = an20_8 - an10_8
-let change_8 = (an21_8 - an11_8) - held_8
+let early_7 = 1000 * abs((an20_7 - bn20_7) - (an2t_7 - bn2t_7))
+if early_7 > loss_transfer_mv
+  let loss_transfer_mv = early_7
+end
+if 1000 * s2edge_7 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_7
+end
+let change_8 = (an21_8 - an11_8) - (an20_8 - an10_8)
 let twin_8 = (bn21_8 - bn11_8) - (bn20_8 - bn10_8)
 let loss_8 = 1000 * abs(change_8 - twin_8)
 if loss_8 > atten_mv
   let atten_mv = loss_8
-  let atten_pct = 100 * loss_8 / (1000 * held_8)
+  let atten_pct = 100 * loss_8 / (1000 * (bn21_8 - bn11_8))
   let worst_row = 8
 end
 if 1000 * (s2peak_8 - s2base_8) > spike_mv
@@ -736,16 +836,22 @@ end
 if an10_8 > n1_most
   let n1_most = an10_8
 end
-if an20_8 < n2_least
-  let n2_least = an20_8
+if bn20_8 < n2_least
+  let n2_least = bn20_8
 end
-let held_9 = an20_9 - an10_9
-let change_9 = (an21_9 - an11_9) - held_9
+let early_8 = 1000 * abs((an20_8 - bn20_8) - (an2t_8 - bn2t_8))
+if early_8 > loss_transfer_mv
+  let loss_transfer_mv = early_8
+end
+if 1000 * s2edge_8 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_8
+end
+let change_9 = (an21_9 - an11_9) - (an20_9 - an10_9)
 let twin_9 = (bn21_9 - bn11_9) - (bn20_9 - bn10_9)
 let loss_9 = 1000 * abs(change_9 - twin_9)
 if loss_9 > atten_mv
   let atten_mv = loss_9
-  let atten_pct = 100 * loss_9 / (1000 * held_9)
+  let atten_pct = 100 * loss_9 / (1000 * (bn21_9 - bn11_9))
   let worst_row = 9
 end
 if 1000 * (s2peak_9 - s2base_9) > spike_mv
@@ -760,16 +866,22 @@ end
 if an10_9 > n1_most
   let n1_most = an10_9
 end
-if an20_9 < n2_least
-  let n2_least = an20_9
+if bn20_9 < n2_least
+  let n2_least = bn20_9
 end
-let held_10 = an20_10 - an10_10
-let change_10 = (an21_10 - an11_10) - held_10
+let early_9 = 1000 * abs((an20_9 - bn20_9) - (an2t_9 - bn2t_9))
+if early_9 > loss_transfer_mv
+  let loss_transfer_mv = early_9
+end
+if 1000 * s2edge_9 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_9
+end
+let change_10 = (an21_10 - an11_10) - (an20_10 - an10_10)
 let twin_10 = (bn21_10 - bn11_10) - (bn20_10 - bn10_10)
 let loss_10 = 1000 * abs(change_10 - twin_10)
 if loss_10 > atten_mv
   let atten_mv = loss_10
-  let atten_pct = 100 * loss_10 / (1000 * held_10)
+  let atten_pct = 100 * loss_10 / (1000 * (bn21_10 - bn11_10))
   let worst_row = 10
 end
 if 1000 * (s2peak_10 - s2base_10) > spike_mv
@@ -784,16 +896,22 @@ end
 if an10_10 > n1_most
   let n1_most = an10_10
 end
-if an20_10 < n2_least
-  let n2_least = an20_10
+if bn20_10 < n2_least
+  let n2_least = bn20_10
 end
-let held_11 = an20_11 - an10_11
-let change_11 = (an21_11 - an11_11) - held_11
+let early_10 = 1000 * abs((an20_10 - bn20_10) - (an2t_10 - bn2t_10))
+if early_10 > loss_transfer_mv
+  let loss_transfer_mv = early_10
+end
+if 1000 * s2edge_10 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_10
+end
+let change_11 = (an21_11 - an11_11) - (an20_11 - an10_11)
 let twin_11 = (bn21_11 - bn11_11) - (bn20_11 - bn10_11)
 let loss_11 = 1000 * abs(change_11 - twin_11)
 if loss_11 > atten_mv
   let atten_mv = loss_11
-  let atten_pct = 100 * loss_11 / (1000 * held_11)
+  let atten_pct = 100 * loss_11 / (1000 * (bn21_11 - bn11_11))
   let worst_row = 11
 end
 if 1000 * (s2peak_11 - s2base_11) > spike_mv
@@ -808,16 +926,22 @@ end
 if an10_11 > n1_most
   let n1_most = an10_11
 end
-if an20_11 < n2_least
-  let n2_least = an20_11
+if bn20_11 < n2_least
+  let n2_least = bn20_11
 end
-let held_12 = an20_12 - an10_12
-let change_12 = (an21_12 - an11_12) - held_12
+let early_11 = 1000 * abs((an20_11 - bn20_11) - (an2t_11 - bn2t_11))
+if early_11 > loss_transfer_mv
+  let loss_transfer_mv = early_11
+end
+if 1000 * s2edge_11 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_11
+end
+let change_12 = (an21_12 - an11_12) - (an20_12 - an10_12)
 let twin_12 = (bn21_12 - bn11_12) - (bn20_12 - bn10_12)
 let loss_12 = 1000 * abs(change_12 - twin_12)
 if loss_12 > atten_mv
   let atten_mv = loss_12
-  let atten_pct = 100 * loss_12 / (1000 * held_12)
+  let atten_pct = 100 * loss_12 / (1000 * (bn21_12 - bn11_12))
   let worst_row = 12
 end
 if 1000 * (s2peak_12 - s2base_12) > spike_mv
@@ -832,16 +956,22 @@ end
 if an10_12 > n1_most
   let n1_most = an10_12
 end
-if an20_12 < n2_least
-  let n2_least = an20_12
+if bn20_12 < n2_least
+  let n2_least = bn20_12
 end
-let held_13 = an20_13 - an10_13
-let change_13 = (an21_13 - an11_13) - held_13
+let early_12 = 1000 * abs((an20_12 - bn20_12) - (an2t_12 - bn2t_12))
+if early_12 > loss_transfer_mv
+  let loss_transfer_mv = early_12
+end
+if 1000 * s2edge_12 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_12
+end
+let change_13 = (an21_13 - an11_13) - (an20_13 - an10_13)
 let twin_13 = (bn21_13 - bn11_13) - (bn20_13 - bn10_13)
 let loss_13 = 1000 * abs(change_13 - twin_13)
 if loss_13 > atten_mv
   let atten_mv = loss_13
-  let atten_pct = 100 * loss_13 / (1000 * held_13)
+  let atten_pct = 100 * loss_13 / (1000 * (bn21_13 - bn11_13))
   let worst_row = 13
 end
 if 1000 * (s2peak_13 - s2base_13) > spike_mv
@@ -856,16 +986,22 @@ end
 if an10_13 > n1_most
   let n1_most = an10_13
 end
-if an20_13 < n2_least
-  let n2_least = an20_13
+if bn20_13 < n2_least
+  let n2_least = bn20_13
 end
-let held_14 = an20_14 - an10_14
-let change_14 = (an21_14 - an11_14) - held_14
+let early_13 = 1000 * abs((an20_13 - bn20_13) - (an2t_13 - bn2t_13))
+if early_13 > loss_transfer_mv
+  let loss_transfer_mv = early_13
+end
+if 1000 * s2edge_13 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_13
+end
+let change_14 = (an21_14 - an11_14) - (an20_14 - an10_14)
 let twin_14 = (bn21_14 - bn11_14) - (bn20_14 - bn10_14)
 let loss_14 = 1000 * abs(change_14 - twin_14)
 if loss_14 > atten_mv
   let atten_mv = loss_14
-  let atten_pct = 100 * loss_14 / (1000 * held_14)
+  let atten_pct = 100 * loss_14 / (1000 * (bn21_14 - bn11_14))
   let worst_row = 14
 end
 if 1000 * (s2peak_14 - s2base_14) > spike_mv
@@ -880,16 +1016,22 @@ end
 if an10_14 > n1_most
   let n1_most = an10_14
 end
-if an20_14 < n2_least
-  let n2_least = an20_14
+if bn20_14 < n2_least
+  let n2_least = bn20_14
 end
-let held_15 = an20_15 - an10_15
-let change_15 = (an21_15 - an11_15) - held_15
+let early_14 = 1000 * abs((an20_14 - bn20_14) - (an2t_14 - bn2t_14))
+if early_14 > loss_transfer_mv
+  let loss_transfer_mv = early_14
+end
+if 1000 * s2edge_14 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_14
+end
+let change_15 = (an21_15 - an11_15) - (an20_15 - an10_15)
 let twin_15 = (bn21_15 - bn11_15) - (bn20_15 - bn10_15)
 let loss_15 = 1000 * abs(change_15 - twin_15)
 if loss_15 > atten_mv
   let atten_mv = loss_15
-  let atten_pct = 100 * loss_15 / (1000 * held_15)
+  let atten_pct = 100 * loss_15 / (1000 * (bn21_15 - bn11_15))
   let worst_row = 15
 end
 if 1000 * (s2peak_15 - s2base_15) > spike_mv
@@ -904,8 +1046,15 @@ end
 if an10_15 > n1_most
   let n1_most = an10_15
 end
-if an20_15 < n2_least
-  let n2_least = an20_15
+if bn20_15 < n2_least
+  let n2_least = bn20_15
+end
+let early_15 = 1000 * abs((an20_15 - bn20_15) - (an2t_15 - bn2t_15))
+if early_15 > loss_transfer_mv
+  let loss_transfer_mv = early_15
+end
+if 1000 * s2edge_15 > s2_before_edge_mv
+  let s2_before_edge_mv = 1000 * s2edge_15
 end
 let midloss_0 = 1000 * abs(((cn21_0 - cn11_0) - (cn20_0 - cn10_0)) - ((dn21_0 - dn11_0) - (dn20_0 - dn10_0)))
 if midloss_0 > loss_mid_mv
@@ -916,7 +1065,8 @@ if midloss_15 > loss_mid_mv
   let loss_mid_mv = midloss_15
 end
 let ivrstl_ma = 1000 * abs(ivrstl_peak)
-print worst_row n1_least n1_most n2_least s2_at_transfer_mv ivrstl_ma s1_row0_after
+print worst_row n1_least n1_most n2_least s2_at_transfer_mv s2_before_edge_mv
+print ivrstl_ma s1_row0_after loss_transfer_mv
 
 let valid = 1
 if s2_at_transfer_mv > 50
@@ -928,7 +1078,7 @@ if (n1_least + 0.1 < 0) | (n1_most > 0.6)
   let valid = 0
 end
 if n2_least < 0.9
-  echo "sequence check: N2 holds no reset level above 0.9 V"
+  echo "sequence check: the twin's N2 holds no reset level above 0.9 V"
   let valid = 0
 end
 if valid > 0

@@ -8,9 +8,9 @@ psc_shared: row-driver crosstalk into the held differential
 * ============================================================================
 * Pad routes
 * ============================================================================
-* Eq. (5) on the kit's met1 (python -m licop.busres): 54.60 ohm per route.
+* Eq. (5) on the kit's met1 (python -m licop.busres): 54.61 ohm per route.
 * VBOOST comes from a pump next to each row group, so it has no route.
-.param rroute=54.600
+.param rroute=54.612
 RVDD      vdd_rail vddpad    {rroute}
 RVPC      vpc      vpcpad    {rroute}
 RVRSTL    vrstl    vrstlpad  {rroute}

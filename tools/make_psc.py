@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from licop import busres                       # noqa: E402
 from licop.blocks import rowdriver             # noqa: E402
 
 ROWS = rowdriver.ROWS
@@ -23,9 +24,9 @@ COPIES = 2000 - ROWS
 MID_ROWS = (0, ROWS - 1)
 
 # sequence, us
-EDGE = 8.8          # S1 and PC inputs fall
+EDGE = 15.5         # S1 and PC inputs fall
 AFTER = 1.0         # held differential read this long after the edge
-TRANSFER = 6.8      # transfer starts once the loaded S2 lines are below 50 mV
+TRANSFER = 9.6      # transfer starts once the loaded S2 lines are below 50 mV
 STOP = round(EDGE + AFTER + 0.05, 3)
 
 # ngspice reads a node of a resistor line that shares its name with a .param
@@ -38,7 +39,7 @@ def rule(text):
 
 
 def supplies(variant):
-    route = 54.6
+    route = busres.route_resistance()
     lines = ["* " + "-" * 76,
              f"* psc_{variant}.sp   crosstalk of the S1 and PC fall, {variant} VSS rails",
              "* " + "-" * 76,
@@ -185,8 +186,12 @@ def common():
               "",
               *rule("Sequence"),
               "* Times in us: PD reset 0.05 to 0.9, exposure 1 to 2.5, FD reset to 3,",
-              "* reset sample from 3.1 with S2 falling at 4.6, transfer 6.8 to 7.6, then",
+              f"* reset sample from 3.1 with S2 falling at 4.6, transfer {TRANSFER} to "
+              f"{TRANSFER + 0.8:g}, then",
               f"* S1 and PC fall together at {EDGE}. The 3.3 V logic inputs switch in 2 ns.",
+              "* Under the shared rail the loaded S2 lines take about 4 us to fall below",
+              "* 50 mV, and the TG lines' fall at the end of transfer lifts them again, so",
+              "* both waits are long enough for either variant.",
               "VLIGHT  light 0 PWL(0 0 1u 0 1.01u 1 2.5u 1 2.51u 0)",
               "VRSTIN  rstin 0 PWL(0 0 50n 0 52n {vdd} 3u {vdd} 3.002u 0)",
               f"VTGIN   tgin  0 PWL(0 0 50n 0 52n {{vdd}} 0.9u {{vdd}} 0.902u 0 {TRANSFER}u 0 "
@@ -211,6 +216,9 @@ def common():
         lines.append(f"meas tran s2base_{row} find v(s2_{row}) at={EDGE - 0.01:g}u")
         lines.append(f"meas tran s2peak_{row} max v(s2_{row}) from={EDGE - 0.01:g}u to={EDGE + AFTER:g}u")
         lines.append(f"meas tran s2transfer_{row} find v(s2_{row}) at={TRANSFER}u")
+        lines.append(f"meas tran s2edge_{row} max v(s2_{row}) from={EDGE - 0.2:g}u to={EDGE - 0.01:g}u")
+        for name in ("a", "b"):
+            lines.append(f"meas tran {name}n2t_{row} find v(xp{name}{row}.n2) at={TRANSFER}u")
     for row in MID_ROWS:
         for name in ("c", "d"):
             for node in ("n1", "n2"):
@@ -227,15 +235,16 @@ def common():
               "let s2_at_transfer_mv = 0",
               "let n1_least = 10",
               "let n1_most = -10",
-              "let n2_least = 10"]
+              "let n2_least = 10",
+              "let loss_transfer_mv = 0",
+              "let s2_before_edge_mv = 0"]
     for row in range(ROWS):
-        lines += [f"let held_{row} = an20_{row} - an10_{row}",
-                  f"let change_{row} = (an21_{row} - an11_{row}) - held_{row}",
+        lines += [f"let change_{row} = (an21_{row} - an11_{row}) - (an20_{row} - an10_{row})",
                   f"let twin_{row} = (bn21_{row} - bn11_{row}) - (bn20_{row} - bn10_{row})",
                   f"let loss_{row} = 1000 * abs(change_{row} - twin_{row})",
                   f"if loss_{row} > atten_mv",
                   f"  let atten_mv = loss_{row}",
-                  f"  let atten_pct = 100 * loss_{row} / (1000 * held_{row})",
+                  f"  let atten_pct = 100 * loss_{row} / (1000 * (bn21_{row} - bn11_{row}))",
                   f"  let worst_row = {row}",
                   "end",
                   f"if 1000 * (s2peak_{row} - s2base_{row}) > spike_mv",
@@ -250,8 +259,15 @@ def common():
                   f"if an10_{row} > n1_most",
                   f"  let n1_most = an10_{row}",
                   "end",
-                  f"if an20_{row} < n2_least",
-                  f"  let n2_least = an20_{row}",
+                  f"if bn20_{row} < n2_least",
+                  f"  let n2_least = bn20_{row}",
+                  "end",
+                  f"let early_{row} = 1000 * abs((an20_{row} - bn20_{row}) - (an2t_{row} - bn2t_{row}))",
+                  f"if early_{row} > loss_transfer_mv",
+                  f"  let loss_transfer_mv = early_{row}",
+                  "end",
+                  f"if 1000 * s2edge_{row} > s2_before_edge_mv",
+                  f"  let s2_before_edge_mv = 1000 * s2edge_{row}",
                   "end"]
     for row in MID_ROWS:
         lines += [f"let midloss_{row} = 1000 * abs(((cn21_{row} - cn11_{row}) - (cn20_{row} - cn10_{row}))"
@@ -260,7 +276,8 @@ def common():
                   f"  let loss_mid_mv = midloss_{row}",
                   "end"]
     lines += ["let ivrstl_ma = 1000 * abs(ivrstl_peak)",
-              "print worst_row n1_least n1_most n2_least s2_at_transfer_mv ivrstl_ma s1_row0_after",
+              "print worst_row n1_least n1_most n2_least s2_at_transfer_mv s2_before_edge_mv",
+              "print ivrstl_ma s1_row0_after loss_transfer_mv",
               "",
               "let valid = 1",
               "if s2_at_transfer_mv > 50",
@@ -272,7 +289,7 @@ def common():
               "  let valid = 0",
               "end",
               "if n2_least < 0.9",
-              "  echo \"sequence check: N2 holds no reset level above 0.9 V\"",
+              "  echo \"sequence check: the twin's N2 holds no reset level above 0.9 V\"",
               "  let valid = 0",
               "end",
               "if valid > 0",
