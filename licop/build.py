@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from licop import draw, schematic, tech
-from licop.blocks import pixel
+from licop.blocks import pixel, rowdriver
 from licop.primitives import fingers, guard_ring, moscap, mos, photodiode, series_pair, strap
 
 class BuildError(ValueError):
@@ -225,6 +225,21 @@ def build_pixel_array(layout, name, folder=None):
     return canvas
 
 
+def build_rowdrv_row(layout, name, folder=None):
+    ports, devices = rowdriver.row_devices(folder)
+    return rowdriver.draw_row(layout, name, ports, devices, rowdriver.rail_widths(folder),
+                              rowdriver.pitch())
+
+
+def build_rowdrv_column(layout, name, folder=None):
+    """16 rows with the strap chains and bridges of the column schematic."""
+    plan = rowdriver.read_column(name, folder)
+    ports, devices = rowdriver.row_devices(folder)
+    row = rowdriver.draw_row(layout, rowdriver.ROW, ports, devices, plan.widths(), plan.pitch)
+    clean(row)
+    return rowdriver.draw_column(layout, name, plan, row, _pins(row))
+
+
 BUILDERS = {
     "prim_moscap":       build_moscap,
     "prim_cap_pair":     build_cap_pair,
@@ -239,6 +254,9 @@ BUILDERS = {
     "prim_strap_joined": build_strap,
     "pixel8t":           build_pixel,
     "pixel8t_array":     build_pixel_array,
+    "rowdrv_row":        build_rowdrv_row,
+    "rowdrv16_shared":   build_rowdrv_column,
+    "rowdrv16_split":    build_rowdrv_column,
 }
 
 

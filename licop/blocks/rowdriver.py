@@ -11,11 +11,16 @@ bridges the three chains at every row node and has one VSS port.
 """
 
 import argparse
+import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from licop import draw, tech
 from licop.blocks import pixel
-from licop.primitives import strap
+from licop.draw import Canvas, DrawError, snap, snap_up
+from licop.primitives import guard_ring, mos, strap
+from licop.schematic import SchematicError, load
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ROOT / "cells"
@@ -139,6 +144,489 @@ def schematic(variant):
 def write_schematics(folder=CELLS):
     for variant, name in VARIANTS.items():
         (Path(folder) / f"{name}.spice").write_text(schematic(variant))
+
+
+# ============================================================================
+# Layout
+# ============================================================================
+# The row is drawn in bands across the column: the NMOS devices along the
+# bottom ring side, then one n-well band for each PMOS body rail. Every
+# device takes an x slot of its own, so each of its terminals rises as a
+# straight met1 line through the whole row and meets the met2 track of its
+# net wherever that lies. The rails run up the right side; a rail's track
+# climbs onto its rail only inside the top pad, which is the row's node.
+
+ROW = "rowdrv_row"
+
+# bundle order from the devices outwards; the VSS chains stay side by side
+BUNDLE = ("VSSC", "VSSB", "VSSA", "VDD", "VBOOST", "VPC", "VRSTL")
+
+LINE_WIDTH   = 0.23     # terminal line, mcon with m1.4 each side
+TRACK_WIDTH  = 0.30     # signal track on met2
+TRACK_PITCH  = 0.50     # keeps the via pads of neighbouring tracks m1.2 apart
+RAIL_TRACK   = 0.60     # rail track on met2
+RAIL_PITCH   = 0.80
+EDGE_SPACE   = 0.07     # half of m1.2 and m2.2 at the row's top and bottom
+SLOT_GAP     = 0.30     # hvdifftap.15a between neighbouring slots
+TAP_GAP      = 0.40     # n tap to a PMOS slot, so nsdm and psdm never meet
+TAP_LENGTH   = 0.29
+TAP_HEIGHT   = 0.75     # two licons with licon.7 at the ends
+TAP_REACH    = 10.0     # PMOS diffusion to its well tap, inside LU.3's 15 um
+AREA_MARGIN  = 1.0      # ring to the first slot, last slot to the bundle
+BRIDGE_INSET = 0.10     # bridge ends short of the resistor markers
+WELL_SPACE   = 2.0      # nwell.8, HV n-wells of different rails
+
+
+@dataclass
+class Chain:
+    """One rail's strap segments; nodes[0] is the bottom pad, nodes[r + 1] row r's."""
+    rail: str
+    width: float
+    length: float
+    nodes: list
+
+
+@dataclass
+class ColumnPlan:
+    name: str
+    ports: list
+    rows: list      # each row's {rowdrv_row port: column net}
+    chains: dict    # rail: Chain
+
+    @property
+    def pitch(self):
+        lengths = {chain.length for chain in self.chains.values()}
+        return round(lengths.pop() + 2 * strap.PAD, 6)
+
+    def widths(self):
+        return {rail: chain.width for rail, chain in self.chains.items()}
+
+
+# ============================================================================
+# Schematics
+# ============================================================================
+
+def _single(device, source):
+    for key in ("nf", "mult", "m"):
+        if device.params.get(key, 1) != 1:
+            raise SchematicError(f"{device.name} in {source}: {key}={device.params[key]:g}; "
+                                 "each device line is drawn as one finger")
+    if len(device.nodes) != 4:
+        raise SchematicError(f"{device.name} in {source}: a MOS device needs four nodes "
+                             f"(drain gate source body), got {len(device.nodes)}")
+    try:
+        mos.check_size(device.model, device.size("w"), device.size("l"))
+    except (DrawError, ValueError) as error:
+        raise SchematicError(f"{device.name} in {source}: {error}") from None
+    return device
+
+
+def row_devices(folder=None):
+    """Ports and MOS devices of the row schematic, in its order."""
+    cell = load(ROW, folder)
+    devices = [_single(device, cell.source) for device in cell.devices]
+    if not devices:
+        raise SchematicError(f"{cell.source} holds no devices")
+    rails = [port for port in cell.ports if port in BUNDLE]
+    if sorted(rails) != sorted(BUNDLE) or "VSUB" not in cell.ports:
+        raise SchematicError(f"{cell.source}: the row needs the rail ports "
+                             f"{' '.join(BUNDLE)} and VSUB, it has {' '.join(cell.ports)}")
+    for device in devices:
+        kind = tech.device(device.model)["type"]
+        body = device.nodes[3]
+        if kind == "n" and body != "VSUB":
+            raise SchematicError(f"{device.name} in {cell.source}: an NMOS body must be VSUB, "
+                                 f"the only net that taps the substrate (got {body})")
+        if kind == "p" and body not in BUNDLE:
+            raise SchematicError(f"{device.name} in {cell.source}: a PMOS body must be a rail, "
+                                 f"because its n-well is tapped onto one (got {body})")
+    return cell.ports, devices
+
+
+def _chain(rail, segments, source):
+    rows = len(segments)
+    nodes, widths, lengths = [], set(), set()
+    for row in range(rows):
+        resistor = segments.get(row)
+        if resistor is None:
+            raise SchematicError(f"{source}: the {rail} chain has no segment R{rail}_{row}")
+        if len(resistor.nodes) != 2:
+            raise SchematicError(f"{source}: {resistor.name} needs two nodes")
+        first, second = resistor.nodes
+        if row == 0:
+            nodes.append(first)
+        elif first != nodes[-1]:
+            raise SchematicError(f"{source}: {resistor.name} starts on {first}, but the "
+                                 f"segment below it ends on {nodes[-1]}")
+        nodes.append(second)
+        widths.add(resistor.size("w"))
+        lengths.add(resistor.size("l"))
+    if len(widths) != 1 or len(lengths) != 1:
+        raise SchematicError(f"{source}: the {rail} segments differ in w or l")
+    return Chain(rail, widths.pop(), lengths.pop(), nodes)
+
+
+def read_column(name, folder=None):
+    """Rows, rail chains and ports of a column schematic, checked against each other."""
+    cell = load(name, folder)
+    row_ports, _ = row_devices(folder)
+    rows, segments = {}, {rail: {} for rail in BUNDLE}
+    for element in cell.devices:
+        if element.model == ROW:
+            match = re.fullmatch(r"XROW(\d+)", element.name, re.IGNORECASE)
+            if not match:
+                raise SchematicError(f"{cell.source}: row instance {element.name} is not "
+                                     "named XROW<row>")
+            if len(element.nodes) != len(row_ports):
+                raise SchematicError(f"{cell.source}: {element.name} has {len(element.nodes)} "
+                                     f"pins, {ROW} has {len(row_ports)} ports")
+            rows[int(match.group(1))] = dict(zip(row_ports, element.nodes))
+        elif element.model == strap.DEVICE:
+            match = re.fullmatch(r"R([A-Z0-9]+)_(\d+)", element.name, re.IGNORECASE)
+            if not match or match.group(1).upper() not in BUNDLE:
+                raise SchematicError(f"{cell.source}: strap {element.name} is not named "
+                                     "R<rail>_<row> for a rail of the row")
+            segments[match.group(1).upper()][int(match.group(2))] = element
+        else:
+            raise SchematicError(f"{cell.source}: {element.name} ({element.model}) is neither "
+                                 f"a {ROW} nor a {strap.DEVICE} segment")
+    if not rows or sorted(rows) != list(range(len(rows))):
+        raise SchematicError(f"{cell.source}: the rows must be XROW0 to XROW<n-1>, found "
+                             f"{', '.join(f'XROW{row}' for row in sorted(rows)) or 'none'}")
+    chains = {}
+    for rail in BUNDLE:
+        if sorted(segments[rail]) != list(range(len(rows))):
+            raise SchematicError(f"{cell.source}: the {rail} chain needs one segment per row "
+                                 f"({len(rows)}), it has {len(segments[rail])}")
+        chains[rail] = _chain(rail, segments[rail], cell.source)
+        for row, pins in rows.items():
+            if pins[rail] != chains[rail].nodes[row + 1]:
+                raise SchematicError(f"{cell.source}: XROW{row} takes {rail} from "
+                                     f"{pins[rail]}, but the chain's node at that row is "
+                                     f"{chains[rail].nodes[row + 1]}")
+    lengths = {chain.length for chain in chains.values()}
+    if len(lengths) != 1:
+        raise SchematicError(f"{cell.source}: the rails' segments differ in length")
+    step = round(lengths.pop() + 2 * strap.PAD, 6)
+    if abs(step - pitch()) > 1e-6:
+        raise SchematicError(f"{cell.source}: segments of l = {step - 2 * strap.PAD:g} um give "
+                             f"a row step of {step:g} um, the pixel's step is {pitch():g} um")
+    return ColumnPlan(cell.name, cell.ports, [rows[row] for row in sorted(rows)], chains)
+
+
+def bridges(plan):
+    """Neighbouring chains joined at each node, as (inner rail, outer rail, node)."""
+    found = []
+    count = len(plan.rows) + 1
+    for index in range(count):
+        names = [plan.chains[rail].nodes[index] for rail in BUNDLE]
+        for first in range(len(BUNDLE)):
+            for second in range(first + 1, len(BUNDLE)):
+                if names[first] != names[second]:
+                    continue
+                if any(names[between] != names[first] for between in range(first + 1, second)):
+                    raise DrawError(f"{plan.name}: {BUNDLE[first]} and {BUNDLE[second]} share "
+                                    f"{names[first]}, but {BUNDLE[first + 1]} lies between "
+                                    "them in the bundle and no bridge can cross it")
+                if second == first + 1:
+                    found.append((BUNDLE[first], BUNDLE[second], index))
+    return found
+
+
+def rail_widths(folder=None):
+    """Strap widths for the lone row, which both column schematics must agree on."""
+    widths = {name: read_column(name, folder).widths() for name in VARIANTS.values()}
+    first, second = widths.values()
+    if first != second:
+        raise SchematicError(f"the column schematics give different strap widths: "
+                             f"{' and '.join(f'{name} {value}' for name, value in widths.items())}")
+    return first
+
+
+# ============================================================================
+# Row floorplan
+# ============================================================================
+
+@dataclass
+class Slot:
+    x: float
+    length: float
+    device: object = None      # schematic device, or None for a well tap
+    well: str = None           # well rail of a PMOS or a tap
+    lines: list = field(default_factory=list)   # (net, x, low, high) of each terminal
+
+
+def _length(device):
+    return round(2 * mos.SD + device.size("l"), 6)
+
+
+def _slots(devices, start):
+    """x slots in schematic order, with an n tap ahead of each well's devices and
+    again wherever a PMOS would stand more than TAP_REACH from the last tap."""
+    slots, taps = [], {}
+    x = start
+    for device in devices:
+        kind = tech.device(device.model)["type"]
+        length = _length(device)
+        if kind == "p":
+            well = device.nodes[3]
+            if well not in taps or x + length - taps[well] > TAP_REACH:
+                if slots:
+                    x = round(x - SLOT_GAP + TAP_GAP, 6)
+                slots.append(Slot(x, TAP_LENGTH, None, well))
+                taps[well] = x
+                x = round(x + TAP_LENGTH + TAP_GAP, 6)
+        slots.append(Slot(x, length, device, device.nodes[3] if kind == "p" else None))
+        x = round(x + length + SLOT_GAP, 6)
+    return slots
+
+
+def _bands(devices, pitch):
+    """Lower diffusion edge of the NMOS band and of each well band, bottom up."""
+    ring = guard_ring.WIDTH / 2
+    nmos = [device for device in devices if tech.device(device.model)["type"] == "n"]
+    wells = []
+    for device in devices:
+        if tech.device(device.model)["type"] == "p" and device.nodes[3] not in wells:
+            wells.append(device.nodes[3])
+    bottom = snap_up(ring + tech.rule("ring.diff_space"))
+    bands = {None: bottom}
+    top = bottom + max((device.size("w") for device in nmos), default=0.0)
+    enclosure = tech.rule("nwell.pdiff_enclosure")
+    space = tech.rule("nwell.ndiff_space")
+    for well in wells:
+        bands[well] = snap_up(top + space + enclosure)
+        height = max([device.size("w") for device in devices if device.nodes[3] == well]
+                     + [TAP_HEIGHT])
+        top = bands[well] + height + enclosure
+        space = WELL_SPACE
+    ceiling = pitch - ring - tech.rule("nwell.ptap_space")
+    if top > ceiling + 1e-9:
+        raise DrawError(f"the row's bands reach {top:.3f} um, the row has room up to "
+                        f"{ceiling:.3f} um")
+    return bands
+
+
+def _tap(canvas, slot, y):
+    x = slot.x
+    box = canvas.box("tap", x, y, x + TAP_LENGTH, y + TAP_HEIGHT)
+    sdm = tech.rule("sdm.diff_enclosure")
+    canvas.box("nsdm", box[0] - sdm, box[1] - sdm, box[2] + sdm, box[3] + sdm)
+    side = (TAP_LENGTH - tech.rule("licon.size")) / 2
+    end = tech.rule("licon.tap_enclosure")
+    canvas.cuts("licon", x + side, y + end, x + TAP_LENGTH - side, y + TAP_HEIGHT - end,
+                tech.rule("licon.size"), tech.rule("licon.space"))
+    li_end = tech.rule("li.licon_enclosure_end") - end
+    window = canvas.box("li", x + side, y - li_end, x + TAP_LENGTH - side,
+                        y + TAP_HEIGHT + li_end)
+    canvas.cuts("mcon", *window, tech.rule("mcon.size"), tech.rule("mcon.space"))
+    centre = snap(x + TAP_LENGTH / 2)
+    slot.lines.append((slot.well, centre, window[1], window[3]))
+    return box
+
+
+def _mos(canvas, slot, y):
+    device = slot.device
+    drain, gate, source, _ = device.nodes
+    drawn = mos.draw(canvas, device.model, device.size("w"), device.size("l"), x=slot.x, y=y)
+    size = tech.rule("mcon.size")
+    for net, (window, _) in zip((drain, source), drawn.pads):
+        canvas.cuts("mcon", *window, size, tech.rule("mcon.space"))
+        slot.lines.append((net, snap((window[0] + window[2]) / 2), window[1], window[3]))
+    bar = drawn.bar_li
+    x, y = snap((bar[0] + bar[2]) / 2), snap((bar[1] + bar[3]) / 2)
+    canvas.box("mcon", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    slot.lines.append((gate, x, y - size / 2, y + size / 2))
+    return drawn
+
+
+# ============================================================================
+# Tracks
+# ============================================================================
+
+def _pack(spans, levels, name):
+    """Left-edge packing of (net, low x, high x) onto levels; {net: level}."""
+    ends = [None] * len(levels)
+    found = {}
+    for net, low, high in sorted(spans, key=lambda span: (span[1], span[2], span[0])):
+        for index, end in enumerate(ends):
+            if end is None or end + tech.rule("met2.space") <= low + 1e-9:
+                ends[index] = high
+                found[net] = levels[index]
+                break
+        else:
+            raise DrawError(f"{name}: {len(spans)} signal nets need more than the "
+                            f"{len(levels)} met2 tracks that the row holds")
+    return found
+
+
+def _via(canvas, x, y):
+    draw.stack(canvas, x, y, "met1", "met2", along="y", top_along="x")
+
+
+# ============================================================================
+# Row cell
+# ============================================================================
+
+def draw_row(layout, name, ports, devices, widths, pitch_um):
+    """One row of drivers with plain met1 rails; the canvas keeps .rails (x spans)
+    and .pitch for the column."""
+    canvas = Canvas(layout, name)
+    inputs = [port for port in ports if port.endswith("IN")]
+    outputs = [port for port in ports if port in LINES]
+    ring_half = guard_ring.WIDTH / 2
+    start = round(ring_half + AREA_MARGIN, 6)
+
+    # devices and well taps
+    slots = _slots(devices, start)
+    bands = _bands(devices, pitch_um)
+    wells = {}
+    for slot in slots:
+        if slot.device is None:
+            box = _tap(canvas, slot, bands[slot.well])
+        else:
+            box = _mos(canvas, slot, bands[slot.well]).diff
+        if slot.well:
+            wells.setdefault(slot.well, []).append(box)
+    enclosure = tech.rule("nwell.pdiff_enclosure")
+    for well, boxes in wells.items():
+        canvas.box("nwell", min(box[0] for box in boxes) - enclosure,
+                   min(box[1] for box in boxes) - enclosure,
+                   max(box[2] for box in boxes) + enclosure,
+                   max(box[3] for box in boxes) + enclosure)
+
+    # rails
+    area_end = round(slots[-1].x + slots[-1].length + AREA_MARGIN, 6)
+    rails, x = {}, area_end
+    for rail in BUNDLE:
+        rails[rail] = (x, round(x + widths[rail], 6))
+        x = round(x + widths[rail] + strap.GAP, 6)
+    right = snap_up(x + guard_ring.met1_space() + ring_half)
+    for rail, (x1, x2) in rails.items():
+        canvas.box("met1", x1, 0.0, x2, pitch_um)
+        canvas.pin("met1", rail, x1, 0.0, x2, strap.PAD)
+
+    # substrate ring, shared with the rows above and below
+    ring = guard_ring.draw(canvas, centre=(0.0, 0.0, right, pitch_um), net="VSUB",
+                           sides={"bottom": "li", "top": "li"})
+    left_edge = ring.met1["left"][0]
+    right_edge = ring.met1["right"][2]
+
+    # rail tracks, the nearest rail highest, each climbing onto its rail's top pad
+    lines = [line for slot in slots for line in slot.lines]
+    level = round(pitch_um - EDGE_SPACE - RAIL_TRACK / 2, 6)
+    tracks = {}
+    for rail in BUNDLE:
+        tracks[rail] = level
+        level = round(level - RAIL_PITCH, 6)
+    pad_half = (tech.rule("via.size") + 2 * tech.rule("met2.via_enclosure_end")) / 2
+    top = round(pitch_um - EDGE_SPACE, 6)
+    via_size, via_space = tech.rule("via.size"), tech.rule("via.space")
+    met1_end = tech.rule("met1.via_enclosure_end")
+    for rail, (x1, x2) in rails.items():
+        xs = [x for net, x, _, _ in lines if net == rail]
+        low = round(min(xs, default=x1) - pad_half, 6)
+        y = tracks[rail]
+        canvas.box("met2", low, y - RAIL_TRACK / 2, x2, y + RAIL_TRACK / 2)
+        canvas.box("met2", x1, y - RAIL_TRACK / 2, x2, top)
+        canvas.cuts("via", x1 + met1_end, pitch_um - strap.PAD + met1_end, x2 - met1_end,
+                    pitch_um - met1_end, via_size, via_space)
+
+    # signal tracks below the rails, packed from the left
+    ceiling = round(level + RAIL_PITCH - RAIL_TRACK / 2 - 0.2 - TRACK_WIDTH / 2, 6)
+    levels = []
+    y = round(EDGE_SPACE + pad_half + 0.02, 6)
+    while y <= ceiling + 1e-9:
+        levels.append(y)
+        y = round(y + TRACK_PITCH, 6)
+    spans = []
+    for net in dict.fromkeys(net for net, _, _, _ in lines):
+        if net in rails:
+            continue
+        xs = [x for line_net, x, _, _ in lines if line_net == net]
+        low, high = round(min(xs) - pad_half, 6), round(max(xs) + pad_half, 6)
+        if net in inputs:
+            low = left_edge
+        if net in outputs:
+            high = right_edge
+        spans.append((net, low, high))
+    missing = [port for port in inputs + outputs if port not in {span[0] for span in spans}]
+    if missing:
+        raise DrawError(f"{name}: no device reaches the port {', '.join(missing)}")
+    tracks.update(_pack(spans, levels, name))
+    for net, low, high in spans:
+        y = tracks[net]
+        box = canvas.box("met2", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        if net in inputs:
+            canvas.pin("met2", net, box[0], box[1], box[0] + 2 * TRACK_WIDTH, box[3])
+        if net in outputs:
+            canvas.pin("met2", net, box[2] - 2 * TRACK_WIDTH, box[1], box[2], box[3])
+
+    # terminal lines up or down to their track
+    for net, x, low, high in lines:
+        y = tracks[net]
+        bottom = min(low - tech.rule("met1.mcon_enclosure_end"), y)
+        ceiling_y = max(high + tech.rule("met1.mcon_enclosure_end"), y)
+        canvas.box("met1", x - LINE_WIDTH / 2, bottom, x + LINE_WIDTH / 2, ceiling_y)
+        _via(canvas, x, y)
+
+    canvas.rails = rails
+    canvas.pitch = pitch_um
+    canvas.slots = slots
+    return canvas
+
+
+# ============================================================================
+# Column cell
+# ============================================================================
+
+def draw_column(layout, name, plan, row, pins):
+    """Rows one above the other, strap markers on the rails and the bridges that
+    the schematic's shared nodes ask for. pins are the row's (metal, net, box)."""
+    canvas = Canvas(layout, name)
+    step = row.pitch
+    count = len(plan.rows)
+    for index in range(count):
+        canvas.place(row, 0.0, round(index * step, 6))
+
+    # segment bodies between the pads
+    for rail, (x1, x2) in row.rails.items():
+        for index in range(count):
+            bottom = round(index * step + strap.PAD, 6)
+            canvas.box("met1_res", x1, bottom, x2, round(bottom + plan.chains[rail].length, 6))
+
+    # bridges across the gap at shared nodes
+    height = round(count * step, 6)
+    for inner, outer, node in bridges(plan):
+        y = round(node * step, 6)
+        low = max(0.0, round(y - strap.PAD + BRIDGE_INSET, 6))
+        high = min(height, round(y + strap.PAD - BRIDGE_INSET, 6))
+        canvas.box("met1", row.rails[inner][1], low, row.rails[outer][0], high)
+
+    # ports: lines per row, rails and substrate at the bottom
+    labelled = set()
+    for metal, net, box in pins:
+        for index, pins in enumerate(plan.rows):
+            if net in plan.chains:
+                if index:
+                    continue
+                label = plan.chains[net].nodes[0]
+            elif net == "VSUB":
+                if index:
+                    continue
+                label = pins[net]
+            else:
+                label = pins[net]
+            dy = round(index * step, 6)
+            canvas.pin(metal, label, box[0], box[1] + dy, box[2], box[3] + dy)
+            labelled.add(label)
+    missing = sorted(set(plan.ports) - labelled)
+    extra = sorted(labelled - set(plan.ports))
+    if missing or extra:
+        raise SchematicError(f"{name}: ports without a pin: {', '.join(missing) or 'none'}; "
+                             f"pins that are no port: {', '.join(extra) or 'none'}")
+    canvas.plan = plan
+    return canvas
 
 
 def main(argv=None):
