@@ -149,12 +149,9 @@ def write_schematics(folder=CELLS):
 # ============================================================================
 # Layout
 # ============================================================================
-# The row is drawn in bands across the column: the NMOS devices along the
-# bottom ring side, then one n-well band for each PMOS body rail. Every
-# device takes an x slot of its own, so each of its terminals rises as a
-# straight met1 line through the whole row and meets the met2 track of its
-# net wherever that lies. The rails run up the right side; a rail's track
-# climbs onto its rail only inside the top pad, which is the row's node.
+# Every device has an x slot of its own, so each terminal rises as a straight
+# met1 line through the whole row to the met2 track of its net. A rail is
+# reached only inside its top pad, because the rest of it is strap body.
 
 ROW = "rowdrv_row"
 
@@ -174,7 +171,7 @@ TAP_HEIGHT   = 0.75     # two licons with licon.7 at the ends
 TAP_REACH    = 10.0     # PMOS diffusion to its well tap, inside LU.3's 15 um
 AREA_MARGIN  = 1.0      # ring to the first slot, last slot to the bundle
 BRIDGE_INSET = 0.10     # bridge ends short of the resistor markers
-WELL_SPACE   = 2.0      # nwell.8, HV n-wells of different rails
+WELL_SPACE   = 2.0      # nwell.8 between HV n-wells
 
 
 @dataclass
