@@ -161,8 +161,9 @@ BUNDLE = ("VSSC", "VSSB", "VSSA", "VDD", "VBOOST", "VPC", "VRSTL")
 LINE_WIDTH   = 0.23     # terminal line, mcon with m1.4 each side
 TRACK_WIDTH  = 0.30     # signal track on met2
 TRACK_PITCH  = 0.50     # keeps the via pads of neighbouring tracks m1.2 apart
-RAIL_TRACK   = 0.60     # rail track on met2
-RAIL_PITCH   = 0.80
+RAIL_TRACK   = 1.00     # rail track on met2
+RAIL_PITCH   = 1.20
+RISER_WIDTH  = 2.90     # under the 3 um at which met2.3b asks 0.28 um spacing
 EDGE_SPACE   = 0.07     # half of m1.2 and m2.2 at the row's top and bottom
 SLOT_GAP     = 0.30     # hvdifftap.15a between neighbouring slots
 TAP_GAP      = 0.40     # n tap to a PMOS slot, so nsdm and psdm never meet
@@ -524,9 +525,10 @@ def draw_row(layout, name, ports, devices, widths, pitch_um):
         xs = [x for net, x, _, _ in lines if net == rail]
         low = round(min(xs, default=x1) - pad_half, 6)
         y = tracks[rail]
-        canvas.box("met2", low, y - RAIL_TRACK / 2, x2, y + RAIL_TRACK / 2)
-        canvas.box("met2", x1, y - RAIL_TRACK / 2, x2, top)
-        canvas.cuts("via", x1 + met1_end, pitch_um - strap.PAD + met1_end, x2 - met1_end,
+        riser = min(x2, round(x1 + RISER_WIDTH, 6))
+        canvas.box("met2", low, y - RAIL_TRACK / 2, riser, y + RAIL_TRACK / 2)
+        canvas.box("met2", x1, y - RAIL_TRACK / 2, riser, top)
+        canvas.cuts("via", x1 + met1_end, pitch_um - strap.PAD + met1_end, riser - met1_end,
                     pitch_um - met1_end, via_size, via_space)
 
     # signal tracks below the rails, packed from the left
@@ -565,7 +567,12 @@ def draw_row(layout, name, ports, devices, widths, pitch_um):
         bottom = min(low - tech.rule("met1.mcon_enclosure_end"), y)
         ceiling_y = max(high + tech.rule("met1.mcon_enclosure_end"), y)
         canvas.box("met1", x - LINE_WIDTH / 2, bottom, x + LINE_WIDTH / 2, ceiling_y)
-        _via(canvas, x, y)
+        if net in rails:
+            offset = (via_size + via_space) / 2
+            _via(canvas, x, round(y - offset, 6))
+            _via(canvas, x, round(y + offset, 6))
+        else:
+            _via(canvas, x, y)
 
     canvas.rails = rails
     canvas.pitch = pitch_um
