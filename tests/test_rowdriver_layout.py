@@ -297,6 +297,24 @@ def test_bands_fit_the_row_up_to_the_ring(w, fits):
             rowdriver._bands(devices, rowdriver.pitch())
 
 
+# the widest VBOOST device sets its band wherever it stands in the list
+def test_band_height_follows_the_widest_device_in_either_order():
+    _, devices = rowdriver.row_devices()
+    wide = next(device for device in devices if device.name == "XRSTP4")
+    others = [device for device in devices if device is not wide]
+    early = others[:2] + [wide] + others[2:]
+    late = others + [wide]
+    bands = [rowdriver._bands(order, rowdriver.pitch()) for order in (early, late)]
+    assert bands[0] == bands[1]
+    narrow = [replace(device, params={**device.params, "w": 0.42})
+              if device is wide else device for device in late]
+    assert rowdriver._bands(narrow, rowdriver.pitch()) == bands[0]
+    too_wide = [replace(device, params={**device.params, "w": 6.0})
+                if device is wide else device for device in early]
+    with pytest.raises(DrawError, match="the row's bands reach"):
+        rowdriver._bands(too_wide, rowdriver.pitch())
+
+
 def _pmos(name, l):
     return schematic.Device(name, ["D", "G", "VDD", "VDD"], "sky130_fd_pr__pfet_g5v0d10v5",
                             {"w": 1.0, "l": l})
