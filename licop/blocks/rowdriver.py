@@ -411,12 +411,12 @@ def _tap(canvas, slot, y):
     sdm = tech.rule("sdm.diff_enclosure")
     canvas.box("nsdm", box[0] - sdm, box[1] - sdm, box[2] + sdm, box[3] + sdm)
     side = (TAP_LENGTH - tech.rule("licon.size")) / 2
-    end = tech.rule("licon.tap_enclosure")
-    canvas.cuts("licon", x + side, y + end, x + TAP_LENGTH - side, y + TAP_HEIGHT - end,
-                tech.rule("licon.size"), tech.rule("licon.space"))
-    li_end = tech.rule("li.licon_enclosure_end") - end
-    window = canvas.box("li", x + side, y - li_end, x + TAP_LENGTH - side,
-                        y + TAP_HEIGHT + li_end)
+    low = y + tech.rule("licon.tap_enclosure")
+    high = y + TAP_HEIGHT - tech.rule("licon.tap_enclosure")
+    canvas.cuts("licon", x + side, low, x + TAP_LENGTH - side, high, tech.rule("licon.size"),
+                tech.rule("licon.space"))
+    end = tech.rule("li.licon_enclosure_end")
+    window = canvas.box("li", x + side, low - end, x + TAP_LENGTH - side, high + end)
     canvas.cuts("mcon", *window, tech.rule("mcon.size"), tech.rule("mcon.space"))
     centre = snap(x + TAP_LENGTH / 2)
     slot.lines.append((slot.well, centre, window[1], window[3]))
