@@ -22,8 +22,10 @@ XRSTP3 rst_ls rst_lsb VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1984
 XRSTP4 RST rst_lsb VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1984
-XRSTP5 VRSTL rst_ls RST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1984
+XRSTP5A VRSTL rst_ls RST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1984
+XRSTP5B VRSTL rst_ls RST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1984
 XTGN1 tg_inb TGIN VSSA VSUB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1984
 XTGP1 tg_inb TGIN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29
