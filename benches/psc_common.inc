@@ -322,8 +322,11 @@ VSELIN  selin 0 0
 * ============================================================================
 * Measures
 * ============================================================================
+* KLU, and a 50 ns step cap, which moved no figure by more than 0.01 mV
+* against 10 ns on the extracted tt point and took a quarter of the time.
+.option klu
 .control
-tran 1n 16.55u 0 10n
+tran 1n 16.55u 0 50n
 meas tran an10_0 find v(xpa0.n1) at=15.49u
 meas tran an11_0 find v(xpa0.n1) at=16.5u
 meas tran an20_0 find v(xpa0.n2) at=15.49u

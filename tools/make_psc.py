@@ -204,8 +204,11 @@ def common():
               "VSELIN  selin 0 0",
               "",
               *rule("Measures"),
+              "* KLU, and a 50 ns step cap, which moved no figure by more than 0.01 mV",
+              "* against 10 ns on the extracted tt point and took a quarter of the time.",
+              ".option klu",
               ".control",
-              f"tran 1n {STOP}u 0 10n",
+              f"tran 1n {STOP}u 0 50n",
               ]
     # per row: change of the driven pixel's differential minus its twin's
     for row in range(ROWS):
