@@ -322,8 +322,9 @@ VSELIN  selin 0 0
 * ============================================================================
 * Measures
 * ============================================================================
-* KLU, and a 50 ns step cap, which moved no figure by more than 0.01 mV
-* against 10 ns on the extracted tt point and took a quarter of the time.
+* KLU, and a 50 ns step cap. On the extracted split column at tt, 27 C the
+* cap moved no figure by more than 0.01 mV against 10 ns, and the run took
+* 59 s against 89 s.
 .option klu
 .control
 tran 1n 16.55u 0 50n
