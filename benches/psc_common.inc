@@ -1072,7 +1072,7 @@ if midloss_15 > loss_mid_mv
 end
 let ivrstl_ma = 1000 * abs(ivrstl_peak)
 print worst_row n1_least n1_most n2_least s2_at_transfer_mv s2_before_edge_mv
-print ivrstl_ma s1_row0_after loss_transfer_mv
+print ivrstl_ma loss_transfer_mv
 
 let valid = 1
 if s2_at_transfer_mv > 50

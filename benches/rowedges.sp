@@ -60,7 +60,6 @@ let rst_low_mv = 1000 * (rstend_a - 2.1)
 if rstend_b > rstend_a
   let rst_low_mv = 1000 * (rstend_b - 2.1)
 end
-print rsthigh
 print s1_fall_ns s2_fall_ns rst_settle_ns rst_low_mv
 .endc
 .end

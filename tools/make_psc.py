@@ -27,7 +27,6 @@ MID_ROWS = (0, ROWS - 1)
 EDGE = 15.5         # S1 and PC inputs fall
 AFTER = 1.0         # held differential read this long after the edge
 TRANSFER = 9.6      # transfer starts once the loaded S2 lines are below 50 mV
-STOP = round(EDGE + AFTER + 0.05, 3)
 
 # ngspice reads a node of a resistor line that shares its name with a .param
 # (vdd, vboost) as that parameter, so the rails get names of their own
@@ -96,7 +95,7 @@ def wrap(text, width=78):
     return lines
 
 
-def scaled_row():
+def scaled_row(copies=COPIES):
     """rowdrv_row with every device multiplied by the rows that it stands for.
 
     ngspice drops an m given on the instance of a subcircuit whose devices
@@ -117,7 +116,7 @@ def scaled_row():
                 raise ValueError(f"cells/rowdrv_row.spice defines {words[1]}")
             body += wrap(" ".join([".subckt", "rowdrv_copy", *words[2:]]))
         elif words[0].upper().startswith("X"):
-            body += wrap(f"{line} m={COPIES}")
+            body += wrap(f"{line} m={copies}")
         elif words[0].lower() == ".ends":
             body.append(".ends rowdrv_copy")
         else:
@@ -134,14 +133,15 @@ def deck(variant):
 # Common part
 # ============================================================================
 
-def common():
+def common(copies=COPIES, load="{cline}", edge=EDGE, transfer=TRANSFER):
+    stop = round(edge + AFTER + 0.05, 3)
     lines = ["* " + "-" * 76,
              "* psc_common.inc   pixels, loads, sequence and measures of psc",
              "* " + "-" * 76,
              "* Written by python tools/make_psc.py.",
              "",
-             *rule(f"One row's drivers standing for {COPIES} rows"),
-             *scaled_row(),
+             *rule(f"One row's drivers standing for {copies} rows"),
+             *scaled_row(copies),
              "",
              *rule("Supplies and bias"),
              "VDDPAD  vddpad   0 {vdd}",
@@ -167,7 +167,7 @@ def common():
         lines.append(f"* row {row}")
         nets = {line: f"{line.lower()}_{row}" for line in LINES}
         for line in LINES:
-            lines.append(f"C{nets[line]:<8} {nets[line]:<8} 0 {{cline}}")
+            lines.append(f"C{nets[line]:<8} {nets[line]:<8} 0 {load}")
         pairs = [("a", "b", "iph")] + ([("c", "d", "iphmid")] if row in MID_ROWS else [])
         for driven, twin, current in pairs:
             for name, s2 in ((driven, nets["S2"]), (twin, "s2twin")):
@@ -186,19 +186,19 @@ def common():
               "",
               *rule("Sequence"),
               "* Times in us: PD reset 0.05 to 0.9, exposure 1 to 2.5, FD reset to 3,",
-              f"* reset sample from 3.1 with S2 falling at 4.6, transfer {TRANSFER} to "
-              f"{TRANSFER + 0.8:g}, then",
-              f"* S1 and PC fall together at {EDGE}. The 3.3 V logic inputs switch in 2 ns.",
+              f"* reset sample from 3.1 with S2 falling at 4.6, transfer {transfer} to "
+              f"{transfer + 0.8:g}, then",
+              f"* S1 and PC fall together at {edge}. The 3.3 V logic inputs switch in 2 ns.",
               "* Under the shared rail the loaded S2 lines take about 4 us to fall below",
               "* 50 mV, and the TG lines' fall at the end of transfer lifts them again, so",
               "* both waits are long enough for either variant.",
               "VLIGHT  light 0 PWL(0 0 1u 0 1.01u 1 2.5u 1 2.51u 0)",
               "VRSTIN  rstin 0 PWL(0 0 50n 0 52n {vdd} 3u {vdd} 3.002u 0)",
-              f"VTGIN   tgin  0 PWL(0 0 50n 0 52n {{vdd}} 0.9u {{vdd}} 0.902u 0 {TRANSFER}u 0 "
-              f"{TRANSFER + 0.002:g}u {{vdd}}",
-              f"+ {TRANSFER + 0.8:g}u {{vdd}} {TRANSFER + 0.802:g}u 0)",
-              f"VPCIN   pcin  0 PWL(0 0 3.1u 0 3.102u {{vdd}} {EDGE}u {{vdd}} {EDGE + 0.002:g}u 0)",
-              f"VS1IN   s1in  0 PWL(0 0 3.1u 0 3.102u {{vdd}} {EDGE}u {{vdd}} {EDGE + 0.002:g}u 0)",
+              f"VTGIN   tgin  0 PWL(0 0 50n 0 52n {{vdd}} 0.9u {{vdd}} 0.902u 0 {transfer}u 0 "
+              f"{transfer + 0.002:g}u {{vdd}}",
+              f"+ {transfer + 0.8:g}u {{vdd}} {transfer + 0.802:g}u 0)",
+              f"VPCIN   pcin  0 PWL(0 0 3.1u 0 3.102u {{vdd}} {edge}u {{vdd}} {edge + 0.002:g}u 0)",
+              f"VS1IN   s1in  0 PWL(0 0 3.1u 0 3.102u {{vdd}} {edge}u {{vdd}} {edge + 0.002:g}u 0)",
               "VS2IN   s2in  0 PWL(0 0 3.1u 0 3.102u {vdd} 4.6u {vdd} 4.602u 0)",
               "VS2TWIN s2twin 0 PWL(0 0 3.1u 0 3.11u {vdd} 4.6u {vdd} 4.65u 0)",
               "VSELIN  selin 0 0",
@@ -209,27 +209,27 @@ def common():
               "* 59 s against 89 s.",
               ".option klu",
               ".control",
-              f"tran 1n {STOP}u 0 50n",
+              f"tran 1n {stop}u 0 50n",
               ]
     # per row: change of the driven pixel's differential minus its twin's
     for row in range(ROWS):
         for name in ("a", "b"):
             for node in ("n1", "n2"):
-                lines.append(f"meas tran {name}{node}0_{row} find v(xp{name}{row}.{node}) at={EDGE - 0.01:g}u")
-                lines.append(f"meas tran {name}{node}1_{row} find v(xp{name}{row}.{node}) at={EDGE + AFTER:g}u")
-        lines.append(f"meas tran s2base_{row} find v(s2_{row}) at={EDGE - 0.01:g}u")
-        lines.append(f"meas tran s2peak_{row} max v(s2_{row}) from={EDGE - 0.01:g}u to={EDGE + AFTER:g}u")
-        lines.append(f"meas tran s2transfer_{row} find v(s2_{row}) at={TRANSFER}u")
-        lines.append(f"meas tran s2edge_{row} max v(s2_{row}) from={EDGE - 0.2:g}u to={EDGE - 0.01:g}u")
+                lines.append(f"meas tran {name}{node}0_{row} find v(xp{name}{row}.{node}) at={edge - 0.01:g}u")
+                lines.append(f"meas tran {name}{node}1_{row} find v(xp{name}{row}.{node}) at={edge + AFTER:g}u")
+        lines.append(f"meas tran s2base_{row} find v(s2_{row}) at={edge - 0.01:g}u")
+        lines.append(f"meas tran s2peak_{row} max v(s2_{row}) from={edge - 0.01:g}u to={edge + AFTER:g}u")
+        lines.append(f"meas tran s2transfer_{row} find v(s2_{row}) at={transfer}u")
+        lines.append(f"meas tran s2edge_{row} max v(s2_{row}) from={edge - 0.2:g}u to={edge - 0.01:g}u")
         for name in ("a", "b"):
-            lines.append(f"meas tran {name}n2t_{row} find v(xp{name}{row}.n2) at={TRANSFER}u")
+            lines.append(f"meas tran {name}n2t_{row} find v(xp{name}{row}.n2) at={transfer}u")
     for row in MID_ROWS:
         for name in ("c", "d"):
             for node in ("n1", "n2"):
-                lines.append(f"meas tran {name}{node}0_{row} find v(xp{name}{row}.{node}) at={EDGE - 0.01:g}u")
-                lines.append(f"meas tran {name}{node}1_{row} find v(xp{name}{row}.{node}) at={EDGE + AFTER:g}u")
+                lines.append(f"meas tran {name}{node}0_{row} find v(xp{name}{row}.{node}) at={edge - 0.01:g}u")
+                lines.append(f"meas tran {name}{node}1_{row} find v(xp{name}{row}.{node}) at={edge + AFTER:g}u")
     lines += ["meas tran ivrstl_peak max i(VRSTL) from=2.9u to=4.6u",
-              f"meas tran s1_row0_after find v(s1_0) at={EDGE + AFTER:g}u",
+              f"meas tran s1_row0_after find v(s1_0) at={edge + AFTER:g}u",
               "",
               "let atten_mv = 0",
               "let atten_pct = 0",
@@ -281,7 +281,7 @@ def common():
                   "end"]
     lines += ["let ivrstl_ma = 1000 * abs(ivrstl_peak)",
               "print worst_row n1_least n1_most n2_least s2_at_transfer_mv s2_before_edge_mv",
-              "print ivrstl_ma s1_row0_after loss_transfer_mv",
+              "print ivrstl_ma loss_transfer_mv",
               "",
               "let valid = 1",
               "if s2_at_transfer_mv > 50",
