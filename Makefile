@@ -63,6 +63,9 @@ doc: gds
 	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install --quiet -e '.[doc]'
 	signoff sim signoff/pixel.toml s2model --corner tt --at temp=27 --out build/study/s2model
 	$(PYTHON) doc/plot_s2model.py build/study/s2model
+	signoff sim signoff/rowdrv.toml psc_shared --corner tt --at temp=27 --out build/study/psc_shared
+	signoff sim signoff/rowdrv.toml psc_split --corner tt --at temp=27 --out build/study/psc_split
+	$(PYTHON) doc/plot_rowdrv.py build/study
 
 # ============================================================================
 # Tests

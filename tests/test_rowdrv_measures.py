@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from licop import spice
+from licop import schematic, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -115,3 +115,30 @@ def test_rst_reaches_vrstl_before_the_fd_reset_phase_ends(row_edges):
     for point, figures in row_edges.items():
         assert figures["rst_settle_ns"] < 90, point
         assert abs(figures["rst_low_mv"]) <= 10, point
+
+
+def test_s1_fall_matches_the_pull_down_current(row_edges):
+    # Second method: a DC sweep of the lone pull-down at full gate drive,
+    # integrated as t = C dV / I(V) from 90 % to 10 % of VDD. The line's
+    # 4 pF and the pull-down's own drain junction are the load; the first
+    # stage drives the gate up within a few ns, which the integral ignores.
+    device = schematic.load("rowdrv_row").device("XS1N2")
+    size = " ".join(f"{key}={device.size(key):g}" for key in ("w", "l", "ad", "as", "pd", "ps"))
+    deck = f"""s1 pull-down sweep
+XN d g 0 0 {device.model} {size}
+VG g 0 3.3
+VD d 0 3.3
+.control
+dc VD 0.3 3.0 0.01
+wrdata sweep.txt -i(VD)
+.endc
+.end
+"""
+    folder = ROOT / "build" / "test_rowdrv_sweep"
+    spice.run(spice.compose(deck, "tt", 27), folder=folder)
+    import numpy
+    data = numpy.loadtxt(folder / "sweep.txt")
+    voltage, current = data[:, 0], data[:, 1]
+    window = (voltage >= 0.33) & (voltage <= 2.97)
+    seconds = numpy.trapezoid(4e-12 / current[window], voltage[window])
+    assert row_edges[("tt", 27)]["s1_fall_ns"] == pytest.approx(seconds * 1e9, rel=0.15)
