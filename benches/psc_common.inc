@@ -569,6 +569,7 @@ meas tran dn11_15 find v(xpd15.n1) at=16.5u
 meas tran dn20_15 find v(xpd15.n2) at=15.49u
 meas tran dn21_15 find v(xpd15.n2) at=16.5u
 meas tran ivrstl_peak max i(VRSTL) from=2.9u to=4.6u
+meas tran ivboost avg i(VBOOST) from=14.5u to=15.49u
 meas tran s1_row0_after find v(s1_0) at=16.5u
 
 let atten_mv = 0
@@ -1072,7 +1073,8 @@ if midloss_15 > loss_mid_mv
 end
 let ivrstl_ma = 1000 * abs(ivrstl_peak)
 print worst_row n1_least n1_most n2_least s2_at_transfer_mv s2_before_edge_mv
-print ivrstl_ma loss_transfer_mv
+let ivboost_ua = -1e6 * ivboost
+print ivrstl_ma ivboost_ua loss_transfer_mv
 
 let valid = 1
 if s2_at_transfer_mv > 50

@@ -91,8 +91,10 @@ the items that cover them are listed in the following table.
      - serious
      - Every row carries a twin pixel whose S2 is on an ideal 0 V source,
        and the figures are the difference of the two, 1 us after the edge.
-     - row-driver benches psc_split and psc_shared, and fault rail_merge
-       (row-driver step, not built yet)
+     - row-driver benches psc_split and psc_shared, whose twin samples the
+       reset level and then sits at 0 V (finding X4 in Section 10); split
+       0.035 mV to 0.098 mV on the extracted column, and fault rail_merge
+       caught at 4.4 mV to 14.2 mV (both from ``taskset -c 0,1 signoff run signoff/rowdrv.toml``)
    * - R5
      - The shared strap also holds the RST, TG, SEL and S2 lines low, which
        caps the S2 rise at about 0.7 V. The loss reaches only 0.24 % to
@@ -103,8 +105,10 @@ the items that cover them are listed in the following table.
        recorded attempts and its best figure printed as unmet. The bench
        hangs the rest of a 2000-row column at the pad end, so the route
        carries the whole current.
-     - row-driver bench psc_shared, pending with its attempts (row-driver
-       step, not built yet)
+     - row-driver bench psc_shared, 0.41 % to 4.30 % on the extracted
+       column, and tools/shared_study.py with three attempts (best 5.19 %
+       to 19.69 % over the nine points); pending with its attempts
+       (doc/rowdrv.rst, Section 6)
    * - R6
      - PD is reset through RST and TG in series and FD through RST alone,
        so the dark level carries about half of their threshold difference,
@@ -122,8 +126,9 @@ the items that cover them are listed in the following table.
      - serious
      - The PC driver pulls up through an NMOS pass device from a buffered
        VPC rail, with its gate at VDD.
-     - row-driver benches run with the real drivers (row-driver step, not
-       built yet)
+     - row-driver benches psc_shared and psc_split, which run with the
+       extracted drivers and a VPC rail buffered from the pixel's sink bias;
+       PC reaches VPC within the reset sample at every point
    * - R8
      - Measured at mid-scale the droop figure misses the saturated pixel,
        which loses 169 mV to 349 mV over 10 ms at 27 C once X floats up
@@ -136,7 +141,8 @@ the items that cover them are listed in the following table.
      - pixel bench droop, 1.33 mV to 1.95 mV on the extracted netlist with
        the clamp, and tests/test_pixel_study.py, which explains each
        pixel's figure from leakage and coupling (finding D4 in Section 8);
-       row-driver bench psc_split (row-driver step, not built yet)
+       row-driver bench psc_split, where the twin's change is subtracted
+       (split column 0.035 mV to 0.098 mV)
    * - R9
      - The low-threshold fault stops ngspice at 0.42/3, where the native
        device has no model bin, and counts as a crash. At ff, 85 C a native
@@ -191,16 +197,19 @@ the items that cover them are listed in the following table.
      - minor
      - Two named entries for the pump short (lvs and spec:boost), and the
        merge of group B into group C with both ports on the merged net.
-     - faults pump_cap_short (pump step, not built yet) and rail_merge
-       (row-driver step, not built yet)
+     - faults pump_cap_short (pump step, not built yet) and rail_merge,
+       caught by split_holds at every point, with rail_merge_layout caught
+       by lvs
    * - M5
      - A 3.3 V logic high leaves the VBOOST-side PMOS of an RST or TG
        driver at a VGS of -0.8 V, which leaks about 3 uA per um of width at
        ff, 85 C.
      - minor
      - RST and TG drivers get a level shifter.
-     - row-driver benches at ff, 85 C, and the driver current in the pump's
-       stated load (row-driver and pump steps, not built yet)
+     - the level shifters of rowdrv_row; the psc benches print the static
+       VBOOST current of the whole column and its 1984-row copy
+       (ivboost_ua, doc/rowdrv.rst Section 5); the pump's stated load (pump
+       step, not built yet)
    * - M6
      - Devices without AD, AS, PD and PS take BSIM4's default junction
        current of 1e-14 A, which gave about 4 mV of droop on the schematic
@@ -239,11 +248,10 @@ afterwards by hand calculation and, for case 1, by an ngspice run of an RC
      - Transfer starts only once the loaded S2 line is below 50 mV, about
        2 us after it starts to fall. The psc benches simulate the S2 fall
        and the transfer at full column load.
-     - row-driver benches psc_shared and psc_split with the S2 fall and
-       transfer at full column load (row-driver step, not built yet)
-     - Open. The row-driver column is not built yet, and the rule is
-       carried on the pending rows rowdrv:spec:split_holds* and
-       rowdrv:spec:shared_attenuates*.
+     - row-driver benches psc_shared and psc_split, which print the S2
+       line when transfer starts and give no figure above 50 mV (shared
+       23 mV to 25 mV, split 0.08 mV to 0.18 mV, 5 us after S2 falls)
+     - Fixed in the benches.
    * - case 2
      - The pump's stated load is half of what the PD reset phase takes.
        RST and TG rise together there, which draws 512 pC within 1 us and
@@ -263,11 +271,11 @@ afterwards by hand calculation and, for case 1, by an ngspice run of an RC
      - S1 and S2 fall in no less than 50 ns at 4 pF over corners and trim
        codes, measured in the row-driver benches, and the pixel bench
        disturb runs with the edge of the extracted driver.
-     - row-driver benches psc_shared and psc_split, and the pixel bench
-       disturb with the driver's edge (row-driver and slope-trim steps,
-       not built yet)
-     - Open. The drivers are not built yet, and the rule is carried on the
-       pending rows rowdrv:spec:split_holds* and item:slope_trim.
+     - rowedges on rowdrv_row, run by tests/test_rowdrv_measures.py at
+       nine points: S1 and S2 fall in 104 ns to 205 ns at 4 pF; the pixel
+       bench disturb with the driver's edge belongs to the slope trim
+     - Fixed for the untrimmed driver; the trim codes and the disturb run
+       are carried on item:slope_trim.
 
 4 Checks of the second review's figures
 =======================================
@@ -396,10 +404,12 @@ was simulated for them. They are listed in the following table.
      - None yet. The end-of-sampling phase must be timed from the loaded
        S1 line, as case 1 does for S2, once the psc benches run at full
        column load.
-     - row-driver benches psc_shared and psc_split at full column load
-       (row-driver step, not built yet)
-     - Open, listed with case 1 on the pending rows of the row-driver
-       column.
+     - row-driver benches psc_shared and psc_split at full column load.
+       The S1 lines take microseconds to fall there, and PC falls with S1
+       as the aggressor of the study, so the figures are read 1 us after
+       the edge with the twin removing the pedestals.
+     - Open for the timing of the end-of-sampling phase, which belongs to
+       the slope trim (item:slope_trim).
    * - P2
      - Magic shorts ground rails that all tap the substrate, so the three
        VSS rails of rowdrv16_split would extract as one net, and LVS and the
@@ -407,8 +417,9 @@ was simulated for them. They are listed in the following table.
      - serious
      - Only one VSS rail of the split column taps the substrate, or the
        others are marked with the substrate cut layer (GDS 81/53).
-     - rowdrv LVS of rowdrv16_split (row-driver step, not built yet)
-     - Open, carried on the pending row rowdrv:lvs.
+     - rowdrv LVS of rowdrv16_split: the substrate is tapped from VSUB
+       alone by the column's ring, and no VSS rail taps it
+     - Fixed.
 
 
 6 Findings of the review of the changed plan
@@ -628,8 +639,10 @@ following table.
        netlist. RST drivers need the
        2.1 V rail, which the row-driver step inherits.
      - pixel benches disturb and droop, which run with the clamp and check
-       that N1 sits between -0.1 V and 0.6 V
-     - Fixed in the pixel; the rail is open for the row driver.
+       that N1 sits between -0.1 V and 0.6 V; the RST drivers of
+       rowdrv_row pull down onto VRSTL, and the psc benches check N1 the
+       same way
+     - Fixed.
    * - D4
      - The droop of each pixel is set mostly by coupling, not leakage. X
        rises 0.3 V to 0.55 V and Y 0.07 V over the hold, and N2 follows Y

@@ -229,6 +229,7 @@ def common(copies=COPIES, load="{cline}", edge=EDGE, transfer=TRANSFER):
                 lines.append(f"meas tran {name}{node}0_{row} find v(xp{name}{row}.{node}) at={edge - 0.01:g}u")
                 lines.append(f"meas tran {name}{node}1_{row} find v(xp{name}{row}.{node}) at={edge + AFTER:g}u")
     lines += ["meas tran ivrstl_peak max i(VRSTL) from=2.9u to=4.6u",
+              f"meas tran ivboost avg i(VBOOST) from={edge - 1:g}u to={edge - 0.01:g}u",
               f"meas tran s1_row0_after find v(s1_0) at={edge + AFTER:g}u",
               "",
               "let atten_mv = 0",
@@ -281,7 +282,8 @@ def common(copies=COPIES, load="{cline}", edge=EDGE, transfer=TRANSFER):
                   "end"]
     lines += ["let ivrstl_ma = 1000 * abs(ivrstl_peak)",
               "print worst_row n1_least n1_most n2_least s2_at_transfer_mv s2_before_edge_mv",
-              "print ivrstl_ma loss_transfer_mv",
+              "let ivboost_ua = -1e6 * ivboost",
+              "print ivrstl_ma ivboost_ua loss_transfer_mv",
               "",
               "let valid = 1",
               "if s2_at_transfer_mv > 50",
