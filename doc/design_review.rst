@@ -795,3 +795,86 @@ following table.
      - tests/test_pixel_variants.py, one grid step inside and outside each
        end
      - Fixed.
+
+
+10 Findings of the row-driver step
+==================================
+
+The following cases were found while the 16-row column and its benches
+were built, first on the schematic column (``signoff sim signoff/rowdrv.toml
+psc_split --schematic``) and then on the extracted one (``signoff run
+signoff/rowdrv.toml``). No limit was eased. They are listed in the
+following table.
+
+.. list-table:: Findings of the row-driver step
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - X1
+     - With 0.42/1 latch PMOS, the 2000 TG level shifters of the column
+       drew 17 uA each in contention as they switched. The 34 mA lifted
+       group A's rail to 1.87 V through its route, the input NMOS, whose
+       source sits on that rail, lost to the latch, and every shifter
+       stayed half-switched with the TG lines at VBOOST.
+     - serious
+     - The latch PMOS are 0.42/4, so the contention current through the
+       route leaves the input NMOS most of its drive.
+     - psc_shared and psc_split, whose sequence checks need the TG lines
+       to fall (a saturated N1 and the twin's reset level)
+   * - X2
+     - ngspice read a node of a resistor line that shares its name with a
+       .param (vdd, vboost) as that parameter, so the column's VDD and
+       VBOOST ports were left open inside the strap chains.
+     - minor
+     - The benches name those rails vdd_rail and vboost_rail.
+     - tests/test_rowdrv_benches.py, which refuses a bench resistor on a
+       node named vdd or vboost
+   * - X3
+     - ngspice dropped an m given on the instance of a subcircuit whose
+       devices are kit subcircuits, so the 1984-row copy counted once.
+     - minor
+     - The copy is the schematic row with m on every device, written by
+       tools/make_psc.py.
+     - tests/test_rowdrv_benches.py
+   * - X4
+     - A twin with its S2 at 0 V throughout keeps no reset level on N2.
+       The SEL lines bounce with group C's rail, turn M_SEL partly on and
+       reach pixel a's N2 through SF2 alone, so a clean split column read
+       8 mV to 16 mV.
+     - serious
+     - The twin's S2 samples the same reset level on an ideal source and
+       sits at 0 V from then on. Each kind of pixel has its own column and
+       sink, where a 0 V column had pulled Y down.
+     - psc_split, 0.035 mV to 0.098 mV on the extracted column
+   * - X5
+     - Under the shared rail the TG lines' fall at the end of transfer
+       lifts the S2 lines by about 0.6 V and takes 178 mV to 1217 mV off a
+       saturated pixel's held differential, before the S1 and PC edge that
+       shared_attenuates measures.
+     - serious
+     - None needed in the split column, which is the design and keeps that
+       loss under 0.02 mV. The shared column is the study's example of
+       what fails, and its row keeps the definition of the plan.
+     - psc_shared and psc_split, figure loss_transfer_mv
+   * - X6
+     - One 4/0.5 PMOS pull-down brought RST within 10 mV of VRSTL in 96 ns
+       at ss, 85 C, past the 90 ns that the pixel sequence leaves before
+       the FD reset phase ends.
+     - minor
+     - Two 3/0.5 PMOS in parallel, 46 ns to 66 ns over the nine points
+       with VBOOST regulated and at 3.3 V.
+     - tests/test_rowdrv_measures.py (rowedges)
+   * - X7
+     - The S1, S2 and PC lines of all 2000 rows rise together at the reset
+       sample and pull VDD down through its route, so S2 reaches only
+       about 2.6 V before it falls 1.5 us later.
+     - minor
+     - None in this step. The reset level is still sampled (about 1.2 V
+       of held differential), and the rise belongs with the slope trim's
+       timing of the sample phases.
+     - the S2 plot of doc/rowdrv.rst, Section 5

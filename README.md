@@ -30,7 +30,7 @@ The project needs the following tools on the machine. They are not installed by 
 
 Only a configuration whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that still fails is listed in signoff/pending, the one list of unbuilt rows, cells and faults.
 
-The row-driver column and the charge pump are not signed off yet. Their cells, rows and faults are on signoff/pending.
+The row-driver column is drawn and passes DRC, LVS, extraction, split_holds and both merged-rail faults. Its shared_attenuates row stays on signoff/pending with its three recorded attempts and best figure (doc/rowdrv.rst), so the rowdrv configuration ends in `SIGNOFF OPEN`. The charge pump is not built yet, and its cells, rows and faults are on signoff/pending.
 
 `signoff lock` compares the project with ../shared/lock, the locked specification, so a checkout needs ../shared beside it for that check. The locked files are copied into the project with `rsync -rl --exclude pending ../shared/lock/ .`. The pending list is left out because the project's own copy may drop or narrow the locked rows.
 
@@ -46,17 +46,18 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/netlist.py | SPICE subcircuit of a drawn cell, measured from its layout |
 | licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments; each drawn in its own ring or ring-less into a block (part.py); kinds.py lists them by kind and size for the command line (`python -m licop.primitives`) |
 | licop/sweep.py | sweep cells that hold every size of tests/cases/primitive_sizes.toml |
-| licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel) |
+| licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel; rowdriver.py writes the two column schematics and draws the driver row and both columns) |
 | licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
 | licop/s2model.py | RC model of M_S2 conducting between C1 and C2, and its comparison with a transient |
 | licop/busres.py | strap segment and pad route resistance (Eqs. (4) and (5) of the attenuation study) from the kit's Magic sheet resistance, and a segment's resistance extracted by Magic; `python -m licop.busres` prints them |
 | licop/noise.py | kT/C and thermal densities, trnoise sizing, .noise spectra and the switch-to-resistor netlist edit |
 | licop/build.py | builds the GDS of every cell from its schematic |
-| cells/ | one SPICE subcircuit per cell, NAME.spice; those of the sweep cells (prim_sweep_KIND) are written by `python -m licop.sweep` |
-| benches/ | ngspice decks of the specification rows, and command benches (NAME.py) that run several decks per corner |
+| cells/ | one SPICE subcircuit per cell, NAME.spice; those of the sweep cells (prim_sweep_KIND) are written by `python -m licop.sweep`, and rowdrv16_shared and rowdrv16_split by `python -m licop.blocks.rowdriver --schematic` |
+| benches/ | ngspice decks of the specification rows, and command benches (NAME.py) that run several decks per corner; psc_shared.sp, psc_split.sp and psc_common.inc are written by `python tools/make_psc.py` |
 | signoff/ | sign-off configurations NAME.toml, the locked limits and the pending list |
 | tests/ | pytest suite, with own inputs in tests/cases and fault patches in tests/faults |
 | tools/size_draw.py | random sizes of every primitive through signoff's drc and lvs, a score that gates nothing |
+| tools/make_psc.py, tools/shared_study.py | writes the row-driver crosstalk benches; runs the recorded attempts at the shared-rail row on a distributed column |
 | doc/ | datasheets, the design review and the scripts that draw their plots |
 
 A block named NAME is therefore spread over cells/NAME.spice, licop/blocks/NAME.py, its decks in benches/, signoff/NAME.toml, its own test inputs in tests/cases/ and its fault patches in tests/faults/.
