@@ -26,8 +26,8 @@ XRSTP4 RST     rst_lsb VBOOST VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The pull-down onto VRSTL is a PMOS with its gate taken to 0 V, because an
 * NMOS with its source at 2.1 V has almost no overdrive while VBOOST is still
-* at its 3.3 V precharge. Two 3 um devices bring the line within 10 mV of
-* VRSTL in about 65 ns at ss, 85 C (a lone 4 um one took 96 ns).
+* at its 3.3 V precharge. Two 3 um devices bring a 4 pF line within 10 mV of
+* VRSTL in 66 ns at ss, 85 C, where a lone 4 um one took 96 ns.
 XRSTP5A VRSTL  rst_ls  RST    VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRSTP5B VRSTL  rst_ls  RST    VBOOST sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1

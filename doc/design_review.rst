@@ -866,9 +866,10 @@ following table.
        at ss, 85 C, past the 90 ns that the pixel sequence leaves before
        the FD reset phase ends.
      - minor
-     - Two 3/0.5 PMOS in parallel, 46 ns to 66 ns over the nine points
-       with VBOOST regulated and at 3.3 V.
-     - tests/test_rowdrv_measures.py (rowedges)
+     - Two 3/0.5 PMOS in parallel, 47 ns to 67 ns over the nine points
+       with VBOOST regulated and at 3.3 V on the extracted row.
+     - tests/test_rowdrv_measures.py (rowedges on the schematic) and
+       ``signoff sim signoff/rowdrv.toml rowedges --at temp=-40,27,85``
    * - X7
      - The S1, S2 and PC lines of all 2000 rows rise together at the reset
        sample and pull VDD down through its route, so S2 reaches only

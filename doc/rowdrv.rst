@@ -255,8 +255,11 @@ runs it on the schematic at tt, ss and ff and -40 C, 27 C and 85 C.
 
 The worst-row figures on the extracted columns are given in the following
 table. They were printed by ``taskset -c 0,1 signoff run signoff/rowdrv.toml``
-(6 min 42 s on two cores, faults included). VRSTL's peak current (32.5 mA
-to 36.5 mA) is close to the 34.8 mA of 1.9 V over 54.6 ohm.
+(8 min 14 s on two cores, faults included). VRSTL's peak current (32.5 mA
+to 36.5 mA) is close to the 34.8 mA of 1.9 V over 54.6 ohm. The static
+VBOOST current of the whole column and its copy, averaged over the
+microsecond before the edge, is 0.003 uA to 1.23 uA under the split rails
+(highest at ff, 85 C) and 0.95 uA to 1.54 uA under the shared one.
 
 .. list-table::
    :header-rows: 1
@@ -350,10 +353,11 @@ strap, lift the S2 lines by about 0.6 V and take 178 mV to 1217 mV off a
 saturated pixel's held differential before the edge (finding X5). The
 split column keeps that loss under 0.02 mV.
 
-The lone row's edges on the schematic are given in the following table,
-from ``signoff sim signoff/rowdrv.toml rowedges --schematic --at
+The lone row's edges on the extracted rowdrv_row are given in the
+following table, from ``signoff sim signoff/rowdrv.toml rowedges --at
 temp=-40,27,85``. RST settles with VBOOST at its corner level and at 3.3 V,
-and the table gives the later of the two.
+and the table gives the later of the two. The schematic gives the same
+figures within 1.2 ns.
 
 .. list-table::
    :header-rows: 1
@@ -362,14 +366,14 @@ and the table gives the later of the two.
      - S1 and S2 fall (ns)
      - RST within 10 mV of VRSTL (ns)
    * - tt, -40 C / 27 C / 85 C
-     - 117 / 148 / 178
-     - 50 / 57 / 61
+     - 117 / 148 / 179
+     - 51 / 57 / 62
    * - ss, -40 C / 27 C / 85 C
      - 134 / 169 / 205
-     - 54 / 61 / 66
+     - 55 / 62 / 67
    * - ff, -40 C / 27 C / 85 C
-     - 104 / 131 / 157
-     - 46 / 52 / 57
+     - 104 / 131 / 158
+     - 47 / 53 / 57
 
 In the column, S1 and S2 fall at the pace of the route instead, and the
 S1, S2 and PC lines that rise together at the reset sample pull VDD down
