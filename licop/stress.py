@@ -312,7 +312,9 @@ def read_raw(path):
         names = []
         kinds = []
         for index in range(count):
-            number, line = next(lines, (None, ""))
+            number, line = next(lines, (None, None))
+            if line is None:
+                raise StressError(f"{path} is truncated in its variable list")
             words = line.split()
             if len(words) < 3 or words[0] != str(index):
                 raise StressError(f"{path}:{number}: garbled variable line {line.strip()!r}")
@@ -354,6 +356,13 @@ def read_raw(path):
 
     if row != points or column:
         raise StressError(f"{path} is truncated: {row} of {points} points")
+
+    # A cut inside the last number can still read, as 1.2e-0 for 1.2e-07,
+    # so a file whose last line has no newline is taken as truncated.
+    with open(path, "rb") as handle:
+        handle.seek(-1, 2)
+        if handle.read(1) != b"\n":
+            raise StressError(f"{path} is truncated inside its last line")
 
     time = table[:, 0]
     if numpy.any(numpy.diff(time) < 0):
