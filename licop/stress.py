@@ -198,8 +198,8 @@ def read_netlist(path):
                 continue
             current = _subckt_line(text, where)
             if current.name in subckts:
-                subckts[current.name].problems.append(
-                    f"{where}: the subcircuit {current.name} is defined again")
+                current.problems.append(f"{where}: the subcircuit {current.name} is "
+                                        f"defined again, first at {subckts[current.name].where}")
             subckts[current.name] = current
         elif head == ".ends":
             if current is top:
@@ -308,6 +308,8 @@ def read_raw(path):
             raise StressError(f"{path} holds flags {header.get('flags')!r}, not real values")
         if count < 2 or points < 1:
             raise StressError(f"{path} holds {count} variables and {points} points")
+        if 2 * count * points > path.stat().st_size:
+            raise StressError(f"{path} is truncated: too short for {points} points")
 
         names = []
         kinds = []

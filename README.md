@@ -50,6 +50,7 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
 | licop/s2model.py | RC model of M_S2 conducting between C1 and C2, and its comparison with a transient |
 | licop/busres.py | strap segment and pad route resistance (Eqs. (4) and (5) of the attenuation study) from the kit's Magic sheet resistance, and a segment's resistance extracted by Magic; `python -m licop.busres` prints them |
+| licop/stress.py | worst gate, drain-to-source and junction voltages of every MOS device of a run, from its netlist and ASCII raw file (doc/stress.rst); benches/pump_stress.py prints them as the post script of the pump benches |
 | licop/noise.py | kT/C and thermal densities, trnoise sizing, .noise spectra and the switch-to-resistor netlist edit |
 | licop/build.py | builds the GDS of every cell from its schematic |
 | cells/ | one SPICE subcircuit per cell, NAME.spice; those of the sweep cells (prim_sweep_KIND) are written by `python -m licop.sweep`, and rowdrv16_shared and rowdrv16_split by `python -m licop.blocks.rowdriver --schematic` |
