@@ -100,6 +100,26 @@ def test_first_line_is_the_title(tmp_path):
     assert [device.name for device in stress.devices(tmp_path / "run.sp")] == ["xm1"]
 
 
+def test_global_node_keeps_its_name(tmp_path):
+    (tmp_path / "run.sp").write_text(
+        "global node\n"
+        ".global sub\n"
+        ".subckt cell a\n"
+        f"XM1 a a inner sub {NFET}\n"
+        ".ends\n"
+        "Xdut top cell\n"
+        ".end\n")
+    [device] = stress.devices(tmp_path / "run.sp")
+    assert device.nodes == {"d": "top", "g": "top", "s": "xdut.inner", "b": "sub"}
+
+
+def test_plain_vector_names(tmp_path):
+    good_case(tmp_path)
+    raw = tmp_path / "stress.raw"
+    raw.write_text(raw.read_text().replace("v(d)", "D").replace("v(g)", "g"))
+    assert stress.measure_folder(tmp_path).gate.value == 3.3
+
+
 @pytest.mark.parametrize("cells, reason", [
     (".subckt cell a b\nM1 a b 0 0 nmos w=1\n.ends\n", "not read"),
     (".subckt cell a b\nX1 a b\n.ends\n", "no subcircuit"),
