@@ -128,6 +128,7 @@ def test_plain_vector_names(tmp_path):
     (f".subckt cell a\nX1 a a 0 0 {NFET}\n.ends\n", "ports"),
     (f".subckt cell a b\nX1 a b 0 0 {NFET}\n.if (1)\n.endif\n.ends\n", "not read"),
     (f".subckt cell a b\nX1 a b 0 0 {NFET}\n", "no .ends"),
+    (f".subckt cell a b\n.subckt inner c\n.ends\nX1 a b 0 0 {NFET}\n.ends\n", ".ends without"),
     (".subckt cell a b\nX1 a b cell\n.ends\n", "itself"),
     (f".subckt cell a b\nX1 a b 0 0 {NFET}\n.ends\n.subckt cell a b\nR1 a b 1\n.ends\n",
      "defined again"),
