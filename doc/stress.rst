@@ -69,7 +69,10 @@ extracted netlist), with continuation lines, comments, parameters and
 .global read. Project subcircuits are flattened to the node names that
 ngspice gives its vectors (xdut.xstage1.b, top-level nodes plain, 0 and gnd
 as ground). Every kit subcircuit instance named sky130_fd_pr__nfet_* or
-sky130_fd_pr__pfet_* is a device, with its terminals in the order d g s b.
+sky130_fd_pr__pfet_*, or the same with esd\_, rf\_ or special\_ before nfet or
+pfet, is a device, with its terminals in the order d g s b. The limits
+belong to the g5v0d10v5 devices, so a run that holds devices of another
+rating is judged against the same limits.
 Other kit devices (MIM capacitors, resistors), R, C, L and D elements and
 sources are passed over. Included files under a libs.tech or libs.ref
 folder are the kit's models and are not read.

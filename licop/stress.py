@@ -25,7 +25,7 @@ LIMITS = {
     "junction_fwd_v": 0.4,
 }
 
-MOS = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_")
+MOS = re.compile(r"^sky130_fd_pr__(?:special_|esd_|rf_)?([np])fet_")
 KIT = "sky130_fd_pr__"
 GROUND = {"0", "gnd"}
 TERMINALS = ("d", "g", "s", "b")

@@ -100,6 +100,20 @@ def test_first_line_is_the_title(tmp_path):
     assert [device.name for device in stress.devices(tmp_path / "run.sp")] == ["xm1"]
 
 
+def test_kit_mos_names(tmp_path):
+    (tmp_path / "run.sp").write_text(
+        "kit names\n"
+        "XM1 a b c d sky130_fd_pr__esd_nfet_g5v0d10v5 w=20 l=0.6\n"
+        "XM2 a b c d SKY130_FD_PR__PFET_01V8 w=1 l=0.15\n"
+        "XM3 a b c d sky130_fd_pr__special_pfet_pass w=1 l=0.15\n"
+        "XM4 a b c d sky130_fd_pr__nfet_g5v0d16v0 w=1 l=0.7\n"
+        "XC1 a b sky130_fd_pr__cap_mim_m3_2 w=10 l=10\n"
+        "XQ1 a b c sky130_fd_pr__npn_05v5_w1p00l1p00\n"
+        ".end\n")
+    found = [(device.name, device.kind) for device in stress.devices(tmp_path / "run.sp")]
+    assert found == [("xm1", "n"), ("xm2", "p"), ("xm3", "p"), ("xm4", "n")]
+
+
 def test_global_node_keeps_its_name(tmp_path):
     (tmp_path / "run.sp").write_text(
         "global node\n"
