@@ -4,14 +4,15 @@ pump: boosted phases at the stated load, settling and start-up stress
 * ----------------------------------------------------------------------------
 .include pump_clock.inc
 .param vref=1.5 b0=0 b1=0 b2=0 b3=1 vstart=3.6 preset=1 enable=1 loads=0
+.param ramp=0 tramp=2u ten=0.1u
 
 * ============================================================================
 * Supplies, clock and trim
 * ============================================================================
-VDD     vdd   0 {vdd}
+VDD     vdd   0 PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
 VREF    vref  0 {vref}
 VCLK    clk   0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
-VEN     en    0 PWL(0 {vdd*enable} 0.1u {vdd*enable} 0.102u {vdd})
+VEN     en    0 PWL(0 {vdd*enable} {ten} {vdd*enable} {ten+2n} {vdd})
 VT0     t0    0 {vdd*b0}
 VT1     t1    0 {vdd*b1}
 VT2     t2    0 {vdd*b2}
@@ -49,13 +50,15 @@ IBUF    vboost 0    2u
 * ============================================================================
 * Runs
 * ============================================================================
-* 1. Trim search: from 3.6 V the pump climbs to its regulated level, which
-*    is read over the last 0.2 us. Code 8 is run first, then the code that
-*    the level points to, then its neighbour if that lands nearer 4.0 V.
+* 1. Trim search: from 0.1 V under a code's nominal level the pump climbs to
+*    its regulated level, which is read over the last 0.2 us. Code 8 is run
+*    first, then the code that the level points to, then its neighbour if
+*    that lands nearer 4.0 V.
 * 2. Settling: VBOOST precharged to VDD, EN rises at 0.1 us.
 * 3. Boosted phases from the regulated level: PD reset 0.5 to 1.5 us, FD
 *    reset 1.8 to 2.8 us, transfer 3.1 to 4.1 us, then idle to 5.1 us.
-* 4. Start-up stress: VBOOST from 0 V, EN rising at 0.1 us, the highest code.
+* 4. Start-up stress: VDD and VBOOST from 0 V, EN rising once VDD is up, the
+*    highest code.
 .option klu
 .control
 set filetype=ascii
@@ -70,6 +73,7 @@ let best = -1
 let bestgap = 10
 let bestlevel = 0
 let level = 0
+let vfrom = 0
 let bit0 = 0
 let bit1 = 0
 let bit2 = 0
@@ -91,7 +95,8 @@ alterparam b0 = $&bit0
 alterparam b1 = $&bit1
 alterparam b2 = $&bit2
 alterparam b3 = $&bit3
-alterparam vstart = 3.6
+let vfrom = 3.6 + 0.04 * code
+alterparam vstart = $&vfrom
 alterparam preset = 1
 alterparam enable = 1
 alterparam loads = 0
@@ -125,7 +130,8 @@ alterparam b0 = $&bit0
 alterparam b1 = $&bit1
 alterparam b2 = $&bit2
 alterparam b3 = $&bit3
-alterparam vstart = 3.6
+let vfrom = 3.6 + 0.04 * code
+alterparam vstart = $&vfrom
 alterparam preset = 1
 alterparam enable = 1
 alterparam loads = 0
@@ -159,7 +165,8 @@ alterparam b0 = $&bit0
 alterparam b1 = $&bit1
 alterparam b2 = $&bit2
 alterparam b3 = $&bit3
-alterparam vstart = 3.6
+let vfrom = 3.6 + 0.04 * code
+alterparam vstart = $&vfrom
 alterparam preset = 1
 alterparam enable = 1
 alterparam loads = 0
@@ -227,17 +234,19 @@ let ripple_mv = 1000 * (idlehigh - idlelow)
 write stress_phases.raw
 destroy all
 
-* start-up stress at the highest code: VBOOST from 0 V, EN rising at 0.1 us
+* start-up stress at the highest code: VDD ramps from 0 V in 2 us with EN
+* low, so VBOOST follows through the precharge, and EN rises at 2.2 us
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
 alterparam b3 = 1
-alterparam vstart = 0
-alterparam preset = 1
+alterparam preset = 0
 alterparam enable = 0
 alterparam loads = 0
+alterparam ramp = 1
+alterparam ten = 2.2u
 reset
-tran 0.5n 2u 0 2n
+tran 0.5n 3.5u 0 2n
 write stress_startup.raw
 
 print droop settle_us ripple_mv

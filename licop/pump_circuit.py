@@ -17,7 +17,7 @@ from dataclasses import dataclass
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-RES = "sky130_fd_pr__res_xhigh_po_0p35"
+RES = "sky130_fd_pr__res_high_po_0p35"
 
 PORTS = ("VDD", "VSS", "VBOOST", "EN", "CLK", "VREF", "T0", "T1", "T2", "T3")
 
@@ -25,8 +25,10 @@ PORTS = ("VDD", "VSS", "VBOOST", "EN", "CLK", "VREF", "T0", "T1", "T2", "T3")
 MIM_AREA_CAP = 2e-15
 MIM_GROW = 0.15
 
-# xhigh_po at 0.35 um wide, about 2 kohm per square
-RES_SHEET = 2000.0
+# high_po at 0.35 um wide, 325 ohm per square in the kit's models. The
+# xhigh_po body carries a voltage coefficient whose square overflowed in
+# ngspice's first Newton steps at -40 C, which voids a run.
+RES_SHEET = 325.0
 RES_WIDTH = 0.35
 
 # divider, as fractions of its total resistance
@@ -34,13 +36,16 @@ VREF = 1.5
 LOWEST = 3.7          # code 0
 HIGHEST = 4.3         # code 15
 STOP = 4.55           # over-voltage tap
-DIVIDER_OHM = 3.0e6
+DIVIDER_OHM = 1.2e6
 CODES = 16
+
+# phase that drives each bottom plate
+PHASE_OF = {"bot1": "ph1", "bot2": "ph2"}
 
 # device widths per pF of flying capacitance, and of the well switches
 CORE_N_UM_PER_PF = 3.0
 CORE_P_UM_PER_PF = 16.0
-DRIVER_N_UM_PER_PF = 0.6
+DRIVER_N_UM_PER_PF = 0.3
 
 
 @dataclass(frozen=True)
@@ -166,21 +171,16 @@ class Netlist:
 # ============================================================================
 
 def _enable(net):
-    net.section("Enable, precharge and the well of the high side")
+    net.section("Enable and precharge")
     net.inverter("ENI", "enb", "EN")
-    net.comment("WMAX follows the higher of VDD and VBOOST, so no p+ junction on")
-    net.comment("either rail is forward biased while VBOOST rises from 0 V.")
-    net.mos("WM1", "WMAX", "VBOOST", "VDD", "WMAX", "p", 1.0, 0.5)
-    net.mos("WM2", "WMAX", "VDD", "VBOOST", "WMAX", "p", 1.0, 0.5)
-    net.comment("both switches are off while VBOOST is near VDD, so WMAX is held by a MOS")
-    net.comment("capacitor against the kicks of the level shifter")
-    net.mos("WMC", "VSS", "WMAX", "VSS", "VSS", "n", 4.0, 4.0)
     net.mos("ELN1", "en_lsb", "EN", "VSS", "VSS", "n", 1.0, 0.5)
     net.mos("ELN2", "en_ls", "enb", "VSS", "VSS", "n", 1.0, 0.5)
-    net.mos("ELP1", "en_lsb", "en_ls", "VBOOST", "WMAX", "p", 0.42, 2.0)
-    net.mos("ELP2", "en_ls", "en_lsb", "VBOOST", "WMAX", "p", 0.42, 2.0)
+    net.mos("ELP1", "en_lsb", "en_ls", "VBOOST", "VBOOST", "p", 0.42, 2.0)
+    net.mos("ELP2", "en_ls", "en_lsb", "VBOOST", "VBOOST", "p", 0.42, 2.0)
     net.comment("precharge of VBOOST to VDD while EN is low")
-    net.mos("PRE", "VBOOST", "en_ls", "VDD", "WMAX", "p", 4.0, 0.5)
+    net.comment("Its well is VBOOST, so its VDD junction conducts only while VBOOST is more")
+    net.comment("than a diode below VDD, as at power-up.")
+    net.mos("PRE", "VBOOST", "en_ls", "VDD", "VBOOST", "p", 20.0, 0.5)
 
 
 def _divider(net):
@@ -236,9 +236,13 @@ def _comparator(net, name, negative):
 
 def _clock(net, sizes):
     net.section("Gated clock and non-overlapping phases")
-    net.comment("slow inputs at the bottom of the stack, so its middle nodes rarely float")
-    net.nand("GATE", "gate_n", ("EN", "go_b", "go_a", "clkb"))
-    net.inverter("GTI", "gate", "gate_n", wn=1.0, wp=2.0)
+    net.comment("The clock passes a transmission gate rather than a NAND stack, whose middle")
+    net.comment("nodes went 0.45 V below ground on every edge through charge injection.")
+    net.nand("READY", "ready_n", ("EN", "go_b", "go_a"))
+    net.inverter("RDI", "ready", "ready_n")
+    net.tgate("GTG", "clkb", "gate", "ready", "ready_n")
+    net.mos("GTOFF", "gate", "ready_n", "VSS", "VSS", "n", 1.0, 0.5)
+    net.inverter("GTI", "gate_n", "gate", wn=1.0, wp=2.0)
     net.nor("NO1", "ph1", ("gate_n", "ph2_d"))
     net.comment("With EN low both phases are low, so both flying capacitors charge from VDD")
     net.comment("and neither top node is pushed below 0 V when pumping starts.")
@@ -257,6 +261,22 @@ def _clock(net, sizes):
         net.inverter(f"{phase.upper()}B2", bottom, f"{phase}_n", wn=last_n, wp=last_p)
 
 
+def _gate_driver(net, tag, phase, complement, width):
+    """Gate of an output PMOS: 0 V while its flying node delivers, VBOOST otherwise."""
+    net.mos(f"{tag}N1", f"{tag}_lsb", phase, "VSS", "VSS", "n", 4.0, 0.5)
+    net.mos(f"{tag}N2", f"{tag}_ls", complement, "VSS", "VSS", "n", 4.0, 0.5)
+    net.mos(f"{tag}P1", f"{tag}_lsb", f"{tag}_ls", "VBOOST", "VBOOST", "p", 1.0, 0.5)
+    net.mos(f"{tag}P2", f"{tag}_ls", f"{tag}_lsb", "VBOOST", "VBOOST", "p", 1.0, 0.5)
+    net.comment("the gate follows lsb, which the NMOS pulls down at once, so the PMOS is on")
+    net.comment("before its bottom plate has risen")
+    wn = round(max(1.0, width / 16), 2)
+    net.mos(f"{tag}AN", f"{tag}_x", f"{tag}_lsb", "VSS", "VSS", "n", 1.0, 0.5)
+    net.mos(f"{tag}AP", f"{tag}_x", f"{tag}_lsb", "VBOOST", "VBOOST", "p", 2.0, 0.5)
+    net.mos(f"{tag}BN", f"{tag}_g", f"{tag}_x", "VSS", "VSS", "n", wn, 0.5)
+    net.mos(f"{tag}BP", f"{tag}_g", f"{tag}_x", "VBOOST", "VBOOST", "p", 2 * wn, 0.5)
+    return f"{tag}_g"
+
+
 def _stage(net, index, supply, output, sizes, phases):
     top_a, top_b = f"s{index}_a", f"s{index}_b"
     core_n = round(CORE_N_UM_PER_PF * sizes.cf_pf, 2)
@@ -266,12 +286,15 @@ def _stage(net, index, supply, output, sizes, phases):
     net.mim(f"CF{index}B", top_b, phases[1], sizes.cf_pf)
     net.mos(f"N{index}A", supply, top_b, top_a, "VSS", "n", core_n, 0.5)
     net.mos(f"N{index}B", supply, top_a, top_b, "VSS", "n", core_n, 0.5)
-    net.comment("The output PMOS sit in the output's well. They are wide, and the bottom")
-    net.comment("plates rise in several ns, so a flying node stays within a few hundred mV")
-    net.comment("of the output while it delivers. That keeps its p+ junction under 0.4 V of")
-    net.comment("forward bias and the cross-coupled NMOS gates under 5.5 V.")
-    net.mos(f"P{index}A", output, top_b, top_a, output, "p", core_p, 0.5)
-    net.mos(f"P{index}B", output, top_a, top_b, output, "p", core_p, 0.5)
+    net.comment("The output PMOS gates swing from 0 V to VBOOST, because a flying node's low")
+    net.comment("level is near VDD and, used as the gate, left them under a volt of drive")
+    net.comment("with the output at 4 V. The node then rose past the output until the")
+    net.comment("PMOS's p+ junction, in the output's well, was forward biased by 1 V.")
+    phase_a, phase_b = PHASE_OF[phases[0]], PHASE_OF[phases[1]]
+    gate_a = _gate_driver(net, f"G{index}A", phase_a, f"{phase_a}_n", core_p)
+    gate_b = _gate_driver(net, f"G{index}B", phase_b, f"{phase_b}_n", core_p)
+    net.mos(f"P{index}A", output, gate_a, top_a, output, "p", core_p, 0.5)
+    net.mos(f"P{index}B", output, gate_b, top_b, output, "p", core_p, 0.5)
 
 
 def schematic(sizes, source="licop.pump_circuit"):

@@ -130,8 +130,7 @@ def run_point(folder, corner, temp):
     if result.vout_v is None:
         result.failures.append(f"{corner} {temp}: no vout_v (no trim code near 4.0 V)")
     try:
-        worst = stress.worst_of([place / name for name in RAWS],
-                                [place / "run.sp"])
+        worst = stress.measure_folder(place).figures
     except (stress.StressError, OSError) as error:
         result.failures.append(f"{corner} {temp}: stress: {error}")
         return result
@@ -143,14 +142,14 @@ def run_point(folder, corner, temp):
     return result
 
 
-def run_trial(number, sizes, mhz, jobs_pool):
+def submit(pool, number, sizes, mhz):
+    """Start the three points of a trial; returns their futures."""
     folder = FOLDER / f"trial{number:03d}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pump_boost.spice").write_text(
         pump_circuit.schematic(sizes, source="python -m licop.pump_study"))
     (folder / "pump_clock.inc").write_text(clock_text(mhz))
-    futures = [jobs_pool.submit(run_point, folder, corner, temp) for corner, temp in POINTS]
-    return combine([future.result() for future in futures])
+    return [pool.submit(run_point, folder, corner, temp) for corner, temp in POINTS]
 
 
 # ============================================================================
@@ -177,26 +176,34 @@ def study(trials, jobs, seed):
     chosen.enqueue_trial({"cf_pf": 5.0, "reservoir_pf": 750.0, "stages": 1, "clock_mhz": 40})
     records = []
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        # trials one after another, each with its three points in parallel
-        for number in range(trials):
-            trial = chosen.ask()
-            sizes, mhz = suggest(trial)
-            try:
-                sizes.check()
-                result = run_trial(number, sizes, mhz, pool)
-            except ValueError as error:
-                result = Result(failures=[str(error)])
-            area = pump_circuit.mim_area_um2(sizes)
-            trial.set_user_attr("violations", result.violations())
-            chosen.tell(trial, area)
-            records.append({"trial": number, "cf_pf": sizes.cf_pf,
-                            "reservoir_pf": sizes.reservoir_pf, "stages": sizes.stages,
-                            "clock_mhz": mhz, "mim_um2": round(area),
-                            "vout_v": result.vout_v, "ripple_mv": result.ripple_mv,
-                            "settle_us": result.settle_us, "gate_v": result.gate_v,
-                            "drain_v": result.drain_v, "junction_v": result.junction_v,
-                            "feasible": result.feasible(), "failures": result.failures})
-            print(format_record(records[-1]), flush=True)
+        # trials in pairs, each with its three points, so six runs share the cores
+        for start in range(0, trials, 2):
+            batch = []
+            for number in range(start, min(start + 2, trials)):
+                trial = chosen.ask()
+                sizes, mhz = suggest(trial)
+                try:
+                    sizes.check()
+                    points = submit(pool, number, sizes, mhz)
+                except ValueError as error:
+                    points = error
+                batch.append((number, trial, sizes, mhz, points))
+            for number, trial, sizes, mhz, points in batch:
+                if isinstance(points, ValueError):
+                    result = Result(failures=[str(points)])
+                else:
+                    result = combine([future.result() for future in points])
+                area = pump_circuit.mim_area_um2(sizes)
+                trial.set_user_attr("violations", result.violations())
+                chosen.tell(trial, area)
+                records.append({"trial": number, "cf_pf": sizes.cf_pf,
+                                "reservoir_pf": sizes.reservoir_pf, "stages": sizes.stages,
+                                "clock_mhz": mhz, "mim_um2": round(area),
+                                "vout_v": result.vout_v, "ripple_mv": result.ripple_mv,
+                                "settle_us": result.settle_us, "gate_v": result.gate_v,
+                                "drain_v": result.drain_v, "junction_v": result.junction_v,
+                                "feasible": result.feasible(), "failures": result.failures})
+                print(format_record(records[-1]), flush=True)
     return records
 
 

@@ -481,7 +481,28 @@ def measure(deck, raw):
                   len(found))
 
 
-def measure_folder(folder):
-    """Stress of the run in a folder that holds run.sp and stress.raw."""
+def combine(reports):
+    """The worst of each figure over several transients of one deck."""
+    if not reports:
+        raise StressError("no transient to judge")
+    return Report(max((report.gate for report in reports), key=lambda worst: worst.value),
+                  max((report.drain for report in reports), key=lambda worst: worst.value),
+                  max((report.junction for report in reports), key=lambda worst: worst.value),
+                  max(report.count for report in reports))
+
+
+def raw_files(folder):
+    """stress.raw, or else every stress_NAME.raw that a deck of several transients wrote."""
     folder = Path(folder)
-    return measure(folder / DECK, folder / RAW)
+    if (folder / RAW).is_file():
+        return [folder / RAW]
+    found = sorted(folder.glob("stress_*.raw"))
+    if not found:
+        raise StressError(f"{folder} holds no raw file ({RAW} or stress_*.raw)")
+    return found
+
+
+def measure_folder(folder):
+    """Stress of the run in a folder that holds run.sp and its raw files."""
+    folder = Path(folder)
+    return combine([measure(folder / DECK, raw) for raw in raw_files(folder)])

@@ -522,3 +522,26 @@ def test_unregulated_doubler(tmp_path):
                           ("junction", report.junction)):
         again = max(figures[f"{figure}_{index}"] for index in range(len(checks[figure])))
         assert worst.value == pytest.approx(again, abs=1e-6), figure
+
+
+# ============================================================================
+# Several transients of one deck
+# ============================================================================
+
+def test_worst_of_several_raw_files_in_either_order(tmp_path):
+    device = [("xm1", NFET, "d", "g", "0", "0")]
+    for order, values in (("low_first", (4.0, 5.0)), ("high_first", (5.0, 4.0))):
+        case = tmp_path / order
+        case.mkdir()
+        write_case(case, device, {"d": held(0.0), "g": held(values[0])})
+        (case / stress.RAW).rename(case / "stress_a.raw")
+        write_raw(case / "stress_b.raw", TIMES, {"d": held(0.0), "g": held(values[1])})
+        assert stress.measure_folder(case).gate.value == 5.0
+
+
+def test_folder_without_raw_files_fails(tmp_path):
+    case = write_case(tmp_path, [("xm1", NFET, "d", "g", "0", "0")],
+                      {"d": held(0.0), "g": held(1.0)})
+    (case / stress.RAW).unlink()
+    with pytest.raises(stress.StressError, match="no raw file"):
+        stress.measure_folder(case)
