@@ -1,4 +1,5 @@
 * ----------------------------------------------------------------------------
 * pump_clock.inc   master clock of the pump benches
 * ----------------------------------------------------------------------------
-.param fclk=40e6
+* Written by python -m licop.pump_study.
+.param fclk=20e6

@@ -256,8 +256,14 @@ def _clock(net, sizes):
     last_p = round(2 * last_n, 2)
     first_n = round(max(0.42, last_n / 4), 2)
     first_p = round(2 * first_n, 2)
+    net.comment("Two long-channel inverters delay each bottom plate by about 2 ns, so the")
+    net.comment("output PMOS gate, which takes a level shifter and two inverters, is down")
+    net.comment("before the plate starts to rise. Without them the flying node rose 0.9 V")
+    net.comment("past the output in the first half nanosecond.")
     for phase, bottom in (("ph1", "bot1"), ("ph2", "bot2")):
-        net.inverter(f"{phase.upper()}B1", f"{phase}_n", phase, wn=first_n, wp=first_p)
+        net.inverter(f"{phase.upper()}L1", f"{phase}_l", phase, wn=1.0, wp=2.0, l=1.0)
+        net.inverter(f"{phase.upper()}L2", f"{phase}_m", f"{phase}_l", wn=1.0, wp=2.0, l=1.0)
+        net.inverter(f"{phase.upper()}B1", f"{phase}_n", f"{phase}_m", wn=first_n, wp=first_p)
         net.inverter(f"{phase.upper()}B2", bottom, f"{phase}_n", wn=last_n, wp=last_p)
 
 

@@ -215,6 +215,32 @@ def best(records):
     return min(feasible, key=lambda record: (record["mim_um2"], record["trial"]))
 
 
+def choose(records):
+    """The chosen record, and a note that names any constraint it misses.
+
+    Where no trial meets every constraint, the least area is taken among the
+    trials that meet all but the junction limit, and that limit is named as
+    missed.
+    """
+    try:
+        return best(records), ""
+    except StudyError:
+        pass
+    others = [record for record in records
+              if not record.get("failures")
+              and None not in (record["vout_v"], record["ripple_mv"], record["gate_v"],
+                               record["drain_v"], record["junction_v"])
+              and record["vout_v"] >= VOUT_MIN and record["ripple_mv"] <= RIPPLE_MAX
+              and record["gate_v"] <= GATE_MAX and record["drain_v"] <= DRAIN_MAX]
+    if not others:
+        raise StudyError("no trial met the output, ripple, gate and drain constraints")
+    chosen = min(others, key=lambda record: (record["mim_um2"], record["trial"]))
+    least = min(record["junction_v"] for record in others)
+    return chosen, (f"no trial met the {JUNCTION_MAX} V junction limit (least "
+                    f"{least:.3f} V of the trials that meet the other constraints); the "
+                    f"chosen trial reaches {chosen['junction_v']:.3f} V")
+
+
 def format_record(record):
     def show(value, digits):
         return "-" if value is None else f"{value:.{digits}f}"
@@ -240,16 +266,25 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=5)
     parser.add_argument("--write", action="store_true",
                         help="write the chosen point into cells/ and benches/")
+    parser.add_argument("--records", type=Path,
+                        help="choose from the trials.json of an earlier study instead of running")
     args = parser.parse_args(argv)
     if args.trials < 1 or args.jobs < 1:
         parser.error("--trials and --jobs must be at least 1")
 
     print("  # cf_pf res_pf st MHz mim_um2 vout_v rip_mv set_us gate_v drain_v junc_v ok")
-    records = study(args.trials, args.jobs, args.seed)
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / "trials.json").write_text(json.dumps(records, indent=1))
-    chosen = best(records)
+    if args.records:
+        records = json.loads(args.records.read_text())
+        for record in records:
+            print(format_record(record))
+    else:
+        records = study(args.trials, args.jobs, args.seed)
+        FOLDER.mkdir(parents=True, exist_ok=True)
+        (FOLDER / "trials.json").write_text(json.dumps(records, indent=1))
+    chosen, note = choose(records)
     print(f"chosen: trial {chosen['trial']}")
+    if note:
+        print(f"note: {note}")
     if args.write:
         write(chosen)
         print(f"wrote {CELL} and {CLOCK}")

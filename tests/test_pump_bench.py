@@ -22,8 +22,8 @@ def reservoir_pf():
 def test_pd_reset_droop_is_charge_sharing():
     # The PD reset load (128 pF at 0 V) shares the reservoir's charge within a
     # few ns, faster than the pump can answer, so the least VBOOST is
-    # C_res V0 / (C_res + 128 pF). A load of half or twice the stated one moves
-    # it by about 0.27 V or 0.44 V from 4.0 V, so 0.1 V catches both.
+    # C_res V0 / (C_res + 128 pF). The tolerance is checked to be under half
+    # the step that a load of half or twice the stated one would make.
     text = (ROOT / "benches" / "pump.sp").read_text()
     netlist = text[:text.index(".control")]
     netlist = re.sub(r"(?m)^\.param vref=.*$",
@@ -42,5 +42,11 @@ meas tran least min v(vboost) from=0.5u to=0.6u
                                       params={"vdd": 3.3}),
                         ("before", "least"), timeout=900)
     reservoir = reservoir_pf()
-    hand = reservoir * figures["before"] / (reservoir + LOAD_PF)
-    assert figures["least"] == pytest.approx(hand, abs=0.1)
+
+    def shared(load):
+        return reservoir * figures["before"] / (reservoir + load)
+
+    tolerance = 0.1
+    assert tolerance < min(shared(LOAD_PF / 2) - shared(LOAD_PF),
+                           shared(LOAD_PF) - shared(2 * LOAD_PF)) / 2
+    assert figures["least"] == pytest.approx(shared(LOAD_PF), abs=tolerance)

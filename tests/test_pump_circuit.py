@@ -118,6 +118,7 @@ def test_a_missing_figure_or_a_failure_is_infeasible():
 
 def records(*areas, feasible=True):
     return [{"trial": number, "mim_um2": area, "feasible": feasible, "junction_v": 0.3,
+             "failures": [],
              "vout_v": 3.95, "ripple_mv": 2, "gate_v": 4, "drain_v": 4}
             for number, area in enumerate(areas)]
 
@@ -146,3 +147,24 @@ def test_deck_without_its_clock_include_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pump_study, "BENCH", bench)
     with pytest.raises(pump_study.StudyError, match="pump_clock.inc"):
         pump_study.deck(tmp_path / "cell.spice", tmp_path / "clock.inc")
+
+
+def test_choose_names_the_junction_limit_when_nothing_meets_it():
+    found = records(300, 200, feasible=False)
+    found[0]["junction_v"], found[1]["junction_v"] = 0.9, 1.1
+    chosen, note = pump_study.choose(found)
+    assert chosen["trial"] == 1
+    assert "0.4 V junction limit" in note and "1.100" in note and "least 0.900" in note
+
+
+def test_choose_prefers_a_trial_that_meets_everything():
+    found = records(300, 200, feasible=False) + records(400)
+    found[2]["trial"] = 2
+    assert pump_study.choose(found) == (found[2], "")
+
+
+def test_choose_fails_when_the_output_is_never_met():
+    found = records(300, feasible=False)
+    found[0]["vout_v"] = 3.8
+    with pytest.raises(pump_study.StudyError, match="output"):
+        pump_study.choose(found)
