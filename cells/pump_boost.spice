@@ -1,59 +1,51 @@
 * ----------------------------------------------------------------------------
 * pump_boost.spice   RST/TG boost charge pump
 * ----------------------------------------------------------------------------
-* Written by licop.pump_circuit with cf_pf=10, reservoir_pf=750, stages=1.
+* Written by python -m licop.pump_study with cf_pf=15.93, reservoir_pf=466.3, stages=1.
 .subckt pump_boost VDD VSS VBOOST EN CLK VREF T0 T1 T2 T3
 
 * ============================================================================
-* Enable, precharge and the well of the high side
+* Enable and precharge
 * ============================================================================
 XENIN     enb      EN       VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XENIP     enb      EN       VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* WMAX follows the higher of VDD and VBOOST, so no p+ junction on
-* either rail is forward biased while VBOOST rises from 0 V.
-XWM1      WMAX     VBOOST   VDD      WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWM2      WMAX     VDD      VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* both switches are off while VBOOST is near VDD, so WMAX is held by a MOS
-* capacitor against the kicks of the level shifter
-XWMC      VSS      WMAX     VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XELN1     en_lsb   EN       VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XELN2     en_ls    enb      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XELP1     en_lsb   en_ls    VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1
+XELP1     en_lsb   en_ls    VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XELP2     en_ls    en_lsb   VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1
+XELP2     en_ls    en_lsb   VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * precharge of VBOOST to VDD while EN is low
-XPRE      VBOOST   en_ls    VDD      WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Its well is VBOOST, so its VDD junction conducts only while VBOOST is more
+* than a diode below VDD, as at power-up.
+XPRE      VBOOST   en_ls    VDD      VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ============================================================================
 * Divider: codes 0 to 15 from 3.7 V to 4.3 V, stop at 4.55 V
 * ============================================================================
-XRB       ov       VSS      VSS sky130_fd_pr__res_xhigh_po_0p35 l=173.075
-XRT0      tap0     ov       VSS sky130_fd_pr__res_xhigh_po_0p35 l=10.065
-XRT1      tap1     tap0     VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.72
-XRT2      tap2     tap1     VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.75
-XRT3      tap3     tap2     VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.785
-XRT4      tap4     tap3     VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.82
-XRT5      tap5     tap4     VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.855
-XRT6      tap6     tap5     VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.89
-XRT7      tap7     tap6     VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.93
-XRT8      tap8     tap7     VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.97
-XRT9      tap9     tap8     VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.01
-XRT10     tap10    tap9     VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.05
-XRT11     tap11    tap10    VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.09
-XRT12     tap12    tap11    VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.135
-XRT13     tap13    tap12    VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.18
-XRT14     tap14    tap13    VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.23
-XRT15     tap15    tap14    VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.275
-XRTOP     VBOOST   tap15    VSS sky130_fd_pr__res_xhigh_po_0p35 l=312.16
+XRB       ov       VSS      VSS sky130_fd_pr__res_high_po_0p35 l=426.035
+XRT0      tap0     ov       VSS sky130_fd_pr__res_high_po_0p35 l=24.77
+XRT1      tap1     tap0     VSS sky130_fd_pr__res_high_po_0p35 l=4.235
+XRT2      tap2     tap1     VSS sky130_fd_pr__res_high_po_0p35 l=4.315
+XRT3      tap3     tap2     VSS sky130_fd_pr__res_high_po_0p35 l=4.395
+XRT4      tap4     tap3     VSS sky130_fd_pr__res_high_po_0p35 l=4.48
+XRT5      tap5     tap4     VSS sky130_fd_pr__res_high_po_0p35 l=4.57
+XRT6      tap6     tap5     VSS sky130_fd_pr__res_high_po_0p35 l=4.66
+XRT7      tap7     tap6     VSS sky130_fd_pr__res_high_po_0p35 l=4.75
+XRT8      tap8     tap7     VSS sky130_fd_pr__res_high_po_0p35 l=4.845
+XRT9      tap9     tap8     VSS sky130_fd_pr__res_high_po_0p35 l=4.945
+XRT10     tap10    tap9     VSS sky130_fd_pr__res_high_po_0p35 l=5.045
+XRT11     tap11    tap10    VSS sky130_fd_pr__res_high_po_0p35 l=5.15
+XRT12     tap12    tap11    VSS sky130_fd_pr__res_high_po_0p35 l=5.26
+XRT13     tap13    tap12    VSS sky130_fd_pr__res_high_po_0p35 l=5.37
+XRT14     tap14    tap13    VSS sky130_fd_pr__res_high_po_0p35 l=5.485
+XRT15     tap15    tap14    VSS sky130_fd_pr__res_high_po_0p35 l=5.605
+XRTOP     VBOOST   tap15    VSS sky130_fd_pr__res_high_po_0p35 l=768.4
 
 * ============================================================================
 * Trim selector: tap 15 - code onto fb
@@ -142,7 +134,7 @@ XCKIN     clkb     CLK      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCKIP     clkb     CLK      VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBIAS    VDD      nbias    VSS sky130_fd_pr__res_xhigh_po_0p35 l=140
+XRBIAS    VDD      nbias    VSS sky130_fd_pr__res_high_po_0p35 l=861.54
 XBIASN    nbias    nbias    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -239,26 +231,33 @@ XCBG2P    go_b     CLK      b_l      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=0.42
 * ============================================================================
 * Gated clock and non-overlapping phases
 * ============================================================================
-* slow inputs at the bottom of the stack, so its middle nodes rarely float
-XGATEN0   gate_s0  EN       VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+* The clock passes a transmission gate rather than a NAND stack, whose middle
+* nodes went 0.45 V below ground on every edge through charge injection.
+XREADYN0  ready_s0 EN       VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGATEN1   gate_s1  go_b     gate_s0  VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+XREADYN1  ready_s1 go_b     ready_s0 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGATEN2   gate_s2  go_a     gate_s1  VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+XREADYN2  ready_n  go_a     ready_s1 VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGATEN3   gate_n   clkb     gate_s2  VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+XREADYP0  ready_n  EN       VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGATEP0   gate_n   EN       VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XREADYP1  ready_n  go_b     VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGATEP1   gate_n   go_b     VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XREADYP2  ready_n  go_a     VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGATEP2   gate_n   go_a     VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XRDIN     ready    ready_n  VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRDIP     ready    ready_n  VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGATEP3   gate_n   clkb     VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XGTGN     clkb     ready    gate     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGTGP     clkb     ready_n  gate     VDD     sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGTOFF    gate     ready_n  VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGTIN     gate     gate_n   VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
+XGTIN     gate_n   gate     VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGTIP     gate     gate_n   VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
+XGTIP     gate_n   gate     VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO1P0    no1_s0   gate_n   VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -298,32 +297,52 @@ XPH2D2N   ph2_d    ph2_e    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH2D2P   ph2_d    ph2_e    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPH1B1N   ph1_n    ph1      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPH1B1P   ph1_n    ph1      VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPH1B2N   bot1     ph1_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPH1B2P   bot1     ph1_n    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPH2B1N   ph2_n    ph2      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPH2B1P   ph2_n    ph2      VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPH2B2N   bot2     ph2_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPH2B2P   bot2     ph2_n    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 nf=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Two long-channel inverters delay each bottom plate by about 2 ns, so the
+* output PMOS gate, which takes a level shifter and two inverters, is down
+* before the plate starts to rise. Without them the flying node rose 0.9 V
+* past the output in the first half nanosecond.
+XPH1L1N   ph1_l    ph1      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH1L1P   ph1_l    ph1      VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH1L2N   ph1_m    ph1_l    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH1L2P   ph1_m    ph1_l    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH1B1N   ph1_n    ph1_m    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPH1B1P   ph1_n    ph1_m    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 nf=1
++ ad=0.696 as=0.696 pd=5.38 ps=5.38
+XPH1B2N   bot1     ph1_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4.78 l=0.5 nf=1
++ ad=1.3862 as=1.3862 pd=10.14 ps=10.14
+XPH1B2P   bot1     ph1_n    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=9.56 l=0.5 nf=1
++ ad=2.7724 as=2.7724 pd=19.7 ps=19.7
+XPH2L1N   ph2_l    ph2      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH2L1P   ph2_l    ph2      VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH2L2N   ph2_m    ph2_l    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH2L2P   ph2_m    ph2_l    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH2B1N   ph2_n    ph2_m    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 nf=1
++ ad=0.348 as=0.348 pd=2.98 ps=2.98
+XPH2B1P   ph2_n    ph2_m    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 nf=1
++ ad=0.696 as=0.696 pd=5.38 ps=5.38
+XPH2B2N   bot2     ph2_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4.78 l=0.5 nf=1
++ ad=1.3862 as=1.3862 pd=10.14 ps=10.14
+XPH2B2P   bot2     ph2_n    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=9.56 l=0.5 nf=1
++ ad=2.7724 as=2.7724 pd=19.7 ps=19.7
 
 * ============================================================================
 * Doubler stage 1: VDD to VBOOST
 * ============================================================================
-XCF1A     s1_a     bot1     sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-XCF1B     s1_b     bot2     sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-XN1A      VDD      s1_b     s1_a     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=1
-+ ad=8.7 as=8.7 pd=60.58 ps=60.58
-XN1B      VDD      s1_a     s1_b     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=1
-+ ad=8.7 as=8.7 pd=60.58 ps=60.58
+XCF1A     s1_a     bot1     sky130_fd_pr__cap_mim_m3_1 w=89.095 l=89.095
+XCF1B     s1_b     bot2     sky130_fd_pr__cap_mim_m3_1 w=89.095 l=89.095
+XN1A      VDD      s1_b     s1_a     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=47.79 l=0.5 nf=1
++ ad=13.8591 as=13.8591 pd=96.16 ps=96.16
+XN1B      VDD      s1_a     s1_b     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=47.79 l=0.5 nf=1
++ ad=13.8591 as=13.8591 pd=96.16 ps=96.16
 * The output PMOS gates swing from 0 V to VBOOST, because a flying node's low
 * level is near VDD and, used as the gate, left them under a volt of drive
 * with the output at 4 V. The node then rose past the output until the
@@ -332,45 +351,45 @@ XG1AN1    G1A_lsb  ph1      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG1AN2    G1A_ls   ph1_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG1AP1    G1A_lsb  G1A_ls   VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XG1AP1    G1A_lsb  G1A_ls   VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1AP2    G1A_ls   G1A_lsb  VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XG1AP2    G1A_ls   G1A_lsb  VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the gate follows lsb, which the NMOS pulls down at once, so the PMOS is on
 * before its bottom plate has risen
 XG1AAN    G1A_x    G1A_lsb  VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1AAP    G1A_x    G1A_lsb  VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
+XG1AAP    G1A_x    G1A_lsb  VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XG1ABN    G1A_g    G1A_x    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-XG1ABP    G1A_g    G1A_x    VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
+XG1ABN    G1A_g    G1A_x    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=15.93 l=0.5 nf=1
++ ad=4.6197 as=4.6197 pd=32.44 ps=32.44
+XG1ABP    G1A_g    G1A_x    VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
 XG1BN1    G1B_lsb  ph2      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG1BN2    G1B_ls   ph2_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG1BP1    G1B_lsb  G1B_ls   VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XG1BP1    G1B_lsb  G1B_ls   VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1BP2    G1B_ls   G1B_lsb  VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
+XG1BP2    G1B_ls   G1B_lsb  VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the gate follows lsb, which the NMOS pulls down at once, so the PMOS is on
 * before its bottom plate has risen
 XG1BAN    G1B_x    G1B_lsb  VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1BAP    G1B_x    G1B_lsb  VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
+XG1BAP    G1B_x    G1B_lsb  VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XG1BBN    G1B_g    G1B_x    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-XG1BBP    G1B_g    G1B_x    VBOOST   WMAX    sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
-XP1A      VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=1
-+ ad=46.4 as=46.4 pd=320.58 ps=320.58
-XP1B      VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=1
-+ ad=46.4 as=46.4 pd=320.58 ps=320.58
+XG1BBN    G1B_g    G1B_x    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=15.93 l=0.5 nf=1
++ ad=4.6197 as=4.6197 pd=32.44 ps=32.44
+XG1BBP    G1B_g    G1B_x    VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1A      VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=254.88 l=0.5 nf=1
++ ad=73.9152 as=73.9152 pd=510.34 ps=510.34
+XP1B      VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=254.88 l=0.5 nf=1
++ ad=73.9152 as=73.9152 pd=510.34 ps=510.34
 
 * ============================================================================
 * Reservoir
 * ============================================================================
-XCRES     VBOOST   VSS      sky130_fd_pr__cap_mim_m3_1 w=612.22 l=612.22
+XCRES     VBOOST   VSS      sky130_fd_pr__cap_mim_m3_1 w=482.705 l=482.705
 .ends

@@ -188,8 +188,10 @@ the items that cover them are listed in the following table.
      - The stated load is the switched line charge of the timing table plus
        the driver current, and VBOOST must be at 3.9 V or above at the end
        of each phase.
-     - pump bench, row boost (pump step, not built yet); see case 2 in
-       Section 3
+     - benches/pump.sp: 128 pF at the PD reset phase and 64 pF at the FD
+       reset and transfer phases, switched onto VBOOST from 0 V, with 2 uA
+       of buffer current; row boost on the schematic (doc/pump_study.rst);
+       see case 2 in Section 3
    * - M4
      - Two planned faults would not catch. The shorted flying capacitor must
        fail both LVS and the output row, and a merged rail only shows when
@@ -260,9 +262,11 @@ afterwards by hand calculation and, for case 1, by an ngspice run of an RC
      - The stated load is both edges of the PD reset phase, and pump.vout_v
        is measured at the end of every boosted phase of the timing
        sequence.
-     - pump bench, row boost (pump step, not built yet)
-     - Open. The pump is not built yet, and the rule is carried on the
-       pending row pump:spec:boost*.
+     - benches/pump.sp takes vout_v at the end of the PD reset, FD reset and
+       transfer phases, with both edges of the PD reset as one 128 pF load;
+       tests/test_pump_bench.py holds the droop to charge sharing
+     - Fixed in the bench. The row waits on the layout (pending row
+       pump:spec:boost*).
    * - case 3
      - Nothing holds the row drivers to the 50 ns S1 and S2 falling edge
        that the pixel relies on. A fast S1 fall puts a saturated N1 at
@@ -475,11 +479,13 @@ table.
        switched to the higher node or separately driven gates, and limited
        driver slew. An over-voltage stop gates the clock, and the optimiser
        takes the stress rows as constraints.
-     - stress rows stress_gate_v, stress_drain_v and junction_fwd_v on
-       every pump bench, including the enable transient and the highest
-       trim code at ff, -40 C (issue *Charge pump circuit, sizing study and
-       device stress check*, not built yet)
-     - Open. The pump is not built yet.
+     - rows stress_gate, stress_drain and junction_fwd on the pump bench,
+       whose post script reads the settling, boosted-phase and start-up
+       transients (the start-up at the highest code with VDD ramping from
+       0 V); licop.pump_study holds every trial to the same limits
+     - Gate and drain met at every point. The junction limit is met in the
+       settling and boosted phases and missed at power-up (finding K6 in
+       Section 11).
    * - L3
      - The pump's CI budget of 10 minutes on two cores cannot hold the full
        sequence at nine corner points. An 84-device stand-in took about
@@ -491,10 +497,12 @@ table.
        PD reset phase and 1 us of idle. Settling has a bench of its own, the
        pump's sign-off is timed on two cores, and the choice of clock
        weighs the number of time points.
-     - the pump's sign-off time in the closing note of each pump issue, and
-       the CI wall time (issue *Charge pump circuit, sizing study and
-       device stress check*, not built yet)
-     - Open. The pump is not built yet.
+     - benches/pump.sp starts the boosted phases from the trimmed level and
+       runs the settling and start-up as transients of their own; the
+       study's 20 MHz clock halves the time points; the nine-point
+       schematic run is timed on two cores in doc/pump_study.rst
+     - Fixed on the schematic. The extracted run is timed in the layout
+       step.
    * - L4
      - The photodiode as planned neither extracts nor abuts. Without the
        diode marker (81/23) Magic extracts no diode, the transistor accepts
@@ -879,3 +887,78 @@ following table.
        of held differential), and the rise belongs with the slope trim's
        timing of the sample phases.
      - the S2 plot of doc/rowdrv.rst, Section 5
+
+
+11 Findings of the pump circuit step
+====================================
+
+The following cases were found while the pump's schematic was designed and
+sized, on runs of benches/pump.sp through licop.spice and
+``signoff sim signoff/pump.toml pump --schematic``, with the device stress
+read by licop.stress. No limit was eased. They are listed in the following
+table.
+
+.. list-table:: Findings of the pump circuit step
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - A dynamic (StrongARM) latch on the divider tap kicked charge into the
+       megohm divider on every clock and lifted the tap by over 1 V, so the
+       pump ran about 0.9 V above its code.
+     - serious
+     - Each comparator is a continuous amplifier followed by a
+       transmission-gate latch that is open while CLK is high.
+     - the trim search of benches/pump.sp, which lands a code within 0.1 V
+       of 4.0 V at every point
+   * - K2
+     - The body of res_xhigh_po carries a voltage coefficient whose square
+       overflowed in ngspice's first Newton steps at -40 C ("out of range
+       for ^"), which voids a run.
+     - minor
+     - The divider and the bias resistor are res_high_po.
+     - every run of the study and of the nine-point simulation, none with
+       an ngspice error
+   * - K3
+     - The middle nodes of NAND stacks in the clock gate and the latch went
+       0.45 V below ground, and once past 6 V, when both gates of a stack
+       fell together.
+     - minor
+     - The clock passes a transmission gate enabled by a slow NAND3, and the
+       latches use transmission gates.
+     - stress_gate_v and junction_fwd_v of the settling and boosted-phase
+       transients
+   * - K4
+     - With the output PMOS gated by the other flying node, whose low level
+       is near VDD, a 4 V output left them under a volt of drive. A flying
+       node rose about 1 V past the output and forward biased the PMOS's p+
+       junction. Switching the well to the higher node lagged by a
+       threshold, with the same result.
+     - serious
+     - The output PMOS sit in the output's well and their gates swing from
+       0 V to VBOOST through level shifters of their own.
+     - junction_fwd_v of the boosted phases, 0.26 V to 0.34 V at tt, 27 C,
+       ss, 85 C and ff, -40 C
+   * - K5
+     - The bottom plates began to rise before the output PMOS gates had
+       fallen, and a flying node rose 0.9 V past the output in the first
+       half nanosecond.
+     - serious
+     - Two inverters delay each bottom plate behind the gate drivers.
+     - junction_fwd_v of the boosted phases
+   * - K6
+     - At power-up the precharge PMOS, whose well is VBOOST, conducts
+       through its VDD junction until VDD passes its threshold. With VDD
+       ramping in 2 us the junction reads 0.97 V to 1.16 V between
+       terminals, which includes the models' body resistance.
+     - serious
+     - None yet. A well switched to the higher of VDD and VBOOST lagged by
+       a threshold in the same way (finding K4), and an NMOS precharge
+       stops a threshold short of VDD.
+     - row junction_fwd (stretch until the layout exists), missed at every
+       point; named in doc/pump_study.rst
