@@ -513,3 +513,29 @@ It prints the counts of clean, failing and refused sizes and gates nothing.
 200, and seeds 2 to 6 at the same count gave 200 of 200 each. An earlier
 run with seed 3, before the fix of finding W5 in the design review, failed
 four finger arrays, which are now in the size list.
+
+9 MIM capacitor
+===============
+
+licop.primitives.mimcap draws sky130_fd_pr__cap_mim_m3_1 as a capm plate
+of the schematic's W by L over a met3 bottom plate that surrounds it by
+0.14 um (capm.3). The top plate is met4 over a via3 array that keeps
+0.2 um inside the capm edge, more than the 0.14 um of capm.4, with 0.2 um
+vias at 0.2 um spacing. Magic extracts the capm area over met3 as the
+device, with capm's sides as W and L. Drawn alone (prim_mimcap, 4 um by
+4 um), the top plate is pinned on met4 and the bottom plate on a 1 um met3
+tab. prim_mimcap passes DRC in both decks, LVS and extraction in
+``signoff run signoff/primitives.toml``.
+
+A plate under 1 um (capm.1), a size off the 0.005 um grid, a plate too
+small for one via3 at its inset and any device other than
+sky130_fd_pr__cap_mim_m3_1 (the made-up nokit_cap_mim in the tests) are
+refused with an error that names the parameter and the rule.
+
+tests/test_mimcap.py compares the capacitance of the extracted prim_mimcap,
+from an AC run, with the kit's model: 2 fF/um2 over (W + 0.15 um)(L +
+0.15 um), read from its parameter and model files, plus the met4 plate's
+perimeter times the fringe of a metal4 edge over metal3 from the kit's
+Magic technology file (70.52 aF/um). The AC run gives 36.43 fF against
+35.50 fF, 2.6 % apart, within the test's 5 %. W and L without the 0.15 um
+would read 7 % apart, and a plate counted twice would read double.

@@ -13,7 +13,8 @@ import klayout.db as db
 
 from licop import draw, schematic, tech
 from licop.blocks import pixel, rowdriver
-from licop.primitives import fingers, guard_ring, moscap, mos, photodiode, series_pair, strap
+from licop.primitives import (fingers, guard_ring, mimcap, moscap, mos, photodiode,
+                              series_pair, strap)
 
 class BuildError(ValueError):
     """A cell that licop cannot build."""
@@ -56,6 +57,14 @@ def build_moscap(layout, name, folder=None):
     model, w, l = _size(cell, "XM1")
     top, bottom = _ports(cell, 2)
     return moscap.moscap(layout, name, w, l, top=top, bottom=bottom, device=model)
+
+
+def build_mimcap(layout, name, folder=None):
+    cell = schematic.load(name, folder)
+    device = cell.device("XC1")
+    with _naming(cell, device.name):
+        return mimcap.mimcap(layout, name, device.size("w"), device.size("l"),
+                             nets=tuple(_ports(cell, 2)), device=device.model)
 
 
 def build_switch_pair(layout, name, folder=None):
@@ -242,6 +251,7 @@ def build_rowdrv_column(layout, name, folder=None):
 
 BUILDERS = {
     "prim_moscap":       build_moscap,
+    "prim_mimcap":       build_mimcap,
     "prim_cap_pair":     build_cap_pair,
     "prim_switch_pair":  build_switch_pair,
     "prim_sf_stack":     build_sf_stack,

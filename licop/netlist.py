@@ -20,6 +20,7 @@ from licop.primitives.part import Device
 
 DIODES = {"sky130_fd_pr__diode_pw2nd_11v0"}
 RESISTORS = {"sky130_fd_pr__res_generic_m1": "met1_res"}
+CAPACITORS = {"sky130_fd_pr__cap_mim_m3_1": "capm"}
 
 
 class NetlistError(ValueError):
@@ -140,6 +141,16 @@ def _resistor_line(device, cell, nodes):
     return f"{device.name} {' '.join(nodes)} {device.model} w={width:g} l={length:g}"
 
 
+def _capacitor_line(device, cell, nodes):
+    """A MIM capacitor: the capm over its bottom plate, W along x and L along y."""
+    found = _pieces(_region(cell, CAPACITORS[device.model]) & _region(cell, "met3"), device.box)
+    if len(found) != 1:
+        raise NetlistError(f"{device.name}: {len(found)} capm plates lie in {device.box}")
+    x1, y1, x2, y2 = found[0][2]
+    return (f"{device.name} {' '.join(nodes)} {device.model} "
+            f"w={round(x2 - x1, 6):g} l={round(y2 - y1, 6):g}")
+
+
 def lines(circuit, cell):
     """Device lines of a circuit, measured from a drawn cell."""
     gates = junctions.measure(cell)
@@ -150,6 +161,8 @@ def lines(circuit, cell):
             result.append(_diode_line(device, cell, nodes))
         elif device.model in RESISTORS:
             result.append(_resistor_line(device, cell, nodes))
+        elif device.model in CAPACITORS:
+            result.append(_capacitor_line(device, cell, nodes))
         elif device.model in tech.DEVICES:
             result.append(_mos_line(device, gates, nodes + [circuit.body(device)]))
         else:

@@ -60,7 +60,7 @@ def simulated(tmp_path_factory):
 # ============================================================================
 
 def test_hand_value_is_near_the_plan_estimate():
-    assert hand_capacitance() == pytest.approx(26e-15, rel=0.10)
+    assert hand_capacitance() == pytest.approx(26e-15, rel=0.10, abs=0)
 
 
 def test_simulated_capacitance_matches_hand_value(simulated):

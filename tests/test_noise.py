@@ -30,8 +30,8 @@ def test_ktc_by_hand():
 
 
 def test_thermal_densities_by_hand():
-    assert noise.thermal_voltage(1e5, 27) == pytest.approx(4 * KT * 1e5, rel=1e-12)
-    assert noise.thermal_current(1e5, 27) == pytest.approx(4 * KT / 1e5, rel=1e-12)
+    assert noise.thermal_voltage(1e5, 27) == pytest.approx(4 * KT * 1e5, rel=1e-12, abs=0)
+    assert noise.thermal_current(1e5, 27) == pytest.approx(4 * KT / 1e5, rel=1e-12, abs=0)
 
 
 def test_kelvin_just_above_absolute_zero():
@@ -56,7 +56,7 @@ def test_temperature_must_be_a_number(temp):
 def test_trnoise_amplitude_gives_the_density():
     power, step = 1.66e-25, 0.5e-9
     amplitude = noise.trnoise_amplitude(power, step)
-    assert 2 * amplitude ** 2 * step == pytest.approx(power, rel=1e-12)
+    assert 2 * amplitude ** 2 * step == pytest.approx(power, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("power, step", [(0, 1e-9), (-1e-25, 1e-9), (1e-25, 0), (1e-25, -1e-9),
@@ -101,14 +101,14 @@ def test_spread_needs_two_samples():
 def test_integrate_white_noise_exactly():
     frequency = numpy.logspace(3, 9, 61)
     density = numpy.full_like(frequency, 2e-9)
-    assert noise.integrate(frequency, density) == pytest.approx(4e-18 * (1e9 - 1e3), rel=1e-12)
+    assert noise.integrate(frequency, density) == pytest.approx(4e-18 * (1e9 - 1e3), rel=1e-12, abs=0)
 
 
 def test_integrate_flicker_noise_exactly():
     frequency = numpy.logspace(3, 9, 13)
     density = numpy.sqrt(1e-12 / frequency)
     assert noise.integrate(frequency, density) == pytest.approx(1e-12 * math.log(1e6),
-                                                                rel=1e-9)
+                                                                rel=1e-9, abs=0)
 
 
 def test_integrate_single_pole_against_its_closed_form():

@@ -39,7 +39,7 @@ def test_mim_side_gives_the_capacitance():
     # hand value: 2 fF/um2 over (w + 0.15 um)^2
     for picofarad in (1.82, 10, 750):
         side = pump_circuit.mim_side(picofarad)
-        assert 2e-15 * (side + 0.15) ** 2 == pytest.approx(picofarad * 1e-12, rel=2e-3)
+        assert 2e-15 * (side + 0.15) ** 2 == pytest.approx(picofarad * 1e-12, rel=2e-3, abs=0)
 
 
 def test_committed_cell_has_the_ports_and_only_kit_devices():

@@ -56,15 +56,15 @@ def test_capacitances_by_hand(tmp_path):
     found = storage.capacitances(TOY, "toy", ["port", "0"], {"p": 1.0, "q": 2.0},
                                  {"port": 1.0}, folder=tmp_path)
     # each node sees its own capacitor and the 2 fF between them
-    assert found["p"] == pytest.approx(12e-15, rel=1e-3)
-    assert found["q"] == pytest.approx(32e-15, rel=1e-3)
+    assert found["p"] == pytest.approx(12e-15, rel=1e-3, abs=0)
+    assert found["q"] == pytest.approx(32e-15, rel=1e-3, abs=0)
 
 
 def test_capacitances_in_a_relative_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     found = storage.capacitances(TOY, "toy", ["port", "0"], {"p": 1.0, "q": 2.0},
                                  {"port": 1.0}, folder="relative")
-    assert found["p"] == pytest.approx(12e-15, rel=1e-3)
+    assert found["p"] == pytest.approx(12e-15, rel=1e-3, abs=0)
 
 
 def test_leakage_by_hand(tmp_path):
@@ -120,9 +120,9 @@ def test_drift_refuses(leakage, capacitance, time):
 def test_matrix_by_hand(tmp_path):
     found = storage.matrix(TOY, "toy", ["port", "0"], {"p": 1.0, "q": 2.0}, {"port": 1.0},
                            folder=tmp_path)
-    assert found[("p", "q")] == pytest.approx(2e-15, rel=1e-3)
-    assert found[("q", "p")] == pytest.approx(2e-15, rel=1e-3)
-    assert found[("q", "q")] == pytest.approx(32e-15, rel=1e-3)
+    assert found[("p", "q")] == pytest.approx(2e-15, rel=1e-3, abs=0)
+    assert found[("q", "p")] == pytest.approx(2e-15, rel=1e-3, abs=0)
+    assert found[("q", "q")] == pytest.approx(32e-15, rel=1e-3, abs=0)
 
 
 def test_coupled_in_both_directions():
