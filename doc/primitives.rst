@@ -537,5 +537,5 @@ from an AC run, with the kit's model: 2 fF/um2 over (W + 0.15 um)(L +
 0.15 um), read from its parameter and model files, plus the met4 plate's
 perimeter times the fringe of a metal4 edge over metal3 from the kit's
 Magic technology file (70.52 aF/um). The AC run gives 36.43 fF against
-35.50 fF, 2.6 % apart, within the test's 5 %. W and L without the 0.15 um
+35.44 fF, 2.8 % apart, within the test's 5 %. W and L without the 0.15 um
 would read 7 % apart, and a plate counted twice would read double.
