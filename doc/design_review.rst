@@ -962,3 +962,13 @@ table.
        stops a threshold short of VDD.
      - row junction_fwd (stretch until the layout exists), missed at every
        point; named in doc/pump_study.rst
+   * - K7
+     - pytest.approx adds an absolute tolerance of 1e-12 unless told
+       otherwise, so comparisons of femtofarads, of noise densities in
+       V2/Hz and of integrated noise passed whatever the value, in
+       tests/test_moscap_capacitance.py, test_noise.py, test_storage.py and
+       test_pump_circuit.py. Found while the MIM capacitance test passed at
+       5.8 % against a 5 % bound.
+     - minor
+     - Those comparisons give abs=0. All of them still pass.
+     - the tests named, and tests/test_mimcap.py
