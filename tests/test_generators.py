@@ -618,16 +618,20 @@ def read(path):
     return layout
 
 
-def labels(layout, cell):
-    index = layout.find_layer(*tech.LAYERS["met1_label"])
+# the MIM capacitor's plates are its pins, on met3 and met4
+PIN_METALS = {"prim_mimcap": ("met3", "met4")}
+
+
+def labels(layout, cell, metal="met1"):
+    index = layout.find_layer(*tech.LAYERS[f"{metal}_label"])
     if index is None:
         return {}
     return {shape.text.string: db.Point(shape.text.x, shape.text.y)
             for shape in cell.shapes(index).each() if shape.is_text()}
 
 
-def met1_polygons(layout, cell):
-    index = layout.find_layer(*tech.LAYERS["met1"])
+def met1_polygons(layout, cell, metal="met1"):
+    index = layout.find_layer(*tech.LAYERS[metal])
     return list(db.Region(cell.begin_shapes_rec(index)).merged().each())
 
 
@@ -647,11 +651,14 @@ def test_builder_has_one_top_cell(built, name):
 def test_builder_labels_every_port_on_met1(built, name):
     layout = read(built[name])
     top = layout.top_cell()
-    found = labels(layout, top)
-    polygons = met1_polygons(layout, top)
+    placed = {}
+    for metal in PIN_METALS.get(name, ("met1",)):
+        polygons = met1_polygons(layout, top, metal)
+        for port, point in labels(layout, top, metal).items():
+            placed[port] = (polygons, point)
     for port in schematic.load(name).ports:
-        assert port in found, f"{name}: no met1 label {port}"
-        owner(polygons, found[port])
+        assert port in placed, f"{name}: no label {port} on {PIN_METALS.get(name, 'met1')}"
+        owner(*placed[port])
 
 
 def test_split_strap_halves_are_apart(built):
@@ -760,6 +767,7 @@ BELOW_MINIMUM = {
     "prim_guard_ring":   ("l=0.5 ", "l=0.495 ", r"^XM1 in .*prim_guard_ring\.spice: l = 0\.495"),
     "prim_strap_split":  ("w=1 ", "w=0.135 ", r"^RA in .*prim_strap_split\.spice: width = 0\.135"),
     "prim_strap_joined": ("w=1 ", "w=0.135 ", r"^RA in .*prim_strap_joined\.spice: width = 0\.135"),
+    "prim_mimcap":       ("w=4 ", "w=0.995 ", r"^XC1 in .*prim_mimcap\.spice: w = 0\.995"),
 }
 
 
@@ -875,7 +883,10 @@ def test_builder_labels_follow_the_schematic_ports(tmp_path, monkeypatch, name):
     assert "RENAMED" in ports
 
     layout = read(build_into(tmp_path, name))
-    assert set(ports) <= set(labels(layout, layout.top_cell()))
+    found = set()
+    for metal in PIN_METALS.get(name, ("met1",)):
+        found |= set(labels(layout, layout.top_cell(), metal))
+    assert set(ports) <= found
 
 
 # ============================================================================
