@@ -135,23 +135,24 @@ class Netlist:
         self.mos(f"{name}N", out, inp, low, "VSS", "n", wn, l)
         self.mos(f"{name}P", out, inp, high, high, "p", wp, l)
 
-    def nand(self, name, out, inputs, wn=1.0, wp=1.0):
-        node = "VSS"
+    def _gate(self, name, out, inputs, series, parallel):
+        """Static gate: the series devices stack from their rail to out, the
+        parallel ones each join out to theirs. Each side is (kind, rail, w)."""
+        kind, rail, width = series
+        node = rail
         for index, inp in enumerate(inputs):
             drain = out if index == len(inputs) - 1 else f"{name.lower()}_s{index}"
-            self.mos(f"{name}N{index}", drain, inp, node, "VSS", "n", wn, 0.5)
+            self.mos(f"{name}{kind.upper()}{index}", drain, inp, node, rail, kind, width, 0.5)
             node = drain
+        kind, rail, width = parallel
         for index, inp in enumerate(inputs):
-            self.mos(f"{name}P{index}", out, inp, "VDD", "VDD", "p", wp, 0.5)
+            self.mos(f"{name}{kind.upper()}{index}", out, inp, rail, rail, kind, width, 0.5)
+
+    def nand(self, name, out, inputs, wn=1.0, wp=1.0):
+        self._gate(name, out, inputs, ("n", "VSS", wn), ("p", "VDD", wp))
 
     def nor(self, name, out, inputs, wn=0.42, wp=2.0):
-        node = "VDD"
-        for index, inp in enumerate(inputs):
-            drain = out if index == len(inputs) - 1 else f"{name.lower()}_s{index}"
-            self.mos(f"{name}P{index}", drain, inp, node, "VDD", "p", wp, 0.5)
-            node = drain
-        for index, inp in enumerate(inputs):
-            self.mos(f"{name}N{index}", out, inp, "VSS", "VSS", "n", wn, 0.5)
+        self._gate(name, out, inputs, ("p", "VDD", wp), ("n", "VSS", wn))
 
     def tgate(self, name, one, other, on, off):
         """Transmission gate that conducts while on is high and off is low."""
