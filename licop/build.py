@@ -14,7 +14,7 @@ import klayout.db as db
 from licop import draw, schematic, tech
 from licop.blocks import pixel, rowdriver
 from licop.primitives import (fingers, guard_ring, mimcap, moscap, mos, photodiode,
-                              series_pair, strap)
+                              polyres, series_pair, strap)
 
 class BuildError(ValueError):
     """A cell that licop cannot build."""
@@ -170,6 +170,36 @@ def build_strap(layout, name, folder=None):
                            joined=len(cell.ports) == 3, nets=tuple(cell.ports))
 
 
+def build_polyres(layout, name, folder=None):
+    """A resistor chain whose segments follow one another from the first port to the second."""
+    cell = schematic.load(name, folder)
+    first, last, body = _ports(cell, 3)
+    segments = [device for device in cell.devices if device.name.upper().startswith("XR")]
+    if not segments:
+        raise schematic.SchematicError(f"{name}: no resistor segments (XR...) in the schematic")
+    lengths = []
+    for index, device in enumerate(segments):
+        with _naming(cell, device.name):
+            if device.name.upper() != f"XR{index}":
+                raise schematic.SchematicError(f"segment {index} must be named XR{index}")
+            extra = sorted(set(device.params) - {"l"})
+            if extra:
+                raise schematic.SchematicError(f"{', '.join(extra)} given; a segment takes l only")
+            if len(device.nodes) != 3 or device.nodes[2] != body:
+                raise schematic.SchematicError(f"its third node must be the body {body}")
+            polyres.check_device(device.model)
+            polyres.check_length(device.size("l"))
+            lengths.append(device.size("l"))
+    chain = [segments[0].nodes[0]] + [device.nodes[1] for device in segments]
+    for before, after in zip(segments, segments[1:]):
+        if after.nodes[0] != before.nodes[1]:
+            raise schematic.SchematicError(f"{name}: {after.name} does not start where "
+                                           f"{before.name} ends")
+    if chain[0] != first or chain[-1] != last:
+        raise schematic.SchematicError(f"{name}: the chain must run from {first} to {last}")
+    return polyres.polyres(layout, name, lengths, nets=(first, last), body=body)
+
+
 # pixel roles and their schematic devices
 PIXEL_DEVICES = {"RST": "XRST", "TG": "XTG", "SF1": "XSF1", "PC": "XPC", "S1": "XS1",
                  "S2": "XS2", "SF2": "XSF2", "SEL": "XSEL", "C1": "XC1", "C2": "XC2",
@@ -262,6 +292,7 @@ BUILDERS = {
     "prim_guard_ring":   build_guard_ring,
     "prim_strap_split":  build_strap,
     "prim_strap_joined": build_strap,
+    "prim_polyres":      build_polyres,
     "pixel8t":           build_pixel,
     "pixel8t_array":     build_pixel_array,
     "rowdrv_row":        build_rowdrv_row,

@@ -21,6 +21,8 @@ from licop.primitives.part import Device
 DIODES = {"sky130_fd_pr__diode_pw2nd_11v0"}
 RESISTORS = {"sky130_fd_pr__res_generic_m1": "met1_res"}
 CAPACITORS = {"sky130_fd_pr__cap_mim_m3_1": "capm"}
+# poly resistors of one fixed width, by model
+POLY_RESISTORS = {"sky130_fd_pr__res_high_po_0p35": 0.35}
 
 
 class NetlistError(ValueError):
@@ -141,6 +143,19 @@ def _resistor_line(device, cell, nodes):
     return f"{device.name} {' '.join(nodes)} {device.model} w={width:g} l={length:g}"
 
 
+def _poly_resistor_line(device, cell, nodes, body):
+    """A p+ poly resistor: the marked poly of its body, L along y, body last."""
+    found = _pieces(_region(cell, "poly_res") & _region(cell, "poly"), device.box)
+    if len(found) != 1:
+        raise NetlistError(f"{device.name}: {len(found)} resistor bodies lie in {device.box}")
+    x1, y1, x2, y2 = found[0][2]
+    width = round(x2 - x1, 6)
+    if abs(width - POLY_RESISTORS[device.model]) > 1e-6:
+        raise NetlistError(f"{device.name}: its body is {width:g} um wide, not the "
+                           f"{POLY_RESISTORS[device.model]:g} um of {device.model}")
+    return f"{device.name} {' '.join(nodes)} {body} {device.model} l={round(y2 - y1, 6):g}"
+
+
 def _capacitor_line(device, cell, nodes):
     """A MIM capacitor: the capm over its bottom plate, W along x and L along y."""
     found = _pieces(_region(cell, CAPACITORS[device.model]) & _region(cell, "met3"), device.box)
@@ -163,6 +178,8 @@ def lines(circuit, cell):
             result.append(_resistor_line(device, cell, nodes))
         elif device.model in CAPACITORS:
             result.append(_capacitor_line(device, cell, nodes))
+        elif device.model in POLY_RESISTORS:
+            result.append(_poly_resistor_line(device, cell, nodes, circuit.body(device)))
         elif device.model in tech.DEVICES:
             result.append(_mos_line(device, gates, nodes + [circuit.body(device)]))
         else:
