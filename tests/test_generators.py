@@ -743,7 +743,8 @@ def test_builder_missing_subcircuit_fails(cells, tmp_path, name):
 
 
 # the photodiode has no width, its island is sized by area and perimeter
-GARBLED = {"prim_photodiode": (r"\barea=[0-9.]+", "area=abc")}
+GARBLED = {"prim_photodiode": (r"\barea=[0-9.]+", "area=abc"),
+           "prim_polyres":    (r"\bl=[0-9.]+", "l=abc")}
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -768,6 +769,7 @@ BELOW_MINIMUM = {
     "prim_strap_split":  ("w=1 ", "w=0.135 ", r"^RA in .*prim_strap_split\.spice: width = 0\.135"),
     "prim_strap_joined": ("w=1 ", "w=0.135 ", r"^RA in .*prim_strap_joined\.spice: width = 0\.135"),
     "prim_mimcap":       ("w=4 ", "w=0.995 ", r"^XC1 in .*prim_mimcap\.spice: w = 0\.995"),
+    "prim_polyres":      ("l=5\n", "l=0.505\n", r"^XR0 in .*prim_polyres\.spice: l = 0\.505"),
 }
 
 
@@ -826,6 +828,14 @@ def test_builder_below_minimum_fails(cells, tmp_path, name):
     ("prim_photodiode",   ".subckt prim_photodiode PD VSS",
                           ".subckt prim_photodiode PD VSS SUB",
                           SchematicError, "needs 2 ports"),
+    ("prim_polyres",      "VSS sky130_fd_pr__res_high_po_0p35 l=10",
+                          "VSS nokit l=10", DrawError, r"^XR1 in .*device 'nokit' is not"),
+    ("prim_polyres",      "XR2 XR_n2 R2", "XR2 XR_n1 R2", SchematicError,
+                          "XR2 does not start where XR1 ends"),
+    ("prim_polyres",      "XR2 XR_n2 R2    VSS", "XR2 XR_n2 R2    R1", SchematicError,
+                          "third node must be the body VSS"),
+    ("prim_polyres",      "XR1 ",       "XQ1 ",  SchematicError, "segment 1 must be named XR1"),
+    ("prim_polyres",      "l=20", "l=20 mult=2", SchematicError, "mult given"),
 ])
 def test_builder_bad_schematic_fails(cells, tmp_path, name, old, new, error, message):
     cells(name, old, new)

@@ -10,7 +10,8 @@ from licop.primitives.part import Device
 
 PRIMITIVES = ["prim_moscap", "prim_cap_pair", "prim_switch_pair", "prim_sf_stack",
               "prim_series_pair", "prim_fingers_n", "prim_fingers_p", "prim_guard_ring",
-              "prim_photodiode", "prim_strap_split", "prim_strap_joined", "prim_mimcap"]
+              "prim_photodiode", "prim_strap_split", "prim_strap_joined", "prim_mimcap",
+              "prim_polyres"]
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 KEYS = ("w", "l", "nf", "ad", "as", "pd", "ps", "area", "perim")
 

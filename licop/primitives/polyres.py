@@ -28,7 +28,7 @@ DEVICE = "sky130_fd_pr__res_high_po_0p35"
 
 # kit rules and the kit's device generator, um
 WIDTH          = 0.35    # the 0p35 body
-MIN_LENGTH     = 0.50    # lmin of the kit's device generator
+MIN_LENGTH     = 0.51    # P+ poly.1a on Magic's body, which is l less 0.16
 HEAD           = 2.08    # poly past the body; Magic's xpc reaches 2.16 (licon.1c + li.5)
 LICON_WIDTH    = 0.19    # licon.1b
 LICON_LENGTH   = 2.0     # licon.1c
@@ -66,7 +66,7 @@ def check_device(device):
 
 def check_length(length, name="l"):
     on_grid(length, name)
-    check_min(length, MIN_LENGTH, name, f"minimum l of {DEVICE} in the kit's device generator")
+    check_min(length, MIN_LENGTH, name, f"P+ poly.1a, minimum l of {DEVICE}")
 
 
 # ============================================================================
