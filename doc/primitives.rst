@@ -207,6 +207,10 @@ matching LVS for every cell.
      - A1 J B2
      - the same segments bridged across the gap
      - 30.50
+   * - prim_polyres
+     - R1 R2 VSS
+     - three res_high_po_0p35 segments of l 5, 10 and 20 in series
+     - 80.82
 
 The series pair replaces the fixed switch pair and source-follower stack.
 Its two devices may differ in size, and every terminal is a net of the
@@ -539,3 +543,81 @@ perimeter times the fringe of a metal4 edge over metal3 from the kit's
 Magic technology file (70.52 aF/um). The AC run gives 36.43 fF against
 35.44 fF, 2.8 % apart, within the test's 5 %. W and L without the 0.15 um
 would read 7 % apart, and a plate counted twice would read double.
+
+10 Poly resistor
+================
+
+licop.primitives.polyres draws sky130_fd_pr__res_high_po_0p35 as a chain of
+straight vertical segments of 0.35 um poly, placed side by side at a pitch
+of 0.56 um, which leaves the 0.21 um of poly.2 between precision resistors.
+The body of each segment is the poly under the poly resistor marker
+(GDS 66/13). Past each end of the body the poly runs on for a 2.08 um
+contact head, which holds one 0.19 um by 2 um licon and a li pad that
+encloses it by 0.08 um (li.5). One box each of p+ implant (0.11 um past the
+poly), npc (0.095 um) and the precision resistor implant rpm (0.2 um past
+the poly and at least 1.27 um wide) covers the whole chain. The part's
+extent keeps a ring's tap 0.48 um from the poly (poly.9). The substrate is
+the body terminal, and the primitive draws no tap of its own.
+
+Magic takes the poly under rpm, the marker, p+ implant and npc for the
+body, and ends it 0.08 um inside each end of the marker, where the contact
+head begins. It extracts l as that body plus 0.16 um, which is the length
+of the marker, and the kit's KLayout LVS deck reads the same length. The
+drawn body length is therefore the schematic's l. Magic also checks the
+0.35 um minimum width of P+ poly.1a on its shorter body, so the shortest
+segment is 0.51 um, and the 0.5 um minimum of the kit's device generator
+fails its DRC.
+
+Every segment's body starts at the same y. Segment k is joined to segment
+k + 1 on li at the top when k is even and at the bottom when k is odd, so
+node j of the chain lies at the top for odd j. Where two segments joined at
+the top differ in length, the li runs up over the shorter segment and the
+gap between them to the head of the longer one. A node named by the caller
+carries one mcon at the centre of the gap between its two segments, in the
+middle of the head's li. The first and the last node carry theirs half a
+pitch outside the chain. The mcons therefore stand at least 0.56 um apart
+in x, and a 0.23 um met1 line can rise from each of them past the top of
+the chain without meeting another mcon. The primitive draws no met1. An
+inner node is left without an mcon and is named after the chain
+(``XR_n1``). A length under 0.51 um or off the 0.005 um grid, a node list
+that does not hold one net for each segment end, an open end of the chain
+and any device other than sky130_fd_pr__res_high_po_0p35 (the made-up nokit
+in the tests) are refused with an error that names the parameter and the
+rule.
+
+The cell prim_polyres holds a chain of three segments of 5 um, 10 um and
+20 um in a p+ ring on VSS. R1 and R2 are pinned on the met1 lines that rise
+from the two end nodes. In ``signoff run signoff/primitives.toml``, which
+ended in SIGNOFF PASS, it has zero DRC errors in both decks and matches LVS
+with three devices of l 5 um, 10 um and 20 um.
+
+The hand value comes from the kit's model of sky130_fd_pr__res_high_po at
+tt. Each segment is one head term of 345.83 ohm over (weff + 0.1558 um) in
+series with a body of 325 ohm per square over weff by (l + 0.247 um). The
+effective width weff is 0.35 um less 0.001 um and less 0.0672 times
+(0.69 um - 0.35 um), or 0.3262 um. The body alone carries the temperature
+terms (tc1 0.514e-3 and tc2 1.22e-6 per kelvin from 30 C). The resulting
+figures at 27 C are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - head term per segment
+     - 717.6 ohm
+   * - body per um of l
+     - 994.9 ohm
+   * - 5 um segment
+     - 5938.0 ohm
+   * - prim_polyres, hand value
+     - 37712.9 ohm
+   * - prim_polyres, extracted
+     - 37712.9 ohm
+
+The extracted figure is the DC resistance between R1 and R2 of the netlist
+written by ``signoff extract signoff/primitives.toml prim_polyres``, from an
+ngspice operating point at tt and 27 C with 1 V across the ends
+(tests/test_polyres.py). It matches the hand value to 0.1 ohm, and the test
+holds it within 2 %. A segment left out or a length doubled would move it by
+more than 10 %.

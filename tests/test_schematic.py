@@ -4,7 +4,7 @@
 import pytest
 
 from licop import schematic, tech
-from licop.primitives import mimcap, photodiode, strap
+from licop.primitives import mimcap, photodiode, polyres, strap
 from licop.schematic import SchematicError
 
 CELL_NAMES = sorted(path.stem for path in schematic.CELLS.glob("*.spice"))
@@ -199,18 +199,10 @@ def test_cell_transistors_carry_junctions(name):
                 assert device.size(key) > 0, f"{name} {device.name} {key}"
 
 
-# Listed miss: pump_boost uses the poly resistor, which gets its primitive
-# with the pump's layout.
-UNDRAWN = {"pump_boost"}
-
-
 # a cell may also instantiate another cell of the library
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(
-        strict=True, reason="no primitive draws its poly resistor yet"))
-    if name in UNDRAWN else name for name in CELL_NAMES])
+@pytest.mark.parametrize("name", CELL_NAMES)
 def test_cell_models_are_drawn_by_licop(name):
-    known = set(tech.DEVICES) | {strap.DEVICE, photodiode.DEVICE, mimcap.DEVICE} | \
-        set(CELL_NAMES)
+    known = set(tech.DEVICES) | {strap.DEVICE, photodiode.DEVICE, mimcap.DEVICE,
+                                 polyres.DEVICE} | set(CELL_NAMES)
     for device in schematic.load(name).devices:
         assert device.model in known, f"{name} {device.name} uses {device.model}"

@@ -34,7 +34,7 @@ LICON_WIDTH    = 0.19    # licon.1b
 LICON_LENGTH   = 2.0     # licon.1c
 LI_ENCLOSURE   = 0.08    # li.5
 SPACE          = 0.21    # poly.2 between precision resistors
-PSDM_ENCLOSURE = 0.11
+PSDM_ENCLOSURE = 0.11    # as Magic writes them around its own device
 NPC_ENCLOSURE  = 0.095
 RPM_ENCLOSURE  = 0.2     # rpm.3
 RPM_WIDTH      = 1.27    # rpm.1a
@@ -139,7 +139,7 @@ def draw(canvas, lengths, nodes, x=0.0, y=0.0, name="XR", device=DEVICE):
                 height = max(lengths[left], lengths[right])
                 pad = (_centre(left) - half, height - LI_ENCLOSURE, _centre(right) + half,
                        height + HEAD)
-                short = lengths[left] if lengths[left] < lengths[right] else lengths[right]
+                short = min(lengths[left], lengths[right])
                 if short < height:
                     # up over the shorter segment and the gap, clear of the longer body
                     if lengths[left] < lengths[right]:
