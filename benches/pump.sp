@@ -10,13 +10,17 @@ pump: boosted phases at the stated load, settling and start-up stress
 * Supplies, clock and trim
 * ============================================================================
 VDD     vdd   0 PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
-VREF    vref  0 {vref}
-VCLK    clk   0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
+* VREF, the clock and the trim bits come from circuits on VDD, so they ramp
+* with it. A full clock on a pump without VDD lifted its latch nodes 0.5 V
+* past VDD through the gate capacitance.
+VREF    vref  0 PWL(0 {vref*(1-ramp)} {tramp} {vref})
+VCLKF   clkf  0 PULSE(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})
+BCLK    clk   0 V = {v(clkf) * v(vdd)}
 VEN     en    0 PWL(0 {vdd*enable} {ten} {vdd*enable} {ten+2n} {vdd})
-VT0     t0    0 {vdd*b0}
-VT1     t1    0 {vdd*b1}
-VT2     t2    0 {vdd*b2}
-VT3     t3    0 {vdd*b3}
+VT0     t0    0 PWL(0 {vdd*b0*(1-ramp)} {tramp} {vdd*b0})
+VT1     t1    0 PWL(0 {vdd*b1*(1-ramp)} {tramp} {vdd*b1})
+VT2     t2    0 PWL(0 {vdd*b2*(1-ramp)} {tramp} {vdd*b2})
+VT3     t3    0 PWL(0 {vdd*b3*(1-ramp)} {tramp} {vdd*b3})
 XDUT    vdd 0 vboost en clk vref t0 t1 t2 t3 pump_boost
 
 * VBOOST is held at vstart for the first 5 ns of a run, so a run can start

@@ -2,6 +2,10 @@
 * pump_boost.spice   RST/TG boost charge pump
 * ----------------------------------------------------------------------------
 * Written by python -m licop.pump_study with cf_pf=15.93, reservoir_pf=466.3, stages=1.
+* Capacitors are whole numbers of 30 um MIM unit cells of 1.818 pF, as drawn:
+*   XCF1A     9 cells,    16.36 pF (study 15.93 pF)
+*   XCF1B     9 cells,    16.36 pF (study 15.93 pF)
+*   XCRES   256 cells,   465.42 pF (study 466.3 pF)
 .subckt pump_boost VDD VSS VBOOST EN CLK VREF T0 T1 T2 T3
 
 * ============================================================================
@@ -11,19 +15,14 @@ XENIN     enb      EN       VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XENIP     enb      EN       VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XELN1     en_lsb   EN       VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XELN2     en_ls    enb      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XELP1     en_lsb   en_ls    VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XELP2     en_ls    en_lsb   VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* precharge of VBOOST to VDD while EN is low
-* Its well is VBOOST, so its VDD junction conducts only while VBOOST is more
-* than a diode below VDD, as at power-up.
-XPRE      VBOOST   en_ls    VDD      VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Native NMOS precharge of VBOOST while EN is low, to VDD less its threshold.
+* A PMOS with its well on VBOOST forward biased its VDD junction by about 1 V
+* as VDD came up with VBOOST at 0 V. The native device has only n+ junctions
+* on the substrate, and is binned at 10/0.9, so it is two of them.
+XPREA     VDD      enb      VBOOST   VSS     sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPREB     VDD      enb      VBOOST   VSS     sky130_fd_pr__nfet_05v0_nvt w=10 l=0.9 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ============================================================================
 * Divider: codes 0 to 15 from 3.7 V to 4.3 V, stop at 4.55 V
@@ -337,8 +336,8 @@ XPH2B2P   bot2     ph2_n    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=9.56
 * ============================================================================
 * Doubler stage 1: VDD to VBOOST
 * ============================================================================
-XCF1A     s1_a     bot1     sky130_fd_pr__cap_mim_m3_1 w=89.095 l=89.095
-XCF1B     s1_b     bot2     sky130_fd_pr__cap_mim_m3_1 w=89.095 l=89.095
+XCF1A     s1_a     bot1     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
+XCF1B     s1_b     bot2     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 XN1A      VDD      s1_b     s1_a     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=47.79 l=0.5 nf=1
 + ad=13.8591 as=13.8591 pd=96.16 ps=96.16
 XN1B      VDD      s1_a     s1_b     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=47.79 l=0.5 nf=1
@@ -391,5 +390,5 @@ XP1B      VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=254.
 * ============================================================================
 * Reservoir
 * ============================================================================
-XCRES     VBOOST   VSS      sky130_fd_pr__cap_mim_m3_1 w=482.705 l=482.705
+XCRES     VBOOST   VSS      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=256
 .ends

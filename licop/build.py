@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from licop import draw, schematic, tech
-from licop.blocks import pixel, rowdriver
+from licop.blocks import pixel, pump, rowdriver
 from licop.primitives import (fingers, guard_ring, mimcap, moscap, mos, photodiode,
                               polyres, series_pair, strap)
 
@@ -279,6 +279,10 @@ def build_rowdrv_column(layout, name, folder=None):
     return rowdriver.draw_column(layout, name, plan, row, _pins(row))
 
 
+def build_pump(layout, name, folder=None):
+    return pump.draw_pump(layout, pump.read(folder), name)
+
+
 BUILDERS = {
     "prim_moscap":       build_moscap,
     "prim_mimcap":       build_mimcap,
@@ -298,6 +302,7 @@ BUILDERS = {
     "rowdrv_row":        build_rowdrv_row,
     "rowdrv16_shared":   build_rowdrv_column,
     "rowdrv16_split":    build_rowdrv_column,
+    "pump_boost":        build_pump,
 }
 
 

@@ -15,6 +15,7 @@ import math
 from dataclasses import dataclass
 
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+NATIVE = "sky130_fd_pr__nfet_05v0_nvt"
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RES = "sky130_fd_pr__res_high_po_0p35"
@@ -24,6 +25,9 @@ PORTS = ("VDD", "VSS", "VBOOST", "EN", "CLK", "VREF", "T0", "T1", "T2", "T3")
 # kit MIM: 2 fF/um2 over (w + 0.15 um)(l + 0.15 um)
 MIM_AREA_CAP = 2e-15
 MIM_GROW = 0.15
+
+# The layout tiles every capacitor from equal square unit cells.
+UNIT_SIDE = 30.0
 
 # high_po at 0.35 um wide, 325 ohm per square in the kit's models. The
 # xhigh_po body carries a voltage coefficient whose square overflowed in
@@ -73,6 +77,16 @@ def mim_side(picofarad):
     return round(round(side / 0.005) * 0.005, 3)
 
 
+def unit_pf():
+    """Capacitance of one MIM unit cell."""
+    return MIM_AREA_CAP * (UNIT_SIDE + MIM_GROW) ** 2 * 1e12
+
+
+def unit_cells(picofarad):
+    """Whole number of unit cells nearest the capacitance, at least one."""
+    return max(1, round(picofarad / unit_pf()))
+
+
 def mim_area_um2(sizes):
     """Drawn MIM area of the flying capacitors and the reservoir."""
     flying = 2 * sizes.stages * mim_side(sizes.cf_pf) ** 2
@@ -118,6 +132,7 @@ def _junction(w):
 class Netlist:
     def __init__(self):
         self.lines = []
+        self.rounded = []
 
     def section(self, title):
         self.lines += ["", "* " + "=" * 76, f"* {title}", "* " + "=" * 76]
@@ -126,7 +141,7 @@ class Netlist:
         self.lines.append(f"* {text}")
 
     def mos(self, name, drain, gate, source, bulk, kind, w, l):
-        model = NMOS if kind == "n" else PMOS
+        model = {"n": NMOS, "p": PMOS, "native": NATIVE}[kind]
         self.lines.append(f"X{name:<8} {drain:<8} {gate:<8} {source:<8} {bulk:<7} {model} "
                           f"w={w:g} l={l:g} nf=1")
         self.lines.append(f"+ {_junction(w)}")
@@ -160,8 +175,10 @@ class Netlist:
         self.mos(f"{name}P", one, off, other, "VDD", "p", 0.42, 0.5)
 
     def mim(self, name, top, bottom, picofarad):
-        side = mim_side(picofarad)
-        self.lines.append(f"X{name:<8} {top:<8} {bottom:<8} {MIM} w={side:g} l={side:g}")
+        cells = unit_cells(picofarad)
+        self.lines.append(f"X{name:<8} {top:<8} {bottom:<8} {MIM} w={UNIT_SIDE:g} "
+                          f"l={UNIT_SIDE:g} m={cells}")
+        self.rounded.append((name, picofarad, cells))
 
     def res(self, name, high, low, ohm):
         self.lines.append(f"X{name:<8} {high:<8} {low:<8} VSS {RES} l={res_length(ohm):g}")
@@ -174,14 +191,12 @@ class Netlist:
 def _enable(net):
     net.section("Enable and precharge")
     net.inverter("ENI", "enb", "EN")
-    net.mos("ELN1", "en_lsb", "EN", "VSS", "VSS", "n", 1.0, 0.5)
-    net.mos("ELN2", "en_ls", "enb", "VSS", "VSS", "n", 1.0, 0.5)
-    net.mos("ELP1", "en_lsb", "en_ls", "VBOOST", "VBOOST", "p", 0.42, 2.0)
-    net.mos("ELP2", "en_ls", "en_lsb", "VBOOST", "VBOOST", "p", 0.42, 2.0)
-    net.comment("precharge of VBOOST to VDD while EN is low")
-    net.comment("Its well is VBOOST, so its VDD junction conducts only while VBOOST is more")
-    net.comment("than a diode below VDD, as at power-up.")
-    net.mos("PRE", "VBOOST", "en_ls", "VDD", "VBOOST", "p", 20.0, 0.5)
+    net.comment("Native NMOS precharge of VBOOST while EN is low, to VDD less its threshold.")
+    net.comment("A PMOS with its well on VBOOST forward biased its VDD junction by about 1 V")
+    net.comment("as VDD came up with VBOOST at 0 V. The native device has only n+ junctions")
+    net.comment("on the substrate, and is binned at 10/0.9, so it is two of them.")
+    net.mos("PREA", "VDD", "enb", "VBOOST", "VSS", "native", 10.0, 0.9)
+    net.mos("PREB", "VDD", "enb", "VBOOST", "VSS", "native", 10.0, 0.9)
 
 
 def _divider(net):
@@ -328,5 +343,10 @@ def schematic(sizes, source="licop.pump_circuit"):
             "* " + "-" * 76,
             f"* Written by {source} with cf_pf={sizes.cf_pf:g}, "
             f"reservoir_pf={sizes.reservoir_pf:g}, stages={sizes.stages}.",
-            f".subckt pump_boost {' '.join(PORTS)}"]
+            f"* Capacitors are whole numbers of {UNIT_SIDE:g} um MIM unit cells of "
+            f"{unit_pf():.3f} pF, as drawn:"]
+    for name, picofarad, cells in net.rounded:
+        head.append(f"*   X{name:<5} {cells:>4} cells, {cells * unit_pf():8.2f} pF "
+                    f"(study {picofarad:g} pF)")
+    head.append(f".subckt pump_boost {' '.join(PORTS)}")
     return "\n".join(head + net.lines + [".ends"]) + "\n"

@@ -16,7 +16,8 @@ def reservoir_pf():
     device = schematic.load("pump_boost").device("XCRES")
     side = device.size("w")
     assert device.size("l") == side
-    return pump_circuit.MIM_AREA_CAP * (side + pump_circuit.MIM_GROW) ** 2 * 1e12
+    cells = device.params.get("m", 1)
+    return cells * pump_circuit.MIM_AREA_CAP * (side + pump_circuit.MIM_GROW) ** 2 * 1e12
 
 
 def test_pd_reset_droop_is_charge_sharing():

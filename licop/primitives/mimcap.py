@@ -44,21 +44,26 @@ def check(w, l, device=DEVICE):
                         f"{VIA3_SIZE} um via {VIA3_INSET} um inside capm")
 
 
-def _vias(start, end):
+def _vias(start, end, space=VIA3_SPACE):
     """Lower edges of as many vias as fit between start and end, centred."""
-    count = int(math.floor((end - start + VIA3_SPACE) / (VIA3_SIZE + VIA3_SPACE) + 1e-9))
-    used = count * VIA3_SIZE + (count - 1) * VIA3_SPACE
+    count = int(math.floor((end - start + space) / (VIA3_SIZE + space) + 1e-9))
+    used = count * VIA3_SIZE + (count - 1) * space
     first = start + (end - start - used) / 2
     first = round(round(first / 0.005) * 0.005, 6)
-    return [round(first + index * (VIA3_SIZE + VIA3_SPACE), 6) for index in range(count)]
+    return [round(first + index * (VIA3_SIZE + space), 6) for index in range(count)]
 
 
-def draw(canvas, w, l, nets=("TOP", "BOT"), x=0.0, y=0.0, name="XC1", device=DEVICE):
+def draw(canvas, w, l, nets=("TOP", "BOT"), x=0.0, y=0.0, name="XC1", device=DEVICE,
+         via_space=VIA3_SPACE):
     """A w by l capacitor with capm's lower-left corner at (x, y).
 
-    The top plate is a port on met4, the bottom plate on met3.
+    The top plate is a port on met4, the bottom plate on met3. A via_space
+    above the minimum thins the via3 array, as in the large unit cells of a
+    block, where the full array would hold millions of cuts.
     """
     check(w, l, device)
+    on_grid(via_space, "via_space")
+    check_min(via_space, VIA3_SPACE, "via_space", "via3.2 minimum via3 spacing")
     if len(nets) != 2:
         raise DrawError(f"a MIM capacitor needs two nets (top, bottom), got {nets!r}")
     top, bottom = nets
@@ -66,8 +71,8 @@ def draw(canvas, w, l, nets=("TOP", "BOT"), x=0.0, y=0.0, name="XC1", device=DEV
     capm = frame.box("capm", 0, 0, w, l)
     plate = frame.box("met3", -MET3_ENCLOSURE, -MET3_ENCLOSURE, w + MET3_ENCLOSURE,
                       l + MET3_ENCLOSURE)
-    columns = _vias(VIA3_INSET, w - VIA3_INSET)
-    rows = _vias(VIA3_INSET, l - VIA3_INSET)
+    columns = _vias(VIA3_INSET, w - VIA3_INSET, via_space)
+    rows = _vias(VIA3_INSET, l - VIA3_INSET, via_space)
     for left in columns:
         for low in rows:
             frame.box("via3", left, low, left + VIA3_SIZE, low + VIA3_SIZE)
