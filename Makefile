@@ -66,6 +66,7 @@ doc: gds
 	signoff sim signoff/rowdrv.toml psc_shared --corner tt --at temp=27 --out build/study/psc_shared
 	signoff sim signoff/rowdrv.toml psc_split --corner tt --at temp=27 --out build/study/psc_split
 	$(PYTHON) doc/plot_rowdrv.py build/study
+	$(PYTHON) doc/plot_pump.py build/gds/pump_boost.gds
 
 # ============================================================================
 # Tests

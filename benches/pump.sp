@@ -4,7 +4,7 @@ pump: boosted phases at the stated load, settling and start-up stress
 * ----------------------------------------------------------------------------
 .include pump_clock.inc
 .param vref=1.5 b0=0 b1=0 b2=0 b3=1 vstart=3.6 preset=1 enable=1 loads=0
-.param ramp=0 tramp=2u ten=0.1u
+.param ramp=0 tramp=1u ten=0.1u
 
 * ============================================================================
 * Supplies, clock and trim
@@ -37,7 +37,7 @@ SPRE    vboost vpre preon 0 preswitch
 * RST or TG alone (64 pF) in the FD reset and transfer phases, through the
 * drivers' pull-ups (about 30 ohm for 32 lines), and fall back to 0 V in
 * between. 2 uA stands for the static current of the VBOOST-side buffers.
-.param tpd=0.5u tfd=1.8u ttx=3.1u tphase=1u
+.param tpd=0.4u tfd=1.6u ttx=2.8u tphase=1u
 VPDON   pdon  0 PWL(0 0 {tpd} 0 {tpd+1n} {loads} {tpd+tphase} {loads} {tpd+tphase+1n} 0)
 VHON    hon   0 PWL(0 0 {tfd} 0 {tfd+1n} {loads} {tfd+tphase} {loads} {tfd+tphase+1n} 0
 +                     {ttx} 0 {ttx+1n} {loads} {ttx+tphase} {loads} {ttx+tphase+1n} 0)
@@ -55,26 +55,42 @@ IBUF    vboost 0    2u
 * Runs
 * ============================================================================
 * 1. Trim search: from 0.1 V under a code's nominal level the pump climbs to
-*    its regulated level, which is read over the last 0.2 us. Code 8 is run
-*    first, then the code that the level points to, then its neighbour if
-*    that lands nearer 4.0 V.
-* 2. Settling: VBOOST precharged to VDD, EN rises at 0.1 us.
-* 3. Boosted phases from the regulated level: PD reset 0.5 to 1.5 us, FD
-*    reset 1.8 to 2.8 us, transfer 3.1 to 4.1 us, then idle to 5.1 us.
-* 4. Start-up stress: VDD and VBOOST from 0 V, EN rising once VDD is up, the
-*    highest code.
+*    its regulated level in about 0.2 us, which is read over the last 0.2 us
+*    of a 0.6 us run. Code 8 is run first, then the code that the level
+*    points to, then twice the neighbour on the side of the target. As in a
+*    production trim to a least level, the lowest level at or above the
+*    target is kept, or the highest if none reaches it. A code already run is not
+*    run again.
+* 2. Boosted phases at the chosen code, from the same start as its search
+*    run: PD reset 0.4 to 1.4 us, FD reset 1.6 to 2.6 us, transfer 2.8 to
+*    3.8 us, then idle to 4.2 us.
+* 3. Start-up and settling: VDD and VBOOST from 0 V, EN rising at 1.1 us
+*    once VDD is up, the highest code.
+* The search and phase runs start from rest (uic), with VBOOST held at its
+* start level for the first 5 ns, and keep their waveforms from 20 ns on. The
+* operating point of the enabled pump failed gmin and source stepping, and
+* ngspice's transient fallback ran for minutes, once past 8 minutes.
 .option klu
 .control
-set filetype=ascii
+* binary raw files write and read several times faster than ASCII ones
+set filetype=binary
 
 * Vectors made before the first run live in the const plot and so survive
 * every destroy; those made later vanish with their plot.
-let target = 4.0
+* The target lies 0.13 V above the row's 3.9 V, because the PD reset phase
+* ends up to 0.11 V under the level of the search (ss, 85 C), and the level
+* of a code can come out anywhere within one pulse step (about 80 mV) above
+* the divider's trip.
+let target = 4.03
 let step = (4.3 - 3.7) / 15
 let code = 8
 let last = -1
+let ran1 = -1
+let ran2 = -1
+let ran3 = -1
+let skip = 0
 let best = -1
-let bestgap = 10
+let take = 0
 let bestlevel = 0
 let level = 0
 let vfrom = 0
@@ -105,15 +121,31 @@ alterparam preset = 1
 alterparam enable = 1
 alterparam loads = 0
 reset
-tran 0.5n 1u 0 2n
-meas tran level1 avg v(vboost) from=0.8u to=1u
+tran 0.5n 0.6u 20n 2n uic
+meas tran level1 avg v(vboost) from=0.4u to=0.6u
+write stress_trim1.raw
 let level = level1
-if abs(level - target) < bestgap
-  let bestgap = abs(level - target)
+let take = 0
+if level >= target
+  if bestlevel < target
+    let take = 1
+  end
+  if level < bestlevel
+    let take = 1
+  end
+else
+  if bestlevel < target
+    if level > bestlevel
+      let take = 1
+    end
+  end
+end
+if take = 1
   let best = code
   let bestlevel = level
 end
 let last = code
+let ran1 = code
 let code = code + floor((target - level) / step + 0.5)
 if code = last
   if level < target
@@ -126,77 +158,201 @@ destroy all
 
 * search pass 2
 let code = max(0, min(15, code))
-let bit3 = floor(code / 8)
-let bit2 = floor(code / 4) - 2 * bit3
-let bit1 = floor(code / 2) - 2 * floor(code / 4)
-let bit0 = code - 2 * floor(code / 2)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-alterparam b2 = $&bit2
-alterparam b3 = $&bit3
-let vfrom = 3.6 + 0.04 * code
-alterparam vstart = $&vfrom
-alterparam preset = 1
-alterparam enable = 1
-alterparam loads = 0
-reset
-tran 0.5n 1u 0 2n
-meas tran level2 avg v(vboost) from=0.8u to=1u
-let level = level2
-if abs(level - target) < bestgap
-  let bestgap = abs(level - target)
-  let best = code
-  let bestlevel = level
+let skip = 0
+if code = ran1
+  let skip = 1
 end
-let last = code
-let code = code + floor((target - level) / step + 0.5)
-if code = last
-  if level < target
-    let code = code + 1
+if skip = 1
+  echo "trim search: code already run"
+else
+  let bit3 = floor(code / 8)
+  let bit2 = floor(code / 4) - 2 * bit3
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit0 = code - 2 * floor(code / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  let vfrom = 3.6 + 0.04 * code
+  alterparam vstart = $&vfrom
+  alterparam preset = 1
+  alterparam enable = 1
+  alterparam loads = 0
+  reset
+  tran 0.5n 0.6u 20n 2n uic
+  meas tran level2 avg v(vboost) from=0.4u to=0.6u
+  write stress_trim2.raw
+  let level = level2
+  let take = 0
+  if level >= target
+    if bestlevel < target
+      let take = 1
+    end
+    if level < bestlevel
+      let take = 1
+    end
   else
-    let code = code - 1
+    if bestlevel < target
+      if level > bestlevel
+        let take = 1
+      end
+    end
   end
+  if take = 1
+    let best = code
+    let bestlevel = level
+  end
+  let last = code
+  let ran2 = code
+  let code = code + floor((target - level) / step + 0.5)
+  if code = last
+    if level < target
+      let code = code + 1
+    else
+      let code = code - 1
+    end
+  end
+  destroy all
 end
-destroy all
 
 * search pass 3
 let code = max(0, min(15, code))
-let bit3 = floor(code / 8)
-let bit2 = floor(code / 4) - 2 * bit3
-let bit1 = floor(code / 2) - 2 * floor(code / 4)
-let bit0 = code - 2 * floor(code / 2)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-alterparam b2 = $&bit2
-alterparam b3 = $&bit3
-let vfrom = 3.6 + 0.04 * code
-alterparam vstart = $&vfrom
-alterparam preset = 1
-alterparam enable = 1
-alterparam loads = 0
-reset
-tran 0.5n 1u 0 2n
-meas tran level3 avg v(vboost) from=0.8u to=1u
-let level = level3
-if abs(level - target) < bestgap
-  let bestgap = abs(level - target)
-  let best = code
-  let bestlevel = level
+let skip = 0
+if code = ran1
+  let skip = 1
 end
-let last = code
-let code = code + floor((target - level) / step + 0.5)
-if code = last
-  if level < target
-    let code = code + 1
+if code = ran2
+  let skip = 1
+end
+if skip = 1
+  echo "trim search: code already run"
+else
+  let bit3 = floor(code / 8)
+  let bit2 = floor(code / 4) - 2 * bit3
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit0 = code - 2 * floor(code / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  let vfrom = 3.6 + 0.04 * code
+  alterparam vstart = $&vfrom
+  alterparam preset = 1
+  alterparam enable = 1
+  alterparam loads = 0
+  reset
+  tran 0.5n 0.6u 20n 2n uic
+  meas tran level3 avg v(vboost) from=0.4u to=0.6u
+  write stress_trim3.raw
+  let level = level3
+  let take = 0
+  if level >= target
+    if bestlevel < target
+      let take = 1
+    end
+    if level < bestlevel
+      let take = 1
+    end
   else
-    let code = code - 1
+    if bestlevel < target
+      if level > bestlevel
+        let take = 1
+      end
+    end
   end
+  if take = 1
+    let best = code
+    let bestlevel = level
+  end
+  let last = code
+  let ran3 = code
+  let code = code + floor((target - level) / step + 0.5)
+  if code = last
+    if level < target
+      let code = code + 1
+    else
+      let code = code - 1
+    end
+  end
+  destroy all
 end
-destroy all
+
+* search pass 4
+let code = max(0, min(15, code))
+let skip = 0
+if code = ran1
+  let skip = 1
+end
+if code = ran2
+  let skip = 1
+end
+if code = ran3
+  let skip = 1
+end
+if skip = 1
+  echo "trim search: code already run"
+else
+  let bit3 = floor(code / 8)
+  let bit2 = floor(code / 4) - 2 * bit3
+  let bit1 = floor(code / 2) - 2 * floor(code / 4)
+  let bit0 = code - 2 * floor(code / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  let vfrom = 3.6 + 0.04 * code
+  alterparam vstart = $&vfrom
+  alterparam preset = 1
+  alterparam enable = 1
+  alterparam loads = 0
+  reset
+  tran 0.5n 0.6u 20n 2n uic
+  meas tran level4 avg v(vboost) from=0.4u to=0.6u
+  write stress_trim4.raw
+  let level = level4
+  let take = 0
+  if level >= target
+    if bestlevel < target
+      let take = 1
+    end
+    if level < bestlevel
+      let take = 1
+    end
+  else
+    if bestlevel < target
+      if level > bestlevel
+        let take = 1
+      end
+    end
+  end
+  if take = 1
+    let best = code
+    let bestlevel = level
+  end
+  let last = code
+  let code = code + floor((target - level) / step + 0.5)
+  if code = last
+    if level < target
+      let code = code + 1
+    else
+      let code = code - 1
+    end
+  end
+  destroy all
+end
 
 let code = best
 let trim_level_v = bestlevel
 print code trim_level_v
+
+* A pump that no code brings to 3.9 V cannot end a phase higher than its
+* best level, so that level stands for vout_v and the run ends.
+if bestlevel < 3.9
+  echo "trim search: no code reaches 3.9 V"
+  let vout_v = bestlevel
+  print vout_v
+  quit
+end
 let bit3 = floor(code / 8)
 let bit2 = floor(code / 4) - 2 * bit3
 let bit1 = floor(code / 2) - 2 * floor(code / 4)
@@ -206,40 +362,31 @@ alterparam b1 = $&bit1
 alterparam b2 = $&bit2
 alterparam b3 = $&bit3
 
-* settling
-alterparam preset = 0
-alterparam enable = 0
-alterparam loads = 0
-reset
-tran 0.5n 2.5u 0 2n
-meas tran final avg v(vboost) from=2.3u to=2.5u
-let low = 0.99 * final
-meas tran reached when v(vboost)=$&low cross=last
-let settle_us = 1e6 * (reached - 0.1e-6)
-write stress_settle.raw
-destroy all
-
-* boosted phases
-alterparam vstart = $&bestlevel
+* Boosted phases, from the same start as the search run of the chosen code,
+* so the pump has regulated by the PD reset phase.
+let vfrom = 3.6 + 0.04 * code
+alterparam vstart = $&vfrom
 alterparam preset = 1
 alterparam enable = 1
 alterparam loads = 1
 reset
-tran 0.5n 5.1u 0 2n
-meas tran endpd find v(vboost) at=1.499u
-meas tran endfd find v(vboost) at=2.799u
-meas tran endtx find v(vboost) at=4.099u
-meas tran lowest min v(vboost) from=0.5u to=0.6u
-meas tran idlehigh max v(vboost) from=4.5u to=5.1u
-meas tran idlelow min v(vboost) from=4.5u to=5.1u
+tran 0.5n 4.2u 20n 2n uic
+meas tran endpd find v(vboost) at=1.399u
+meas tran endfd find v(vboost) at=2.599u
+meas tran endtx find v(vboost) at=3.799u
+meas tran lowest min v(vboost) from=0.4u to=0.5u
+meas tran idlehigh max v(vboost) from=3.9u to=4.2u
+meas tran idlelow min v(vboost) from=3.9u to=4.2u
 let droop = lowest
 let least = min(endpd, min(endfd, endtx))
 let ripple_mv = 1000 * (idlehigh - idlelow)
 write stress_phases.raw
 destroy all
 
-* start-up stress at the highest code: VDD ramps from 0 V in 2 us with EN
-* low, so VBOOST follows through the precharge, and EN rises at 2.2 us
+* Start-up at the highest code, the longest climb from enable: VDD ramps
+* from 0 V in 1 us with EN low, so VBOOST follows through the precharge, and
+* EN rises at 1.1 us. The run goes on until the pump has regulated at that
+* code, where its gates see the most, and gives the settling from enable.
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
@@ -248,18 +395,18 @@ alterparam preset = 0
 alterparam enable = 0
 alterparam loads = 0
 alterparam ramp = 1
-alterparam ten = 2.2u
+alterparam ten = 1.1u
 reset
-tran 0.5n 3.5u 0 2n
+tran 0.5n 3.0u 0 2n
+meas tran final avg v(vboost) from=2.8u to=3.0u
+let low = 0.99 * final
+meas tran reached when v(vboost)=$&low cross=last
+let settle_us = 1e6 * (reached - 1.1e-6)
 write stress_startup.raw
 
 print droop settle_us ripple_mv
-if bestgap < 0.1
-  let vout_v = least
-  print vout_v
-else
-  echo "trim search: no code within 0.1 V of 4.0 V"
-end
+let vout_v = least
+print vout_v
 .endc
 
 .end

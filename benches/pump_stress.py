@@ -28,6 +28,12 @@ def main():
         print(f"{name} = {value:.6g}")
     for line in report.lines():
         print(line)
+
+    # The waveforms of one point run to 200 MB. Kept, they took the project
+    # past the 3 GB beyond which signoff's fault copies lack the built files,
+    # and a fault's clean run was then simulated again, so they go once read.
+    for raw in Path(folder).glob("stress_*.raw"):
+        raw.unlink()
     return 0
 
 

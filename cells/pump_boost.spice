@@ -11,10 +11,12 @@
 * ============================================================================
 * Enable and precharge
 * ============================================================================
-XENIN     enb      EN       VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XENIP     enb      EN       VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enb drives the precharge gates, which couple to VBOOST, so a weak pull-down
+* let each VBOOST step push enb below ground.
+XENIN     enb      EN       VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XENIP     enb      EN       VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Native NMOS precharge of VBOOST while EN is low, to VDD less its threshold.
 * A PMOS with its well on VBOOST forward biased its VDD junction by about 1 V
 * as VDD came up with VBOOST at 0 V. The native device has only n+ junctions
@@ -296,10 +298,12 @@ XPH2D2N   ph2_d    ph2_e    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=0.42
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPH2D2P   ph2_d    ph2_e    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Two long-channel inverters delay each bottom plate by about 2 ns, so the
+* Four long-channel inverters delay each bottom plate by about 4 ns, so the
 * output PMOS gate, which takes a level shifter and two inverters, is down
-* before the plate starts to rise. Without them the flying node rose 0.9 V
-* past the output in the first half nanosecond.
+* before the plate starts to rise, even with VBOOST at its precharge level
+* when EN rises. With two the flying node rose 0.74 V past the output at
+* the first pulses, and longer channels let the next stage lift their
+* outputs past VDD.
 XPH1L1N   ph1_l    ph1      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPH1L1P   ph1_l    ph1      VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
@@ -308,9 +312,17 @@ XPH1L2N   ph1_m    ph1_l    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPH1L2P   ph1_m    ph1_l    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPH1B1N   ph1_n    ph1_m    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 nf=1
+XPH1L3N   ph1_o    ph1_m    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH1L3P   ph1_o    ph1_m    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH1L4N   ph1_p    ph1_o    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH1L4P   ph1_p    ph1_o    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH1B1N   ph1_n    ph1_p    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 nf=1
 + ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPH1B1P   ph1_n    ph1_m    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 nf=1
+XPH1B1P   ph1_n    ph1_p    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 nf=1
 + ad=0.696 as=0.696 pd=5.38 ps=5.38
 XPH1B2N   bot1     ph1_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4.78 l=0.5 nf=1
 + ad=1.3862 as=1.3862 pd=10.14 ps=10.14
@@ -324,9 +336,17 @@ XPH2L2N   ph2_m    ph2_l    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPH2L2P   ph2_m    ph2_l    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPH2B1N   ph2_n    ph2_m    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 nf=1
+XPH2L3N   ph2_o    ph2_m    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH2L3P   ph2_o    ph2_m    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH2L4N   ph2_p    ph2_o    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPH2L4P   ph2_p    ph2_o    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH2B1N   ph2_n    ph2_p    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=0.5 nf=1
 + ad=0.348 as=0.348 pd=2.98 ps=2.98
-XPH2B1P   ph2_n    ph2_m    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 nf=1
+XPH2B1P   ph2_n    ph2_p    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5 nf=1
 + ad=0.696 as=0.696 pd=5.38 ps=5.38
 XPH2B2N   bot2     ph2_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4.78 l=0.5 nf=1
 + ad=1.3862 as=1.3862 pd=10.14 ps=10.14
@@ -338,10 +358,14 @@ XPH2B2P   bot2     ph2_n    VDD      VDD     sky130_fd_pr__pfet_g5v0d10v5 w=9.56
 * ============================================================================
 XCF1A     s1_a     bot1     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
 XCF1B     s1_b     bot2     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9
-XN1A      VDD      s1_b     s1_a     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=47.79 l=0.5 nf=1
-+ ad=13.8591 as=13.8591 pd=96.16 ps=96.16
-XN1B      VDD      s1_a     s1_b     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=47.79 l=0.5 nf=1
-+ ad=13.8591 as=13.8591 pd=96.16 ps=96.16
+XN1A_0    VDD      s1_b     s1_a     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=23.895 l=0.5 nf=1
++ ad=6.92955 as=6.92955 pd=48.37 ps=48.37
+XN1A_1    VDD      s1_b     s1_a     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=23.895 l=0.5 nf=1
++ ad=6.92955 as=6.92955 pd=48.37 ps=48.37
+XN1B_0    VDD      s1_a     s1_b     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=23.895 l=0.5 nf=1
++ ad=6.92955 as=6.92955 pd=48.37 ps=48.37
+XN1B_1    VDD      s1_a     s1_b     VSS     sky130_fd_pr__nfet_g5v0d10v5 w=23.895 l=0.5 nf=1
++ ad=6.92955 as=6.92955 pd=48.37 ps=48.37
 * The output PMOS gates swing from 0 V to VBOOST, because a flying node's low
 * level is near VDD and, used as the gate, left them under a volt of drive
 * with the output at 4 V. The node then rose past the output until the
@@ -350,10 +374,13 @@ XG1AN1    G1A_lsb  ph1      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG1AN2    G1A_ls   ph1_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG1AP1    G1A_lsb  G1A_ls   VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1AP2    G1A_ls   G1A_lsb  VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The PMOS pair is 2 um, because with 1 um the output that had just been
+* released floated while the other fell, and its wiring pushed it 0.39 V
+* below ground on the extracted pump.
+XG1AP1    G1A_lsb  G1A_ls   VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1AP2    G1A_ls   G1A_lsb  VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the gate follows lsb, which the NMOS pulls down at once, so the PMOS is on
 * before its bottom plate has risen
 XG1AAN    G1A_x    G1A_lsb  VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
@@ -368,10 +395,13 @@ XG1BN1    G1B_lsb  ph2      VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XG1BN2    G1B_ls   ph2_n    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG1BP1    G1B_lsb  G1B_ls   VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1BP2    G1B_ls   G1B_lsb  VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The PMOS pair is 2 um, because with 1 um the output that had just been
+* released floated while the other fell, and its wiring pushed it 0.39 V
+* below ground on the extracted pump.
+XG1BP1    G1B_lsb  G1B_ls   VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1BP2    G1B_ls   G1B_lsb  VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the gate follows lsb, which the NMOS pulls down at once, so the PMOS is on
 * before its bottom plate has risen
 XG1BAN    G1B_x    G1B_lsb  VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
@@ -382,10 +412,38 @@ XG1BBN    G1B_g    G1B_x    VSS      VSS     sky130_fd_pr__nfet_g5v0d10v5 w=15.9
 + ad=4.6197 as=4.6197 pd=32.44 ps=32.44
 XG1BBP    G1B_g    G1B_x    VBOOST   VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
 + ad=9.2394 as=9.2394 pd=64.3 ps=64.3
-XP1A      VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=254.88 l=0.5 nf=1
-+ ad=73.9152 as=73.9152 pd=510.34 ps=510.34
-XP1B      VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=254.88 l=0.5 nf=1
-+ ad=73.9152 as=73.9152 pd=510.34 ps=510.34
+XP1A_0    VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1A_1    VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1A_2    VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1A_3    VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1A_4    VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1A_5    VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1A_6    VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1A_7    VBOOST   G1A_g    s1_a     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1B_0    VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1B_1    VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1B_2    VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1B_3    VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1B_4    VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1B_5    VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1B_6    VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
+XP1B_7    VBOOST   G1B_g    s1_b     VBOOST  sky130_fd_pr__pfet_g5v0d10v5 w=31.86 l=0.5 nf=1
++ ad=9.2394 as=9.2394 pd=64.3 ps=64.3
 
 * ============================================================================
 * Reservoir

@@ -265,8 +265,8 @@ afterwards by hand calculation and, for case 1, by an ngspice run of an RC
      - benches/pump.sp takes vout_v at the end of the PD reset, FD reset and
        transfer phases, with both edges of the PD reset as one 128 pF load;
        tests/test_pump_bench.py holds the droop to charge sharing
-     - Fixed in the bench. The row waits on the layout (pending row
-       pump:spec:boost*).
+     - Fixed. Row boost is met at all nine points on the extracted pump
+       (doc/pump.rst, Section 4).
    * - case 3
      - Nothing holds the row drivers to the 50 ns S1 and S2 falling edge
        that the pixel relies on. A fast S1 fall puts a saturated N1 at
@@ -483,9 +483,9 @@ table.
        whose post script reads the settling, boosted-phase and start-up
        transients (the start-up at the highest code with VDD ramping from
        0 V); licop.pump_study holds every trial to the same limits
-     - Gate and drain met at every point. The junction limit is met in the
-       settling and boosted phases and missed at power-up (finding K6 in
-       Section 11).
+     - Met at every point on the extracted pump (doc/pump.rst, Section 4),
+       from ``signoff run signoff/pump.toml``. The power-up case of finding
+       K6 is fixed by the native precharge.
    * - L3
      - The pump's CI budget of 10 minutes on two cores cannot hold the full
        sequence at nine corner points. An 84-device stand-in took about
@@ -501,8 +501,8 @@ table.
        runs the settling and start-up as transients of their own; the
        study's 20 MHz clock halves the time points; the nine-point
        schematic run is timed on two cores in doc/pump_study.rst
-     - Fixed on the schematic. The extracted run is timed in the layout
-       step.
+     - Fixed. The whole extracted sign-off with both faults is timed on two
+       cores in doc/pump.rst, Section 5.
    * - L4
      - The photodiode as planned neither extracts nor abuts. Without the
        diode marker (81/23) Magic extracts no diode, the transistor accepts
@@ -949,7 +949,8 @@ table.
        fallen, and a flying node rose 0.9 V past the output in the first
        half nanosecond.
      - serious
-     - Two inverters delay each bottom plate behind the gate drivers.
+     - Inverters of 1 um channel delay each bottom plate behind the gate
+       drivers: two in the circuit step, four since finding N9.
      - junction_fwd_v of the boosted phases
    * - K6
      - At power-up the precharge PMOS, whose well is VBOOST, conducts
@@ -957,11 +958,13 @@ table.
        ramping in 2 us the junction reads 0.97 V to 1.16 V between
        terminals, which includes the models' body resistance.
      - serious
-     - None yet. A well switched to the higher of VDD and VBOOST lagged by
-       a threshold in the same way (finding K4), and an NMOS precharge
-       stops a threshold short of VDD.
-     - row junction_fwd (stretch until the layout exists), missed at every
-       point; named in doc/pump_study.rst
+     - Fixed in the layout step. The precharge is two native NMOS
+       (nfet_05v0_nvt 10/0.9) gated by the inverse of EN, which hold only n+
+       junctions on the substrate and stop a native threshold short of VDD.
+       A well switched to the higher of VDD and VBOOST had lagged by a
+       threshold in the same way as in finding K4.
+     - row junction_fwd on the extracted pump, whose start-up transient
+       ramps VDD from 0 V (doc/pump.rst, Section 4)
    * - K7
      - pytest.approx adds an absolute tolerance of 1e-12 unless told
        otherwise, so comparisons of femtofarads, of noise densities in
@@ -972,3 +975,220 @@ table.
      - minor
      - Those comparisons give abs=0. All of them still pass.
      - the tests named, and tests/test_mimcap.py
+
+
+12 Review of the plan after the pixel step
+==========================================
+
+A review of the plan after the pixel step, with short toy ngspice runs on
+the combined sky130 library and a second simulation of the signed-off
+pixel, gave the findings below. Their ids are the review's own and differ
+from the P ids of Section 5. The findings that this project's steps have
+reached so far are listed with what covers them in the following table.
+
+.. list-table:: Findings of the review after the pixel step
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - MOS capacitors stacked under the reservoir's MIM break the pump's
+       CI budget, because each extracted BSIM4 instance adds about 0.14 s
+       per simulated microsecond.
+     - serious
+     - The reservoir is MIM only. Stacking may return only as at most 16
+       large devices, once a timed pump sign-off shows that it fits.
+     - tests/test_pump_layout.py counts the MOS instances of the extracted
+       pump (170) and fails above the number with which the sign-off was
+       timed; the timed ``signoff run signoff/pump.toml`` in doc/pump.rst,
+       Section 5
+   * - P2
+     - The RST pull-down onto VRSTL is body-biased, so a slope-trim bank
+       gated from 3.3 V logic stalls the RST line above VRSTL.
+     - serious
+     - RST reaches VRSTL within 10 mV with nothing in its path gated from
+       the 3.3 V swing, and the slope trim acts on S1 and S2 only.
+     - the slope-trim step (item:slope_trim); not examined in the pump step
+   * - P3
+     - The 16x16 tile cannot run its benches in the CI time left.
+     - serious
+     - The tile's benches hold the pump's clock and drive VBOOST through a
+       port, and one short bench runs the pump live at tt.
+     - the tile step (item:tile16); not examined in the pump step
+   * - P4
+     - The shared-strap figures predate the clamp, so the merged-rail fault
+       may fall under the 1 mV of split_holds.
+     - minor
+     - The row-driver benches measure the fault with the clamped pixel.
+     - fault rail_merge of signoff/rowdrv.toml (Section 10)
+   * - P5
+     - VRSTL sinks the charge of every falling RST line (15.2 nC per frame,
+       about 35 mA at peak), not the clamp current. A 30 um MIM unit cell
+       gives 1.82 pF, not 1.9 pF.
+     - minor
+     - Both corrected. The pump's capacitors are rounded to whole unit
+       cells and simulated again.
+     - cells/pump_boost.spice carries the drawn sizes (9, 9 and 256 cells
+       of 1.818 pF in the kit's model), and
+       ``signoff sim signoff/pump.toml pump --schematic`` gives the figures
+       at the rounded sizes in doc/pump_study.rst, Section 4; the VRSTL
+       current belongs to the row-driver benches and was not examined in
+       the pump step
+   * - P6
+     - The disturbance figure of the signed-off pixel is drift, not the
+       pulse.
+     - minor
+     - None needed for the row, which bounds both.
+     - fault s2_low_vt of signoff/pixel.toml
+   * - P7
+     - The signal range at X is 0.29 V at ss, -40 C, against the plan's
+       0.45 V.
+     - minor
+     - None in the specification, which has no range row.
+     - the redist bench's printed levels (doc/pixel.rst)
+
+
+13 Findings of the pump layout step
+===================================
+
+The following cases were found while the pump was drawn and signed off on
+its extracted netlist, with ``signoff run`` and ``signoff sim`` of
+signoff/pump.toml and a few ngspice runs of benches/pump.sp through
+licop.spice. No limit was eased. They are listed in the following table.
+
+.. list-table:: Findings of the pump layout step
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - N1
+     - The metal of neighbouring MIM capacitors stood 0.92 um apart, under
+       the 1.2 um between bottom plates of the KLayout deck (capm.2b) and
+       the 1.34 um from capm to another met3 of Magic (capm.11).
+     - minor
+     - The unit cells stand 1.5 um apart.
+     - drc of ``signoff run signoff/pump.toml``
+   * - N2
+     - A full via3 array in each of the 274 unit cells made a 97 MB GDS and
+       a DRC of 156 s.
+     - minor
+     - The unit cells take a via3 every 2 um (mimcap.draw's via_space); the
+       GDS is 5.7 MB and DRC takes about 20 s.
+     - drc of ``signoff run signoff/pump.toml``
+   * - N3
+     - In the start-up transient the clock swung 3.3 V while VDD was still
+       at 0 V, and lifted the comparator latch 0.49 V past VDD through the
+       gate capacitance, which read as a forward junction.
+     - minor
+     - VREF, the clock and the trim bits of the bench ramp with VDD, as
+       circuits on VDD would. This is a change of the bench only.
+     - junction_fwd_v of the start-up transient
+   * - N4
+     - On the extracted pump the terminal lines of a level shifter's two
+       outputs ran side by side for 40 um to 60 um (8.5 fF), and the output
+       that had just been released went 0.47 V below ground when the other
+       fell.
+     - serious
+     - The NMOS stand at the upper edge of their band and the signal tracks
+       start there, so the lines are short (3.3 fF). That left 0.39 V at
+       ss, -40 C, against 0.4 V. The level shifters' PMOS pair then went
+       from 1 um to 2 um, so the released output is pulled up while the
+       other falls (0.361 V at ss, -40 C in a start-up run of the extracted
+       netlist with the wider pair).
+     - row junction_fwd on the extracted pump
+   * - N5
+     - The enable inverter (0.42/1 um) drives the gates of the native
+       precharge, which couple to VBOOST, and each VBOOST step pushed enb
+       0.44 V below ground.
+     - serious
+     - The enable inverter is 2/4 um.
+     - row junction_fwd on the extracted pump
+   * - N6
+     - With ngspice's default trapezoidal integration, the settling run at
+       tt, -40 C on the extracted pump stopped with a time step too small.
+     - minor
+     - The pump's runs use gear integration ([spice] options of
+       signoff/pump.toml).
+     - every run of ``signoff run signoff/pump.toml``
+   * - N7
+     - The fault entry that shorts a flying capacitor runs row boost at all
+       nine points, one point at a time, which took over 10 minutes with
+       the whole deck.
+     - minor
+     - A pump that no code brings to 3.9 V ends its run after the trim
+       search, with its best level standing for vout_v, since no phase can
+       end higher.
+     - fault pump_cap_short_spec and the timed sign-off (doc/pump.rst,
+       Section 5)
+   * - N8
+     - The regulated level lies 0.15 V to 0.25 V above the level at which
+       the divider trips comparator A (at tt, 27 C and code 8, 4.16 V on the
+       schematic against a trip of 4.00 V). While VBOOST climbs, each pulse
+       adds about 79 mV, and the decision reaches the clock gate one to two
+       clock periods after the tap crosses VREF. The ripple row reads only the idle
+       time after the phases, where no pulse comes, so its 2 mV to 8 mV do
+       not show the pulse step.
+     - minor
+     - None in this step. The trim search chooses the code from the level
+       that the pump reaches, and aims at 4.03 V, so that row boost holds
+       after the slowest recovery (ss, 85 C). The level of neighbouring
+       codes can then differ by two steps, and the least level of the
+       phases comes out above the window's 4.1 V at some points (stretch
+       row vout_window). The plan sized the reservoir at about 140 times
+       Cf for 20 mV of ripple, where the study, misled by the idle ripple
+       figure, chose 29 times. A reservoir sized by the pulse step, a
+       faster comparator or a charge per pulse that shrinks near the level
+       belongs to a later revision of the circuit.
+     - tests/test_pump_layout.py holds the trip level to the extracted
+       divider within half a code; the pulse step is a listed miss in
+       tests/test_pump_bench.py
+   * - N9
+     - With the native precharge, VBOOST stands at about 2.9 V when EN
+       rises, and the level shifters and gate drivers on VBOOST are slower
+       at the first pulses. On the schematic at tt, 27 C the flying node
+       rose 0.74 V past VBOOST before XP1A's gate was down. Longer channels
+       in the two delay inverters (2 um, 3 um) let the next stage lift their
+       outputs 0.40 V to 0.66 V past VDD.
+     - serious
+     - Four delay inverters of 1 um channel in each phase. The start-up then
+       reads 0.35 V to 0.37 V at tt, 27 C, ff, -40 C and ss, -40 C on the
+       schematic, all on a level shifter's output.
+     - row junction_fwd of the start-up transient, on the schematic
+       (doc/pump_study.rst, Section 4) and on the extracted pump
+   * - N10
+     - The operating point of the enabled pump fails ngspice's gmin and
+       source stepping, and the transient fallback that follows took up to
+       3 minutes of a run. On the schematic at tt, 27 C, with the
+       boosted-phase run started at the trimmed level, and in the fault run
+       of the shorted pump at ss, -40 C, it had not ended after 8 minutes.
+     - serious
+     - The search and boosted-phase runs start from rest (uic), with VBOOST
+       held at its start level for 5 ns, and keep their waveforms from
+       20 ns on. The boosted-phase run starts where the search run of its
+       code did, 0.1 V under the code's nominal level, and the PD reset
+       phase comes at 0.4 us, after the pump has regulated.
+     - every run of the nine-point schematic and extracted sign-off and of
+       the fault entries
+   * - N11
+     - On the schematic the junction row reads up to 0.435 V and is over
+       0.4 V at three points: 0.401 V and 0.408 V at ss and tt, -40 C on a
+       level shifter's released output, and 0.435 V at ff, -40 C on the
+       middle node of phase 1's NOR stack about 6 ns after the 20 ns from
+       which a run that starts from rest keeps its waveforms. The extracted
+       pump reads 0.314 V to 0.368 V, because its wiring adds capacitance
+       to VSS on those nodes.
+     - minor
+     - None in this step. The row is signed off on the extracted pump,
+       where it holds 32 mV. A keeper on each level shifter output, or a
+       later start of the kept waveforms, belongs to the next revision of
+       the circuit and its bench.
+     - ``signoff sim signoff/pump.toml pump --schematic`` (doc/pump_study.rst,
+       Section 4) and row junction_fwd on the extracted pump

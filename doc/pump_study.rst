@@ -30,7 +30,8 @@ The ports are listed in the following table.
    * - VDD, VSS
      - 3.3 V supply and ground
    * - VBOOST
-     - boosted output, precharged to VDD while EN is low
+     - boosted output, precharged to VDD less a native threshold while EN is
+       low
    * - EN
      - enable, 3.3 V logic
    * - CLK
@@ -50,14 +51,17 @@ The blocks are the following.
   poly resistor, then two inverters and a transmission-gate latch.
 - Clock path: a transmission gate passes the inverted clock while both
   comparators and EN allow it, a NOR pair makes two non-overlapping phases,
-  and each bottom plate is driven through two 1 um delay inverters and a
+  and each bottom plate is driven through four 1 um delay inverters and a
   tapered pair. With EN low both phases are low.
 - Doubler: cross-coupled NMOS charge the flying capacitors from VDD, and
   output PMOS, in the output's well, pass each flying node to VBOOST. Their
   gates swing from 0 V to VBOOST through level shifters of their own, which
   fall before the bottom plate rises.
-- Precharge: a PMOS from VDD to VBOOST, gated through a level shifter from
-  EN, with its well on VBOOST.
+- Precharge: two native NMOS (nfet_05v0_nvt, 10/0.9, the binned size) from
+  VDD to VBOOST, gated by the inverse of EN. They hold only n+ junctions on
+  the substrate, so nothing forward biases while VDD comes up with VBOOST
+  at 0 V (finding K6 of doc/design_review.rst). With EN high their gates
+  are at 0 V and both ends are at 3.3 V or above, so they are off.
 
 The device widths scale with the flying capacitance Cf: cross-coupled NMOS
 3 um per pF, output PMOS 16 um per pF and the last driver NMOS 0.3 um per
@@ -68,19 +72,38 @@ pF, with PMOS twice as wide.
 
 benches/pump.sp runs four transients at each corner and temperature. It
 first searches the trim code: from 0.1 V under a code's nominal level the
-pump climbs to its regulated level, which is read over 0.2 us; code 8 is
-run first, then the code that the level points to, then the neighbour if
-that lands nearer 4.0 V. The code nearest 4.0 V is kept, and if none lies
-within 0.1 V the bench prints no vout_v, so the row fails rather than
-judges a wrong number. It then runs the settling from enable (VBOOST
-precharged to VDD), the boosted phases from the trimmed level, and the
-start-up at the highest code with VDD ramping from 0 V in 2 us and EN
-rising at 2.2 us. The post script benches/pump_stress.py reads all three
-waveforms (doc/stress.rst).
+pump climbs to its regulated level in about 0.2 us, which is read over the
+last 0.2 us of a 0.6 us run; code 8 is run first, then the code that the
+level points to, then twice the neighbour on the side of the target. As in
+a production trim to a least level, the lowest level at or above the target
+of 4.03 V is kept, or the highest if none reaches it. The target lies
+0.13 V above the row's 3.9 V, because the PD reset phase ends up to 0.11 V
+under the level of the search (ss, 85 C), and a code's level can come out
+anywhere within one pulse step (about 80 mV) above the divider's trip
+(finding N8 of doc/design_review.rst). If no code reaches 3.9 V, the best
+level of the search stands for vout_v and the run ends there, because no
+phase can end higher than that level. It then runs the boosted phases at
+the chosen code, and the start-up at the highest code with VDD ramping from
+0 V in 1 us, EN rising at 1.1 us and the run going on to 3 us, where the
+pump has regulated at that code. The start-up run also gives the settling
+from enable, because the highest code has the longest climb from the
+precharge level; in the circuit step the settling had a run of its own at
+the chosen code. VREF, the clock and the trim bits ramp with VDD, because they
+come from circuits on VDD. The post script benches/pump_stress.py reads
+the waveforms of every run of the deck, written as binary raw files
+(doc/stress.rst).
 
 The stated load is switched onto VBOOST from 0 V through 30 ohm: 128 pF at
 the PD reset phase (RST and TG of 16 rows) and 64 pF at the FD reset and
-transfer phases, each phase 1 us long, with 2 uA of buffer current. The
+transfer phases, each phase 1 us long with 0.2 us between them (PD reset
+from 0.4 us, FD reset from 1.6 us, transfer from 2.8 us, idle from 3.8 us
+to 4.2 us), with 2 uA of buffer current. The boosted-phase run starts as
+the search run of its code did, so the pump has regulated by the PD reset
+phase. The search and boosted-phase runs start from rest (uic) with VBOOST
+held at its start level for 5 ns and keep their waveforms from 20 ns on,
+because ngspice finds no operating point for the enabled pump by gmin or
+source stepping, and its transient fallback could run for minutes (finding
+N10 of doc/design_review.rst). The
 figures are given in the following table.
 
 .. list-table::
@@ -91,15 +114,17 @@ figures are given in the following table.
    * - vout_v
      - least VBOOST at the ends of the PD reset, FD reset and transfer phases
    * - ripple_mv
-     - VBOOST peak to peak over the last 0.6 us of idle
+     - VBOOST peak to peak over the last 0.3 us of idle
    * - settle_us
-     - from EN to the last crossing of 99 % of the final level
+     - from EN to the last crossing of 99 % of the final level, at the
+       highest code in the start-up run
    * - droop
      - least VBOOST in the first 100 ns of the PD reset phase
    * - code, trim_level_v
      - the trim code used and its level in the search
    * - stress_gate_v, stress_drain_v, junction_fwd_v
-     - worst over the settling, boosted-phase and start-up transients
+     - worst over the trim search, settling, boosted-phase and start-up
+       transients
 
 tests/test_pump_bench.py compares the droop at tt, 27 C with charge
 sharing, C_res V0 / (C_res + 128 pF), within 0.1 V, which is under half of
@@ -310,17 +335,30 @@ That is trial 3: two 15.93 pF flying capacitors (89.095 um square), a
 466.3 pF reservoir (482.705 um square), one stage and a 20 MHz clock,
 248,880 um2 of MIM. The 20 MHz clock also halves the time points of every
 run against 40 MHz. The output PMOS are 254.88/0.5, the cross-coupled NMOS
-47.79/0.5, and the pump holds 141 MOS devices, 19 resistors and 3 MIM
+47.79/0.5, and the pump held 141 MOS devices, 19 resistors and 3 MIM
 capacitors.
+
+The trials ran with the circuit and bench of that time: a PMOS precharge,
+a 2 us supply ramp, 1 us trim runs and 5.1 us of boosted phases. Their
+records stand as run. Since then the layout has rounded the capacitors to
+whole 30 um MIM unit cells (two of 9 cells, 16.36 pF, and a reservoir of
+256 cells, 465.42 pF), the precharge has become two native NMOS, the enable
+inverter that drives them is 2/4 um, each bottom plate has four delay
+inverters instead of two, the level shifters' PMOS pair is 2 um instead of
+1 um (findings N4, N5 and N9 of doc/design_review.rst), devices wider than
+a band of the layout are written as parallel fingers, and the bench has
+been shortened for the sign-off time (Section 2). Section 4 gives the figures of the pump as
+it is now.
 
 
 4 Figures at every point
 ========================
 
-The figures of the chosen pump on its schematic, at every corner and
+The figures of the pump as it is now (the drawn capacitor sizes and the
+circuit changes of Section 3) on its schematic, at every corner and
 temperature of the locked table, are given in the following table. They
-were printed by ``taskset -c 0,1 signoff sim signoff/pump.toml pump
---schematic``, which took 3 min 2 s on two cores for all nine points.
+were printed by ``signoff sim signoff/pump.toml pump --schematic`` on two
+cores. The drain-to-source stress equals the gate stress at every point.
 
 .. list-table::
    :header-rows: 1
@@ -332,115 +370,100 @@ were printed by ``taskset -c 0,1 signoff sim signoff/pump.toml pump
      - ripple (mV)
      - settle (us)
      - gate (V)
-     - drain (V)
      - junction (V)
    * - tt, -40 C
      - 5
-     - 3.980
-     - 3.140
-     - 6.4
-     - 0.39
-     - 4.74
-     - 4.73
-     - 1.15
+     - 3.951
+     - 3.186
+     - 3.2
+     - 1.31
+     - 4.81
+     - 0.408
    * - tt, 27 C
      - 6
-     - 4.039
-     - 3.156
-     - 6.3
-     - 0.39
-     - 4.69
-     - 4.69
-     - 1.07
+     - 4.031
+     - 3.190
+     - 3.2
+     - 1.51
+     - 4.73
+     - 0.356
    * - tt, 85 C
-     - 5
-     - 3.963
-     - 3.167
-     - 6.1
-     - 0.44
-     - 4.68
-     - 4.68
-     - 0.98
+     - 7
+     - 4.062
+     - 3.197
+     - 3.1
+     - 1.71
+     - 4.75
+     - 0.333
    * - ss, -40 C
-     - 6
-     - 3.993
-     - 3.177
-     - 8.1
-     - 0.39
-     - 4.72
-     - 4.67
-     - 1.15
+     - 7
+     - 4.029
+     - 3.155
+     - 4.1
+     - 1.25
+     - 4.73
+     - 0.401
    * - ss, 27 C
      - 6
-     - 3.994
-     - 3.072
-     - 8.0
-     - 0.39
-     - 4.74
-     - 4.68
-     - 1.06
+     - 4.002
+     - 3.103
+     - 4.0
+     - 1.46
+     - 4.73
+     - 0.357
    * - ss, 85 C
-     - 5
-     - 3.950
-     - 3.031
-     - 7.8
-     - 0.44
-     - 4.71
-     - 4.71
-     - 0.97
+     - 7
+     - 4.053
+     - 3.111
+     - 4.0
+     - 1.66
+     - 4.72
+     - 0.337
    * - ff, -40 C
      - 5
-     - 3.982
-     - 3.213
-     - 5.2
-     - 0.40
-     - 4.78
-     - 4.78
-     - 1.16
+     - 3.980
+     - 3.262
+     - 2.6
+     - 1.31
+     - 4.79
+     - 0.435
    * - ff, 27 C
-     - 5
-     - 3.976
-     - 3.198
-     - 5.1
-     - 0.40
-     - 4.67
-     - 4.65
-     - 1.07
+     - 6
+     - 4.018
+     - 3.264
+     - 2.6
+     - 1.51
+     - 4.76
+     - 0.358
    * - ff, 85 C
-     - 4
-     - 3.916
-     - 3.210
-     - 5.0
-     - 0.40
-     - 4.69
-     - 4.69
-     - 0.99
+     - 6
+     - 4.018
+     - 3.292
+     - 2.5
+     - 1.73
+     - 4.76
+     - 0.333
 
 4.1 Rows
 --------
 
 boost (at least 3.9 V) is met at every point on the schematic, worst
-3.916 V at ff, 85 C, where the code nearest 4.0 V regulates at 3.99 V and
-the PD reset phase ends 72 mV lower. The stretch rows are met too: the
-window (3.9 V to 4.1 V), ripple (at most 20 mV, worst 8.1 mV) and settling
-(at most 5 us, worst 0.44 us). The rows are judged on the extracted netlist
-only once pump_boost is drawn, so signoff/pending keeps pump:spec:boost*
-with these figures.
+3.951 V at tt, -40 C. The window (3.9 V to 4.1 V), ripple (at most 20 mV,
+worst 4.1 mV, read in idle only) and settling (at most 5 us, worst 1.73 us)
+are met as well. The rows are signed off on the extracted pump, whose
+figures are given in doc/pump.rst, Section 4.
 
 4.2 Device stress
 -----------------
 
-Gate stress (at most 5.5 V) is 4.67 V to 4.78 V and drain-to-source (at
-most 10.5 V) 4.65 V to 4.78 V, both at the start-up transient. The junction
-row (at most 0.4 V) is missed at every point, 0.97 V to 1.16 V, and only at
-power-up: while VDD ramps from 0 V, the precharge PMOS, whose well is
-VBOOST, conducts through its VDD junction until VDD passes its threshold.
-The figure is taken between the device's terminals and so includes the
-models' body resistance. In the settling and boosted-phase transients the
-worst junction is 0.26 V to 0.35 V, on the level shifters of the output
-PMOS gates, which are read from the same runs with licop.stress.
-
-The three stress rows are stretch rows of signoff/pump.toml until the
-layout exists, because a row with no layout can only stand with a pending
-row, and the pending list takes no new rows but tool rows. The junction
-row is the open item of the circuit (finding K6 of doc/design_review.rst).
+Gate stress (at most 5.5 V) is 4.72 V to 4.81 V, on the level shifters of
+the output PMOS gates. The junction row (at most 0.4 V) reads 0.333 V to
+0.435 V on the schematic and is over the limit at three points. At ss and
+tt, -40 C (0.401 V and 0.408 V) it is a level shifter's released output
+going below ground when the other output falls. At ff, -40 C (0.435 V) it
+is the middle node of the NOR stack of phase 1, 6 ns after the 20 ns from
+which a run that starts from rest keeps its waveforms. The extracted pump
+reads 0.314 V to 0.368 V at the same nine points, because its wiring adds
+capacitance to VSS on those nodes. The margin that the signed-off row
+holds therefore rests on the drawn wiring (finding N11 of
+doc/design_review.rst).

@@ -14,13 +14,14 @@ stress is measured by the project's own check, licop.stress. After each run
 of a pump bench, signoff starts the post script benches/pump_stress.py,
 which reads the run's netlist and waveforms in $SIGNOFF_DIR and prints
 three figures. Every MOS device of the run is taken at every time point of
-its transient, and each figure is the worst value over all of them.
+its transients, and each figure is the worst value over all of them. Once
+read, the waveforms are removed, because one point's files run to 200 MB.
 
 1.1 Figures and limits
 ----------------------
 
-The figures and the limits that the pump's stress rows will use are listed
-in the following table.
+The figures and the limits of the pump's stress rows are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -81,18 +82,22 @@ folder are the kit's models and are not read.
 ------------
 
 The deck writes every node voltage of its transient to stress.raw in
-ngspice's ASCII raw format, with the following lines in .control right after
-the tran.
+ngspice's binary or ASCII raw format, with the following lines in .control
+right after the tran.
 
 .. code-block:: text
 
    tran 0.1n 2u 0 0.1n
-   set filetype=ascii
+   set filetype=binary
    write stress.raw
 
 The file must hold one real-valued transient plot whose first vector is
-time, with the declared numbers of variables and points and a final
-newline. write takes the current plot, so it must follow the transient
+time, with the declared numbers of variables and points. A binary file must
+hold exactly that many little-endian doubles after its Binary: line, and an
+ASCII file must end in a newline. The pump bench writes binary files,
+because the ASCII ones of an extracted pump ran to 300 MB for one transient
+and took longer to read than to simulate. tests/test_stress.py reads one
+ngspice run written in both formats and compares them. write takes the current plot, so it must follow the transient
 whose stress is judged, and a deck that runs several transients judges only
 the one that it writes. A .save or save line that leaves out a device's
 node makes the check fail, so a pump bench must keep every node. Node vectors

@@ -46,6 +46,10 @@ CODES = 16
 # phase that drives each bottom plate
 PHASE_OF = {"bot1": "ph1", "bot2": "ph2"}
 
+# widest single device in each band of the layout (the substrate band, then
+# the PMOS wells by name); a wider device is written as parallel fingers
+FINGER_MAX = {None: 24.0, "VDD": 10.0, "VBOOST": 32.0}
+
 # device widths per pF of flying capacitance, and of the well switches
 CORE_N_UM_PER_PF = 3.0
 CORE_P_UM_PER_PF = 16.0
@@ -142,9 +146,15 @@ class Netlist:
 
     def mos(self, name, drain, gate, source, bulk, kind, w, l):
         model = {"n": NMOS, "p": PMOS, "native": NATIVE}[kind]
-        self.lines.append(f"X{name:<8} {drain:<8} {gate:<8} {source:<8} {bulk:<7} {model} "
-                          f"w={w:g} l={l:g} nf=1")
-        self.lines.append(f"+ {_junction(w)}")
+        widest = FINGER_MAX[bulk if kind == "p" else None]
+        count = math.ceil(w / widest - 1e-9)
+        widths = [round(round(w / count / 0.005) * 0.005, 3)] * (count - 1)
+        widths.append(round(w - sum(widths), 3))
+        for index, width in enumerate(widths):
+            label = name if count == 1 else f"{name}_{index}"
+            self.lines.append(f"X{label:<8} {drain:<8} {gate:<8} {source:<8} {bulk:<7} {model} "
+                              f"w={width:g} l={l:g} nf=1")
+            self.lines.append(f"+ {_junction(width)}")
 
     def inverter(self, name, out, inp, high="VDD", low="VSS", wn=0.42, wp=1.0, l=0.5):
         self.mos(f"{name}N", out, inp, low, "VSS", "n", wn, l)
@@ -190,7 +200,9 @@ class Netlist:
 
 def _enable(net):
     net.section("Enable and precharge")
-    net.inverter("ENI", "enb", "EN")
+    net.comment("enb drives the precharge gates, which couple to VBOOST, so a weak pull-down")
+    net.comment("let each VBOOST step push enb below ground.")
+    net.inverter("ENI", "enb", "EN", wn=2.0, wp=4.0)
     net.comment("Native NMOS precharge of VBOOST while EN is low, to VDD less its threshold.")
     net.comment("A PMOS with its well on VBOOST forward biased its VDD junction by about 1 V")
     net.comment("as VDD came up with VBOOST at 0 V. The native device has only n+ junctions")
@@ -272,14 +284,18 @@ def _clock(net, sizes):
     last_p = round(2 * last_n, 2)
     first_n = round(max(0.42, last_n / 4), 2)
     first_p = round(2 * first_n, 2)
-    net.comment("Two long-channel inverters delay each bottom plate by about 2 ns, so the")
+    net.comment("Four long-channel inverters delay each bottom plate by about 4 ns, so the")
     net.comment("output PMOS gate, which takes a level shifter and two inverters, is down")
-    net.comment("before the plate starts to rise. Without them the flying node rose 0.9 V")
-    net.comment("past the output in the first half nanosecond.")
+    net.comment("before the plate starts to rise, even with VBOOST at its precharge level")
+    net.comment("when EN rises. With two the flying node rose 0.74 V past the output at")
+    net.comment("the first pulses, and longer channels let the next stage lift their")
+    net.comment("outputs past VDD.")
     for phase, bottom in (("ph1", "bot1"), ("ph2", "bot2")):
         net.inverter(f"{phase.upper()}L1", f"{phase}_l", phase, wn=1.0, wp=2.0, l=1.0)
         net.inverter(f"{phase.upper()}L2", f"{phase}_m", f"{phase}_l", wn=1.0, wp=2.0, l=1.0)
-        net.inverter(f"{phase.upper()}B1", f"{phase}_n", f"{phase}_m", wn=first_n, wp=first_p)
+        net.inverter(f"{phase.upper()}L3", f"{phase}_o", f"{phase}_m", wn=1.0, wp=2.0, l=1.0)
+        net.inverter(f"{phase.upper()}L4", f"{phase}_p", f"{phase}_o", wn=1.0, wp=2.0, l=1.0)
+        net.inverter(f"{phase.upper()}B1", f"{phase}_n", f"{phase}_p", wn=first_n, wp=first_p)
         net.inverter(f"{phase.upper()}B2", bottom, f"{phase}_n", wn=last_n, wp=last_p)
 
 
@@ -287,8 +303,11 @@ def _gate_driver(net, tag, phase, complement, width):
     """Gate of an output PMOS: 0 V while its flying node delivers, VBOOST otherwise."""
     net.mos(f"{tag}N1", f"{tag}_lsb", phase, "VSS", "VSS", "n", 4.0, 0.5)
     net.mos(f"{tag}N2", f"{tag}_ls", complement, "VSS", "VSS", "n", 4.0, 0.5)
-    net.mos(f"{tag}P1", f"{tag}_lsb", f"{tag}_ls", "VBOOST", "VBOOST", "p", 1.0, 0.5)
-    net.mos(f"{tag}P2", f"{tag}_ls", f"{tag}_lsb", "VBOOST", "VBOOST", "p", 1.0, 0.5)
+    net.comment("The PMOS pair is 2 um, because with 1 um the output that had just been")
+    net.comment("released floated while the other fell, and its wiring pushed it 0.39 V")
+    net.comment("below ground on the extracted pump.")
+    net.mos(f"{tag}P1", f"{tag}_lsb", f"{tag}_ls", "VBOOST", "VBOOST", "p", 2.0, 0.5)
+    net.mos(f"{tag}P2", f"{tag}_ls", f"{tag}_lsb", "VBOOST", "VBOOST", "p", 2.0, 0.5)
     net.comment("the gate follows lsb, which the NMOS pulls down at once, so the PMOS is on")
     net.comment("before its bottom plate has risen")
     wn = round(max(1.0, width / 16), 2)

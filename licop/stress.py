@@ -4,8 +4,8 @@
 """Worst gate, drain-to-source and junction voltages of every MOS device of a run.
 
 The netlist is the run's deck with its includes, flattened to the node names
-that ngspice gives its vectors. The waveforms are the ngspice ASCII raw file
-that the deck writes. Anything that cannot be read raises StressError.
+that ngspice gives its vectors. The waveforms are the raw file, ASCII or
+binary, that the deck writes. Anything that cannot be read raises StressError.
 """
 
 import math
@@ -282,12 +282,12 @@ def _vector_name(text):
 
 
 def read_raw(path):
-    """Time and node voltages of an ngspice ASCII raw file of one transient."""
+    """Time and node voltages of an ngspice raw file of one transient, ASCII or binary."""
     path = Path(path)
     if not path.is_file():
         raise StressError(f"no raw file {path}")
-    with open(path, errors="replace") as handle:
-        lines = iter(enumerate(handle, start=1))
+    with open(path, "rb") as handle:
+        lines = iter(enumerate((raw.decode("latin-1") for raw in handle), start=1))
         header = {}
         for number, line in lines:
             if line.strip() == "Variables:":
@@ -326,45 +326,12 @@ def read_raw(path):
             raise StressError(f"{path} does not start with time, so it is not a transient")
         number, line = next(lines, (None, ""))
         if line.strip() == "Binary:":
-            raise StressError(f"{path} is binary, and the deck must set filetype=ascii")
-        if line.strip() != "Values:":
-            raise StressError(f"{path}:{number}: expected Values:, found {line.strip()!r}")
-
-        table = numpy.empty((points, count))
-        row, column = 0, 0
-        for number, line in lines:
-            words = line.split()
-            if not words:
-                continue
-            if row == points:
-                raise StressError(f"{path}:{number}: more points than the {points} declared")
-            if column == 0:
-                if len(words) != 2 or words[0] != str(row):
-                    raise StressError(f"{path}:{number}: expected point {row}, "
-                                      f"found {line.strip()!r}")
-                words = words[1:]
-            elif len(words) != 1:
-                raise StressError(f"{path}:{number}: garbled value line {line.strip()!r}")
-            try:
-                value = float(words[0])
-            except ValueError:
-                raise StressError(f"{path}:{number}: cannot read {words[0]!r}") from None
-            if not math.isfinite(value):
-                raise StressError(f"{path}:{number}: the value {words[0]} is not finite")
-            table[row, column] = value
-            column += 1
-            if column == count:
-                row, column = row + 1, 0
-
-    if row != points or column:
-        raise StressError(f"{path} is truncated: {row} of {points} points")
-
-    # A cut inside the last number can still read, as 1.2e-0 for 1.2e-07,
-    # so a file whose last line has no newline is taken as truncated.
-    with open(path, "rb") as handle:
-        handle.seek(-1, 2)
-        if handle.read(1) != b"\n":
-            raise StressError(f"{path} is truncated inside its last line")
+            table = _binary_values(path, handle, points, count)
+        elif line.strip() == "Values:":
+            table = _ascii_values(path, lines, points, count)
+        else:
+            raise StressError(f"{path}:{number}: expected Values: or Binary:, "
+                              f"found {line.strip()!r}")
 
     time = table[:, 0]
     if numpy.any(numpy.diff(time) < 0):
@@ -378,6 +345,61 @@ def read_raw(path):
             raise StressError(f"{path} names the node {name} twice")
         voltages[name] = table[:, index]
     return time, voltages
+
+
+def _binary_values(path, handle, points, count):
+    """Little-endian doubles, point by point, exactly as many as declared."""
+    data = handle.read()
+    expected = 8 * points * count
+    if len(data) != expected:
+        state = "truncated" if len(data) < expected else "too long"
+        raise StressError(f"{path} is {state}: {len(data)} bytes of binary values, where "
+                          f"{points} points of {count} variables take {expected}")
+    table = numpy.frombuffer(data, dtype="<f8").reshape(points, count)
+    bad = numpy.argwhere(~numpy.isfinite(table))
+    if len(bad):
+        row, column = bad[0]
+        raise StressError(f"{path}: the value of variable {column} at point {row} is not finite")
+    return table
+
+
+def _ascii_values(path, lines, points, count):
+    table = numpy.empty((points, count))
+    row, column = 0, 0
+    for number, line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if row == points:
+            raise StressError(f"{path}:{number}: more points than the {points} declared")
+        if column == 0:
+            if len(words) != 2 or words[0] != str(row):
+                raise StressError(f"{path}:{number}: expected point {row}, "
+                                  f"found {line.strip()!r}")
+            words = words[1:]
+        elif len(words) != 1:
+            raise StressError(f"{path}:{number}: garbled value line {line.strip()!r}")
+        try:
+            value = float(words[0])
+        except ValueError:
+            raise StressError(f"{path}:{number}: cannot read {words[0]!r}") from None
+        if not math.isfinite(value):
+            raise StressError(f"{path}:{number}: the value {words[0]} is not finite")
+        table[row, column] = value
+        column += 1
+        if column == count:
+            row, column = row + 1, 0
+
+    if row != points or column:
+        raise StressError(f"{path} is truncated: {row} of {points} points")
+
+    # A cut inside the last number can still read, as 1.2e-0 for 1.2e-07,
+    # so a file whose last line has no newline is taken as truncated.
+    with open(path, "rb") as handle:
+        handle.seek(-1, 2)
+        if handle.read(1) != b"\n":
+            raise StressError(f"{path} is truncated inside its last line")
+    return table
 
 
 # ============================================================================

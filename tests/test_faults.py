@@ -140,6 +140,59 @@ def test_strip_contact_patch_breaks_li_spacing(tmp_path):
 
 
 # ============================================================================
+# Pump faults
+# ============================================================================
+
+# each pump fault, the files that it may touch and the check that must catch it
+PUMP_FAULTS = {
+    "pump_cap_short":      (["licop/blocks/pump.py"], "lvs must catch it"),
+    "pump_cap_short_spec": (["licop/blocks/pump.py", "cells/pump_boost.spice"],
+                            "row boost must catch it"),
+}
+
+VIA3_COUNT = ("from licop import build\n"
+              "import klayout.db as db\n"
+              "layout = db.Layout()\n"
+              "layout.read(str(build.build('pump_boost', 'build/gds')))\n"
+              "top = layout.top_cells()[0]\n"
+              "print(sum(1 for _ in top.begin_shapes_rec(layout.find_layer(70, 44))))\n")
+
+
+@pytest.mark.parametrize("name", sorted(PUMP_FAULTS))
+def test_pump_patch_says_what_catches_it(name):
+    path = FAULTS / f"{name}.patch"
+    files, catch = PUMP_FAULTS[name]
+    text = " ".join(path.read_text().splitlines()[:8]).lower()
+    assert "deliberate test bug" in header(path).lower()
+    assert catch in text
+    assert touched(path) == files
+
+
+def via3_count(root):
+    run = subprocess.run([sys.executable, "-c", VIA3_COUNT], cwd=root, capture_output=True,
+                         text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return int(run.stdout)
+
+
+@pytest.mark.parametrize("name", sorted(PUMP_FAULTS))
+def test_pump_patch_adds_one_via3_to_the_built_pump(name, tmp_path):
+    root = copy_project(tmp_path / "copy")
+    clean = via3_count(root)
+    apply(FAULTS / f"{name}.patch", root)
+    assert via3_count(root) == clean + 1
+
+
+def test_schematic_short_joins_the_plates_of_one_capacitor(tmp_path):
+    root = copy_project(tmp_path / "copy")
+    apply(FAULTS / "pump_cap_short_spec.patch", root)
+    text = (root / "cells" / "pump_boost.spice").read_text()
+    assert "s1_a" not in text.split(".subckt")[1]
+    assert re.search(r"(?m)^XCF1A\s+bot1\s+bot1\s", text)
+    assert re.search(r"(?m)^XCF1B\s+s1_b\s+bot2\s", text)
+
+
+# ============================================================================
 # Configuration
 # ============================================================================
 

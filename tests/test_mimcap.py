@@ -3,17 +3,14 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from licop import build, draw, spice
+from licop import draw, spice
 from licop.draw import DrawError
 from licop.primitives import mimcap
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 # ============================================================================
@@ -86,13 +83,8 @@ def fringe_figure():
     return float(found.group(1)) * 1e-18
 
 
-def test_extracted_capacitance_matches_the_model(tmp_path):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not installed")
-    build.build("prim_mimcap", ROOT / "build" / "gds")
-    subprocess.run(["signoff", "extract", "signoff/primitives.toml", "prim_mimcap"], cwd=ROOT,
-                   check=True, capture_output=True, text=True, timeout=300)
-    netlist = ROOT / "build" / "extracted" / "prim_mimcap.spice"
+def test_extracted_capacitance_matches_the_model(tmp_path, extract):
+    netlist = extract("signoff/primitives.toml", "prim_mimcap")
     deck = f"""mim ac
 .include {netlist}
 VTOP top 0 DC 0 AC 1

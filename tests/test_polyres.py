@@ -3,18 +3,15 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from licop import build, draw, schematic, spice
+from licop import draw, schematic, spice
 from licop.draw import DrawError
 from licop.primitives import polyres
 
-ROOT = Path(__file__).resolve().parent.parent
 
 LENGTHS = [0.51, 24.77, 4.235, 4.315, 10.0, 10.0, 0.51, 7.0]
 NODES = ["A", "B", None, "C", "D", None, "E", "F", "G"]
@@ -172,13 +169,8 @@ def test_hand_value_of_one_segment():
     assert hand_resistance([5.0]) == pytest.approx(5938.0, abs=0.5)
 
 
-def test_extracted_resistance_matches_the_model(tmp_path):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not installed")
-    build.build("prim_polyres", ROOT / "build" / "gds")
-    subprocess.run(["signoff", "extract", "signoff/primitives.toml", "prim_polyres"], cwd=ROOT,
-                   check=True, capture_output=True, text=True, timeout=300)
-    netlist = ROOT / "build" / "extracted" / "prim_polyres.spice"
+def test_extracted_resistance_matches_the_model(tmp_path, extract):
+    netlist = extract("signoff/primitives.toml", "prim_polyres")
     deck = f"""polyres dc
 .include {netlist}
 VR1 r1 0 DC 1

@@ -20,22 +20,26 @@ def reservoir_pf():
     return cells * pump_circuit.MIM_AREA_CAP * (side + pump_circuit.MIM_GROW) ** 2 * 1e12
 
 
+def bench_netlist(vstart, loads):
+    """The circuit part of benches/pump.sp at code 8, without its runs."""
+    text = (ROOT / "benches" / "pump.sp").read_text()
+    netlist = text[:text.index(".control")]
+    netlist = re.sub(r"(?m)^\.param vref=.*$",
+                     f".param vref=1.5 b0=0 b1=0 b2=0 b3=1 vstart={vstart} preset=1 enable=1 "
+                     f"loads={loads}", netlist)
+    return netlist.replace(".include pump_clock.inc",
+                           f".include {ROOT / 'benches' / 'pump_clock.inc'}")
+
+
 def test_pd_reset_droop_is_charge_sharing():
     # The PD reset load (128 pF at 0 V) shares the reservoir's charge within a
     # few ns, faster than the pump can answer, so the least VBOOST is
     # C_res V0 / (C_res + 128 pF). The tolerance is checked to be under half
     # the step that a load of half or twice the stated one would make.
-    text = (ROOT / "benches" / "pump.sp").read_text()
-    netlist = text[:text.index(".control")]
-    netlist = re.sub(r"(?m)^\.param vref=.*$",
-                     ".param vref=1.5 b0=0 b1=0 b2=0 b3=1 vstart=4.0 preset=1 enable=1 loads=1",
-                     netlist)
-    netlist = netlist.replace(".include pump_clock.inc",
-                              f".include {ROOT / 'benches' / 'pump_clock.inc'}")
-    deck = netlist + """.control
-tran 0.5n 0.62u 0 2n
-meas tran before find v(vboost) at=0.499u
-meas tran least min v(vboost) from=0.5u to=0.6u
+    deck = bench_netlist(4.0, 1) + """.control
+tran 0.5n 0.52u 0 2n
+meas tran before find v(vboost) at=0.399u
+meas tran least min v(vboost) from=0.4u to=0.5u
 .endc
 .end
 """
@@ -51,3 +55,23 @@ meas tran least min v(vboost) from=0.5u to=0.6u
     assert tolerance < min(shared(LOAD_PF / 2) - shared(LOAD_PF),
                            shared(LOAD_PF) - shared(2 * LOAD_PF)) / 2
     assert figures["least"] == pytest.approx(shared(LOAD_PF), abs=tolerance)
+
+
+@pytest.mark.xfail(strict=True, reason="finding N8 of doc/design_review.rst: each pulse "
+                   "steps VBOOST by about 79 mV while it climbs, over the 20 mV ripple limit")
+def test_pulse_step_is_within_the_ripple_limit():
+    deck = bench_netlist(3.92, 0) + """.control
+tran 0.5n 0.12u 0 2n
+meas tran first find v(vboost) at=20n
+meas tran last find v(vboost) at=100n
+.endc
+.end
+"""
+    figures = spice.run(spice.compose(deck, "tt", 27, cells=("pump_boost",),
+                                      params={"vdd": 3.3}),
+                        ("first", "last"), timeout=900)
+    clock = float(re.search(r"fclk=([0-9.e+-]+)",
+                            (ROOT / "benches" / "pump_clock.inc").read_text()).group(1))
+    step = (figures["last"] - figures["first"]) / (80e-9 * clock)
+    assert step > 0.005, "the pump did not climb, so the step was not measured"
+    assert step <= 0.020

@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from licop import build, draw, junctions, schematic, tech
-from licop.blocks import rowdriver
+from licop.blocks import rowdriver, strip
 from licop.draw import DrawError
 from licop.schematic import SchematicError
 
@@ -342,16 +342,16 @@ def test_every_pmos_lies_within_reach_of_its_own_tap():
 def test_signal_tracks_run_out(count, fits):
     spans = [(f"N{index}", 0.0, 5.0) for index in range(count)]
     if fits:
-        assert sorted(rowdriver._pack(spans, [1.0, 1.5, 2.0], "row").values()) == [1.0, 1.5, 2.0]
+        assert sorted(strip.pack(spans, [1.0, 1.5, 2.0], "row").values()) == [1.0, 1.5, 2.0]
     else:
         with pytest.raises(DrawError, match="more than the 3 met2 tracks"):
-            rowdriver._pack(spans, [1.0, 1.5, 2.0], "row")
+            strip.pack(spans, [1.0, 1.5, 2.0], "row")
 
 
 @pytest.mark.parametrize("gap, levels", [(0.14, 1), (0.135, 2)])
 def test_spans_share_a_track_at_met2_spacing(gap, levels):
     spans = [("A", 0.0, 1.0), ("B", 1.0 + gap, 2.0)]
-    assert len(set(rowdriver._pack(spans, [1.0, 1.5], "row").values())) == levels
+    assert len(set(strip.pack(spans, [1.0, 1.5], "row").values())) == levels
 
 
 # ============================================================================

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_stress.py   device stress check and its post script
 # ----------------------------------------------------------------------------
+import math
 import os
 import shutil
+import struct
 import subprocess
 import sys
 from pathlib import Path
@@ -426,6 +428,23 @@ def test_post_script_fails_without_its_raw_file(tmp_path):
     assert "stress_gate_v" not in result.stdout
 
 
+def test_post_script_removes_the_raw_files_it_has_read(tmp_path):
+    good_case(tmp_path)
+    (tmp_path / stress.RAW).rename(tmp_path / "stress_a.raw")
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert not list(tmp_path.glob("stress_*.raw"))
+
+
+def test_post_script_keeps_the_raw_files_when_it_fails(tmp_path):
+    good_case(tmp_path)
+    (tmp_path / stress.RAW).rename(tmp_path / "stress_a.raw")
+    (tmp_path / "run.sp").write_text(f"stress case\nXM1 d g s other {NFET}\n.end\n")
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert (tmp_path / "stress_a.raw").is_file()
+
+
 def test_post_script_fails_without_its_folder():
     result = post(None)
     assert result.returncode != 0
@@ -545,3 +564,54 @@ def test_folder_without_raw_files_fails(tmp_path):
     (case / stress.RAW).unlink()
     with pytest.raises(stress.StressError, match="no raw file"):
         stress.measure_folder(case)
+
+
+# ============================================================================
+# Binary raw files
+# ============================================================================
+
+RC_DECK = """rc
+VIN in 0 PULSE(0 3.3 1n 1n 1n 5n 20n)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 0.1n 40n
+set filetype=ascii
+write {folder}/rc_ascii.raw
+set filetype=binary
+write {folder}/rc_binary.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def both_formats(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.format(folder=tmp_path))
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=60)
+    return tmp_path / "rc_ascii.raw", tmp_path / "rc_binary.raw"
+
+
+def test_binary_raw_reads_as_the_ascii_one(both_formats):
+    ascii_raw, binary_raw = both_formats
+    time, voltages = stress.read_raw(ascii_raw)
+    binary_time, binary_voltages = stress.read_raw(binary_raw)
+    assert set(voltages) == set(binary_voltages) == {"in", "out"}
+    assert binary_time == pytest.approx(time, rel=1e-9, abs=0)
+    for name in voltages:
+        assert binary_voltages[name] == pytest.approx(voltages[name], rel=1e-9, abs=1e-15)
+    assert max(binary_voltages["out"]) > 3.0
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda data: data[:-8], "truncated: .* bytes of binary values"),
+    (lambda data: data + b"\0" * 8, "too long"),
+    (lambda data: data[:-8] + struct.pack("<d", math.nan), "not finite"),
+])
+def test_damaged_binary_raw_file(both_formats, change, reason):
+    _, binary_raw = both_formats
+    binary_raw.write_bytes(change(binary_raw.read_bytes()))
+    with pytest.raises(StressError, match=reason):
+        stress.read_raw(binary_raw)

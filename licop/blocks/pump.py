@@ -13,32 +13,28 @@ plates come down to their tracks on met3 and met4.
 import math
 from dataclasses import dataclass, field
 
-from licop import draw, tech
-from licop.blocks.rowdriver import _pack, _via
+from licop import tech
+from licop.blocks import strip
 from licop.draw import Canvas, DrawError, snap, snap_up
 from licop.primitives import guard_ring, mimcap, mos, polyres
 from licop.primitives.part import Part
+from licop.pump_circuit import FINGER_MAX
 from licop.schematic import SchematicError, load
 
 CELL = "pump_boost"
 RAILS = ("VSS", "VDD", "VBOOST")
 INPUTS = ("EN", "CLK", "VREF", "T0", "T1", "T2", "T3")
 
-# widest finger of each band, um
-FINGER_MAX = {None: 24.0, "VDD": 10.0, "VBOOST": 32.0}
 
-LINE_WIDTH  = 0.23
 TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.50
 WIDE_TRACK  = 1.00      # rails and MIM plates
 WIDE_PITCH  = 1.20
 SLOT_GAP    = 0.30      # hvdifftap.15a between slots
 TAP_GAP     = 0.40      # tap to a slot of the other implant
-TAP_LENGTH  = 0.29
 TAP_REACH   = 10.0      # diffusion to its tap, inside LU.3's 15 um
 RES_GAP     = 1.50      # resistor chain to its neighbours, rpm.2 between chains
 WELL_SPACE  = 2.0       # nwell.8 between HV n-wells
-EDGE_SPACE  = 0.5
 
 # MIM array
 UNIT        = 30.0
@@ -53,7 +49,7 @@ CUT_INSET   = 0.1       # cut array inside a crossing
 
 @dataclass
 class Finger:
-    """One drawn finger of a schematic MOS device."""
+    """One MOS device line of the schematic, drawn as one finger."""
     name: str
     model: str
     nodes: list
@@ -108,7 +104,7 @@ class PumpPlan:
 # Schematic
 # ============================================================================
 
-def _fingers(device, source):
+def _finger(device, source):
     if len(device.nodes) != 4:
         raise SchematicError(f"{device.name} in {source}: a MOS device needs four nodes")
     for key in ("nf", "mult", "m"):
@@ -124,18 +120,15 @@ def _fingers(device, source):
         raise SchematicError(f"{device.name} in {source}: a PMOS well must be VDD or VBOOST "
                              f"(got {well})")
     w, l = device.size("w"), device.size("l")
-    count = math.ceil(w / FINGER_MAX[well] - 1e-9)
-    widths = [snap(w / count)] * (count - 1)
-    widths.append(round(w - sum(widths), 6))
-    for width in widths:
-        try:
-            mos.check_size(device.model, width, l)
-        except (DrawError, ValueError) as error:
-            raise SchematicError(f"{device.name} in {source}: {error}") from None
-    if count == 1:
-        return [Finger(device.name, device.model, list(device.nodes), w, l)]
-    return [Finger(f"{device.name}_{index}", device.model, list(device.nodes), width, l)
-            for index, width in enumerate(widths)]
+    if w > FINGER_MAX[well] + 1e-9:
+        raise SchematicError(f"{device.name} in {source}: w = {w:g} um is wider than its "
+                             f"{FINGER_MAX[well]:g} um band; the schematic must give it as "
+                             "parallel fingers")
+    try:
+        mos.check_size(device.model, w, l)
+    except (DrawError, ValueError) as error:
+        raise SchematicError(f"{device.name} in {source}: {error}") from None
+    return Finger(device.name, device.model, list(device.nodes), w, l)
 
 
 def _chains(resistors, source, longest):
@@ -181,7 +174,7 @@ def read(folder=None):
     fingers, resistors, mims = [], [], []
     for device in cell.devices:
         if device.model in tech.DEVICES:
-            fingers += _fingers(device, cell.source)
+            fingers.append(_finger(device, cell.source))
         elif device.model == polyres.DEVICE:
             resistors.append(device)
         elif device.model == mimcap.DEVICE:
@@ -230,9 +223,9 @@ def slots(plan, start):
         nonlocal x
         if found:
             x = round(x - SLOT_GAP + TAP_GAP, 6)
-        found.append(Slot(x, TAP_LENGTH, "tap", net=net, well=well))
+        found.append(Slot(x, strip.TAP_LENGTH, "tap", net=net, well=well))
         taps[well] = x
-        x = round(x + TAP_LENGTH + TAP_GAP, 6)
+        x = round(x + strip.TAP_LENGTH + TAP_GAP, 6)
 
     for finger in _order(plan):
         length = _slot_length(finger)
@@ -261,46 +254,14 @@ def bands(plan):
     found = {None: (bottom, heights[None])}
     top = bottom + heights[None]
     enclosure = tech.rule("nwell.pdiff_enclosure")
-    space = tech.rule("nwell.ndiff_space")
+    # the p taps of the substrate band run its full height
+    space = max(tech.rule("nwell.ndiff_space"), tech.rule("nwell.ptap_space"))
     for well in [well for well in heights if well is not None]:
         low = snap_up(top + space + enclosure)
         found[well] = (low, heights[well])
         top = low + heights[well] + enclosure
         space = WELL_SPACE
     return found, top
-
-
-def _tap(canvas, slot, y, height):
-    x = slot.x
-    box = canvas.box("tap", x, y, x + TAP_LENGTH, y + height)
-    sdm = tech.rule("sdm.diff_enclosure")
-    implant = "psdm" if slot.well is None else "nsdm"
-    canvas.box(implant, box[0] - sdm, box[1] - sdm, box[2] + sdm, box[3] + sdm)
-    side = (TAP_LENGTH - tech.rule("licon.size")) / 2
-    low = y + tech.rule("licon.tap_enclosure")
-    high = y + height - tech.rule("licon.tap_enclosure")
-    canvas.cuts("licon", x + side, low, x + TAP_LENGTH - side, high, tech.rule("licon.size"),
-                tech.rule("licon.space"))
-    end = tech.rule("li.licon_enclosure_end")
-    window = canvas.box("li", x + side, low - end, x + TAP_LENGTH - side, high + end)
-    canvas.cuts("mcon", *window, tech.rule("mcon.size"), tech.rule("mcon.space"))
-    slot.lines.append((slot.net, snap(x + TAP_LENGTH / 2), window[1], window[3]))
-    return box
-
-
-def _mos(canvas, slot, y):
-    finger = slot.item
-    drain, gate, source, _ = finger.nodes
-    drawn = mos.draw(canvas, finger.model, finger.w, finger.l, x=slot.x, y=y)
-    size = tech.rule("mcon.size")
-    for net, (window, _) in zip((drain, source), drawn.pads):
-        canvas.cuts("mcon", *window, size, tech.rule("mcon.space"))
-        slot.lines.append((net, snap((window[0] + window[2]) / 2), window[1], window[3]))
-    bar = drawn.bar_li
-    x, y = snap((bar[0] + bar[2]) / 2), snap((bar[1] + bar[3]) / 2)
-    canvas.box("mcon", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    slot.lines.append((gate, x, y - size / 2, y + size / 2))
-    return drawn
 
 
 def _res(canvas, slot, y):
@@ -402,10 +363,18 @@ def draw_pump(layout, plan, name=CELL):
     for slot in found:
         low, height = levels[slot.well]
         if slot.kind == "tap":
-            box = _tap(canvas, slot, low, height)
+            box, line = strip.tap(canvas, slot.x, low, height,
+                                  "psdm" if slot.well is None else "nsdm", slot.net)
+            slot.lines.append(line)
             parts.append(Part(diffs=[("p" if slot.well is None else "n", box)]))
         elif slot.kind == "mos":
-            drawn = _mos(canvas, slot, low)
+            # NMOS stand on the substrate band's upper edge, next to the tracks
+            if slot.well is None:
+                low = round(low + height - slot.item.w, 6)
+            finger = slot.item
+            drawn, lines = strip.device(canvas, finger.model, finger.w, finger.l,
+                                        finger.nodes[:3], slot.x, low)
+            slot.lines += lines
             box = drawn.diff
             parts.append(Part(diffs=[(drawn.kind, box)], extent=drawn.extent))
         else:
@@ -425,23 +394,21 @@ def draw_pump(layout, plan, name=CELL):
     pad_half = (tech.rule("via.size") + 2 * tech.rule("met2.via_enclosure_end")) / 2
     plates = [net for mim in plan.mims for net in (mim.top, mim.bottom) if net not in RAILS]
     wide = list(RAILS) + [net for net in dict.fromkeys(plates)]
-    spans = []
     left_edge = round(-ring_half - guard_ring.met1_space(), 6)
-    for net in dict.fromkeys(net for net, _, _, _ in lines):
-        if net in wide:
-            continue
-        xs = [x for line_net, x, _, _ in lines if line_net == net]
-        low, high = round(min(xs) - pad_half, 6), round(max(xs) + pad_half, 6)
-        if net in INPUTS:
-            low = left_edge
-        spans.append((net, low, high))
+    spans = [(net, left_edge if net in INPUTS else low, high)
+             for net, low, high in strip.spans(lines, wide, pad_half)]
     missing = [port for port in INPUTS if port not in {span[0] for span in spans}]
     if missing:
         raise DrawError(f"{name}: no device reaches the port {', '.join(missing)}")
     count = len(spans)
-    floor = ring_half + guard_ring.met1_space() + pad_half
+    # The signal tracks start at the top of the substrate band, so the lines
+    # of the small devices in every band stay short. Long parallel lines had
+    # coupled a level shifter's two outputs by 8.5 fF and pushed one of them
+    # 0.47 V below ground.
+    low, height = levels[None]
+    floor = round(low + height + pad_half, 6)
     signal_levels = [round(floor + index * TRACK_PITCH, 6) for index in range(count)]
-    tracks = _pack(spans, signal_levels, name)
+    tracks = strip.pack(spans, signal_levels, name)
     y = round(max(tracks.values(), default=0.0) + TRACK_PITCH + WIDE_PITCH / 2, 6)
     for net in reversed(wide):
         tracks[net] = y
@@ -465,18 +432,7 @@ def draw_pump(layout, plan, name=CELL):
             canvas.pin("met2", net, box[0], box[1], box[0] + 2 * TRACK_WIDTH, box[3])
 
     # terminal lines up or down to their track
-    via_size, via_space = tech.rule("via.size"), tech.rule("via.space")
-    for net, x, low, high in lines:
-        y = tracks[net]
-        bottom = min(low - tech.rule("met1.mcon_enclosure_end"), y)
-        ceiling = max(high + tech.rule("met1.mcon_enclosure_end"), y)
-        canvas.box("met1", x - LINE_WIDTH / 2, bottom, x + LINE_WIDTH / 2, ceiling)
-        if net in wide:
-            offset = (via_size + via_space) / 2
-            _via(canvas, x, round(y - offset, 6))
-            _via(canvas, x, round(y + offset, 6))
-        else:
-            _via(canvas, x, y)
+    strip.lines_to_tracks(canvas, lines, tracks, doubled=wide)
 
     # MIM array above the ring, each plate's run placed under its own cells
     array_y = round(top + ring_half + ARRAY_SPACE, 6)

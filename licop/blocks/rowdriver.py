@@ -16,9 +16,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from licop import draw, tech
-from licop.blocks import pixel
-from licop.draw import Canvas, DrawError, snap, snap_up
+from licop import tech
+from licop.blocks import pixel, strip
+from licop.draw import Canvas, DrawError, snap_up
 from licop.primitives import guard_ring, mos, strap
 from licop.schematic import SchematicError, load
 
@@ -158,7 +158,6 @@ ROW = "rowdrv_row"
 # bundle order from the devices outwards; the VSS chains stay side by side
 BUNDLE = ("VSSC", "VSSB", "VSSA", "VDD", "VBOOST", "VPC", "VRSTL")
 
-LINE_WIDTH   = 0.23     # terminal line, mcon with m1.4 each side
 TRACK_WIDTH  = 0.30     # signal track on met2
 TRACK_PITCH  = 0.50     # keeps the via pads of neighbouring tracks m1.2 apart
 RAIL_TRACK   = 1.00     # rail track on met2
@@ -167,7 +166,6 @@ RISER_WIDTH  = 2.90     # under the 3 um at which met2.3b asks 0.28 um spacing
 EDGE_SPACE   = 0.07     # half of m1.2 and m2.2 at the row's top and bottom
 SLOT_GAP     = 0.30     # hvdifftap.15a between neighbouring slots
 TAP_GAP      = 0.40     # n tap to a PMOS slot, so nsdm and psdm never meet
-TAP_LENGTH   = 0.29
 TAP_HEIGHT   = 0.75     # two licons with licon.7 at the ends
 TAP_REACH    = 10.0     # PMOS diffusion to its well tap, inside LU.3's 15 um
 AREA_MARGIN  = 1.0      # ring to the first slot, last slot to the bundle
@@ -371,9 +369,9 @@ def _slots(devices, start):
             if well not in taps or x + length - taps[well] > TAP_REACH:
                 if slots:
                     x = round(x - SLOT_GAP + TAP_GAP, 6)
-                slots.append(Slot(x, TAP_LENGTH, None, well))
+                slots.append(Slot(x, strip.TAP_LENGTH, None, well))
                 taps[well] = x
-                x = round(x + TAP_LENGTH + TAP_GAP, 6)
+                x = round(x + strip.TAP_LENGTH + TAP_GAP, 6)
         slots.append(Slot(x, length, device, device.nodes[3] if kind == "p" else None))
         x = round(x + length + SLOT_GAP, 6)
     return slots
@@ -405,62 +403,9 @@ def _bands(devices, pitch):
     return bands
 
 
-def _tap(canvas, slot, y):
-    x = slot.x
-    box = canvas.box("tap", x, y, x + TAP_LENGTH, y + TAP_HEIGHT)
-    sdm = tech.rule("sdm.diff_enclosure")
-    canvas.box("nsdm", box[0] - sdm, box[1] - sdm, box[2] + sdm, box[3] + sdm)
-    side = (TAP_LENGTH - tech.rule("licon.size")) / 2
-    low = y + tech.rule("licon.tap_enclosure")
-    high = y + TAP_HEIGHT - tech.rule("licon.tap_enclosure")
-    canvas.cuts("licon", x + side, low, x + TAP_LENGTH - side, high, tech.rule("licon.size"),
-                tech.rule("licon.space"))
-    end = tech.rule("li.licon_enclosure_end")
-    window = canvas.box("li", x + side, low - end, x + TAP_LENGTH - side, high + end)
-    canvas.cuts("mcon", *window, tech.rule("mcon.size"), tech.rule("mcon.space"))
-    centre = snap(x + TAP_LENGTH / 2)
-    slot.lines.append((slot.well, centre, window[1], window[3]))
-    return box
-
-
-def _mos(canvas, slot, y):
-    device = slot.device
-    drain, gate, source, _ = device.nodes
-    drawn = mos.draw(canvas, device.model, device.size("w"), device.size("l"), x=slot.x, y=y)
-    size = tech.rule("mcon.size")
-    for net, (window, _) in zip((drain, source), drawn.pads):
-        canvas.cuts("mcon", *window, size, tech.rule("mcon.space"))
-        slot.lines.append((net, snap((window[0] + window[2]) / 2), window[1], window[3]))
-    bar = drawn.bar_li
-    x, y = snap((bar[0] + bar[2]) / 2), snap((bar[1] + bar[3]) / 2)
-    canvas.box("mcon", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-    slot.lines.append((gate, x, y - size / 2, y + size / 2))
-    return drawn
-
-
 # ============================================================================
 # Tracks
 # ============================================================================
-
-def _pack(spans, levels, name):
-    """Left-edge packing of (net, low x, high x) onto levels; {net: level}."""
-    ends = [None] * len(levels)
-    found = {}
-    for net, low, high in sorted(spans, key=lambda span: (span[1], span[2], span[0])):
-        for index, end in enumerate(ends):
-            if end is None or end + tech.rule("met2.space") <= low + 1e-9:
-                ends[index] = high
-                found[net] = levels[index]
-                break
-        else:
-            raise DrawError(f"{name}: {len(spans)} signal nets need more than the "
-                            f"{len(levels)} met2 tracks that the row holds")
-    return found
-
-
-def _via(canvas, x, y):
-    draw.stack(canvas, x, y, "met1", "met2", along="y", top_along="x")
-
 
 # ============================================================================
 # Row cell
@@ -481,9 +426,16 @@ def draw_row(layout, name, ports, devices, widths, pitch_um):
     wells = {}
     for slot in slots:
         if slot.device is None:
-            box = _tap(canvas, slot, bands[slot.well])
+            box, line = strip.tap(canvas, slot.x, bands[slot.well], TAP_HEIGHT, "nsdm",
+                                  slot.well)
+            slot.lines.append(line)
         else:
-            box = _mos(canvas, slot, bands[slot.well]).diff
+            device = slot.device
+            drawn, lines = strip.device(canvas, device.model, device.size("w"),
+                                        device.size("l"), device.nodes[:3], slot.x,
+                                        bands[slot.well])
+            slot.lines += lines
+            box = drawn.diff
         if slot.well:
             wells.setdefault(slot.well, []).append(box)
     enclosure = tech.rule("nwell.pdiff_enclosure")
@@ -538,21 +490,12 @@ def draw_row(layout, name, ports, devices, widths, pitch_um):
     while y <= ceiling + 1e-9:
         levels.append(y)
         y = round(y + TRACK_PITCH, 6)
-    spans = []
-    for net in dict.fromkeys(net for net, _, _, _ in lines):
-        if net in rails:
-            continue
-        xs = [x for line_net, x, _, _ in lines if line_net == net]
-        low, high = round(min(xs) - pad_half, 6), round(max(xs) + pad_half, 6)
-        if net in inputs:
-            low = left_edge
-        if net in outputs:
-            high = right_edge
-        spans.append((net, low, high))
+    spans = [(net, left_edge if net in inputs else low, right_edge if net in outputs else high)
+             for net, low, high in strip.spans(lines, rails, pad_half)]
     missing = [port for port in inputs + outputs if port not in {span[0] for span in spans}]
     if missing:
         raise DrawError(f"{name}: no device reaches the port {', '.join(missing)}")
-    tracks.update(_pack(spans, levels, name))
+    tracks.update(strip.pack(spans, levels, name))
     for net, low, high in spans:
         y = tracks[net]
         box = canvas.box("met2", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
@@ -562,17 +505,7 @@ def draw_row(layout, name, ports, devices, widths, pitch_um):
             canvas.pin("met2", net, box[2] - 2 * TRACK_WIDTH, box[1], box[2], box[3])
 
     # terminal lines up or down to their track
-    for net, x, low, high in lines:
-        y = tracks[net]
-        bottom = min(low - tech.rule("met1.mcon_enclosure_end"), y)
-        ceiling_y = max(high + tech.rule("met1.mcon_enclosure_end"), y)
-        canvas.box("met1", x - LINE_WIDTH / 2, bottom, x + LINE_WIDTH / 2, ceiling_y)
-        if net in rails:
-            offset = (via_size + via_space) / 2
-            _via(canvas, x, round(y - offset, 6))
-            _via(canvas, x, round(y + offset, 6))
-        else:
-            _via(canvas, x, y)
+    strip.lines_to_tracks(canvas, lines, tracks, doubled=rails)
 
     canvas.rails = rails
     canvas.pitch = pitch_um

@@ -30,7 +30,7 @@ The project needs the following tools on the machine. They are not installed by 
 
 Only a configuration whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that still fails is listed in signoff/pending, the one list of unbuilt rows, cells and faults.
 
-The row-driver column is drawn and passes DRC, LVS, extraction, split_holds and both merged-rail faults. Its shared_attenuates row stays on signoff/pending with its three recorded attempts and best figure (doc/rowdrv.rst), so the rowdrv configuration ends in `SIGNOFF OPEN`. The charge pump exists as a sized transistor-level schematic (doc/pump_study.rst). Its layout is not drawn yet, so its rows, layout checks and fault stay on signoff/pending, and its figures come from `signoff sim signoff/pump.toml pump --schematic`.
+The row-driver column is drawn and passes DRC, LVS, extraction, split_holds and both merged-rail faults. Its shared_attenuates row stays on signoff/pending with its three recorded attempts and best figure (doc/rowdrv.rst), so the rowdrv configuration ends in `SIGNOFF OPEN`. The charge pump is drawn from the primitives (doc/pump.rst) and signed off on its extracted netlist: DRC, LVS, extraction, the boost row, the three device-stress rows and both shorted-capacitor faults. Its circuit and sizing study are in doc/pump_study.rst.
 
 `signoff lock` compares the project with ../shared/lock, the locked specification, so a checkout needs ../shared beside it for that check. The locked files are copied into the project with `rsync -rl --exclude pending ../shared/lock/ .`. The pending list is left out because the project's own copy may drop or narrow the locked rows.
 
@@ -44,14 +44,14 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/schematic.py, licop/spice.py | schematic reader, batch ngspice runner |
 | licop/junctions.py | junction areas and perimeters measured from a layout, compared with the schematic |
 | licop/netlist.py | SPICE subcircuit of a drawn cell, measured from its layout |
-| licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments; each drawn in its own ring or ring-less into a block (part.py); kinds.py lists them by kind and size for the command line (`python -m licop.primitives`) |
+| licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments, MIM capacitor, poly resistor chain; each drawn in its own ring or ring-less into a block (part.py); kinds.py lists them by kind and size for the command line (`python -m licop.primitives`) |
 | licop/sweep.py | sweep cells that hold every size of tests/cases/primitive_sizes.toml |
-| licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel; rowdriver.py writes the two column schematics and draws the driver row and both columns) |
+| licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel; rowdriver.py writes the two column schematics and draws the driver row and both columns; pump.py draws the charge pump's strip and MIM array) |
 | licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
 | licop/s2model.py | RC model of M_S2 conducting between C1 and C2, and its comparison with a transient |
 | licop/busres.py | strap segment and pad route resistance (Eqs. (4) and (5) of the attenuation study) from the kit's Magic sheet resistance, and a segment's resistance extracted by Magic; `python -m licop.busres` prints them |
 | licop/pump_circuit.py, licop/pump_study.py | the pump's schematic from its sizes; the Optuna sizing study that writes cells/pump_boost.spice and benches/pump_clock.inc (`python -m licop.pump_study`) |
-| licop/stress.py | worst gate, drain-to-source and junction voltages of every MOS device of a run, from its netlist and ASCII raw file (doc/stress.rst); benches/pump_stress.py prints them as the post script of the pump benches |
+| licop/stress.py | worst gate, drain-to-source and junction voltages of every MOS device of a run, from its netlist and ASCII or binary raw file (doc/stress.rst); benches/pump_stress.py prints them as the post script of the pump benches |
 | licop/noise.py | kT/C and thermal densities, trnoise sizing, .noise spectra and the switch-to-resistor netlist edit |
 | licop/build.py | builds the GDS of every cell from its schematic |
 | cells/ | one SPICE subcircuit per cell, NAME.spice; those of the sweep cells (prim_sweep_KIND) are written by `python -m licop.sweep`, and rowdrv16_shared and rowdrv16_split by `python -m licop.blocks.rowdriver --schematic` |
