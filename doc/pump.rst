@@ -100,13 +100,13 @@ The area of each part is given in the following table, as printed by
      - area
    * - cell
      - 367.7 um x 859.7 um
-     - 316,059 um2
+     - 316,092 um2
    * - MIM array, 274 unit cells
      - 345.0 um x 786.0 um
      - 271,170 um2 (246,600 um2 of capm)
    * - strip of switches, logic and resistors, with its ring
-     - 367.3 um x 70.3 um
-     - 25,829 um2
+     - 367.3 um x 70.4 um
+     - 25,862 um2
 
 3 Sizes drawn
 =============
