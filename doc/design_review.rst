@@ -24,8 +24,9 @@ ngspice runs. A second review found three more cases by reading alone, and
 nothing was simulated for it. No requirement or limit was eased after either
 review.
 
-The blocks are built in steps. The primitives, the pixel and the M_S2 model
-are built, and the row-driver and pump steps follow. A finding whose cover
+The blocks are built in steps. The primitives, the pixel, the M_S2 model,
+the row-driver column and the charge pump are built, and the slope trim,
+the hand-over views and the 16x16 tile follow. A finding whose cover
 belongs to a later step names the bench or fault that will cover it.
 
 2 Findings of the first review

@@ -327,9 +327,9 @@ of each figure over the three points (a dash where a run gave none).
 
 No two-stage trial met the rows. At the slow corner their level stayed
 out of the window of the codes or never settled, and where they ran their
-ripple was 146 mV to 321 mV. No trial met the 0.4 V
-junction limit, because every one is held back by the power-up case of
-Section 4.2. The study therefore takes the least area among the trials
+ripple was 146 mV to 321 mV. No trial met the 0.4 V junction limit,
+because every one was held back at power-up by the PMOS precharge of that
+time (finding K6 of doc/design_review.rst). The study therefore takes the least area among the trials
 that meet every other constraint and names the junction limit as missed.
 That is trial 3: two 15.93 pF flying capacitors (89.095 um square), a
 466.3 pF reservoir (482.705 um square), one stage and a 20 MHz clock,
@@ -339,16 +339,19 @@ run against 40 MHz. The output PMOS are 254.88/0.5, the cross-coupled NMOS
 capacitors.
 
 The trials ran with the circuit and bench of that time: a PMOS precharge,
-a 2 us supply ramp, 1 us trim runs and 5.1 us of boosted phases. Their
-records stand as run. Since then the layout has rounded the capacitors to
+a 2 us supply ramp, 1 us trim runs, a search that kept the code nearest
+4.0 V, and 5.1 us of boosted phases. Their records stand as run. The
+study's ripple figure, read in idle only, did not show the pulse step that
+finding N8 of doc/design_review.rst describes, so it favoured reservoirs
+far smaller than the plan's 140 times Cf. Since then the layout has rounded the capacitors to
 whole 30 um MIM unit cells (two of 9 cells, 16.36 pF, and a reservoir of
 256 cells, 465.42 pF), the precharge has become two native NMOS, the enable
 inverter that drives them is 2/4 um, each bottom plate has four delay
 inverters instead of two, the level shifters' PMOS pair is 2 um instead of
 1 um (findings N4, N5 and N9 of doc/design_review.rst), devices wider than
 a band of the layout are written as parallel fingers, and the bench has
-been shortened for the sign-off time (Section 2). Section 4 gives the figures of the pump as
-it is now.
+been shortened for the sign-off time (Section 2). Section 4 gives the
+figures of the pump as it is now.
 
 
 4 Figures at every point

@@ -389,7 +389,7 @@ def draw_pump(layout, plan, name=CELL):
                                             max(box[2] for box in boxes) + enclosure,
                                             max(box[3] for box in boxes) + enclosure)]))
 
-    # tracks: signals packed from the bottom, the wide nets above them
+    # tracks, the signals packed upward and the wide nets above them
     lines = [line for slot in found for line in slot.lines]
     pad_half = (tech.rule("via.size") + 2 * tech.rule("met2.via_enclosure_end")) / 2
     plates = [net for mim in plan.mims for net in (mim.top, mim.bottom) if net not in RAILS]

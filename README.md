@@ -46,7 +46,7 @@ The repository holds sources only. The venv, GDS, extraction output and logs go 
 | licop/netlist.py | SPICE subcircuit of a drawn cell, measured from its layout |
 | licop/primitives/ | MOS device, MOS capacitor and capacitor pair, series pair (with the matched switch pair), finger arrays, guard ring, photodiode, strap segments, MIM capacitor, poly resistor chain; each drawn in its own ring or ring-less into a block (part.py); kinds.py lists them by kind and size for the command line (`python -m licop.primitives`) |
 | licop/sweep.py | sweep cells that hold every size of tests/cases/primitive_sizes.toml |
-| licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel; rowdriver.py writes the two column schematics and draws the driver row and both columns; pump.py draws the charge pump's strip and MIM array) |
+| licop/blocks/ | one generator per block, NAME.py (pixel.py draws and routes the 8T pixel; rowdriver.py writes the two column schematics and draws the driver row and both columns; pump.py draws the charge pump's strip and MIM array; strip.py holds the device slots, terminal lines and met2 tracks that both share) |
 | licop/storage.py | capacitance and leakage of a cell's storage nodes from its extracted netlist |
 | licop/s2model.py | RC model of M_S2 conducting between C1 and C2, and its comparison with a transient |
 | licop/busres.py | strap segment and pad route resistance (Eqs. (4) and (5) of the attenuation study) from the kit's Magic sheet resistance, and a segment's resistance extracted by Magic; `python -m licop.busres` prints them |
