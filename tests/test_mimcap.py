@@ -53,6 +53,24 @@ def test_via_array_keeps_its_inset_in_either_direction():
     assert capm.top - vias.top >= mimcap.VIA3_INSET - 1e-9
 
 
+@pytest.mark.parametrize("space, message", [(0.195, "via3.2"), (0.2025, "grid")])
+def test_via_space_under_the_rule_or_off_grid_is_refused(canvas, space, message):
+    with pytest.raises(DrawError, match=message):
+        mimcap.draw(canvas, 30, 30, via_space=space)
+
+
+def test_thinner_via_array_keeps_its_pitch_and_inset(canvas):
+    # 30 um less two 0.2 um insets holds 15 cuts at a 2 um pitch, 29.6 / 2 = 14.8 + 1
+    mimcap.draw(canvas, 30, 30, via_space=1.8)
+    region = canvas.region("via3").merged()
+    assert region.count() == 15 * 15
+    boxes = sorted({polygon.bbox().left for polygon in region.each()})
+    assert {b - a for a, b in zip(boxes, boxes[1:])} == {2000}
+    vias = canvas.cell.dbbox_per_layer(canvas.layer("via3"))
+    assert vias.left >= mimcap.VIA3_INSET - 1e-9
+    assert 30 - vias.right >= mimcap.VIA3_INSET - 1e-9
+
+
 # ============================================================================
 # Capacitance against the kit's model
 # ============================================================================

@@ -42,6 +42,19 @@ def test_mim_side_gives_the_capacitance():
         assert 2e-15 * (side + 0.15) ** 2 == pytest.approx(picofarad * 1e-12, rel=2e-3, abs=0)
 
 
+def test_unit_cell_is_the_kit_area_figure():
+    # hand value: 2 fF/um2 over 30.15 um squared
+    assert pump_circuit.unit_pf() == pytest.approx(1.818045, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("picofarad, cells", [
+    (0.1, 1), (15.93, 9), (466.3, 256),
+    (8.5 * 1.818045 - 0.01, 8), (8.5 * 1.818045 + 0.01, 9),
+])
+def test_capacitors_round_to_the_nearest_whole_cell(picofarad, cells):
+    assert pump_circuit.unit_cells(picofarad) == cells
+
+
 def test_committed_cell_has_the_ports_and_only_kit_devices():
     cell = schematic.load("pump_boost")
     assert tuple(cell.ports) == pump_circuit.PORTS
