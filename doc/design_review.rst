@@ -1193,3 +1193,25 @@ licop.spice. No limit was eased. They are listed in the following table.
        the circuit and its bench.
      - ``signoff sim signoff/pump.toml pump --schematic`` (doc/pump_study.rst,
        Section 4) and row junction_fwd on the extracted pump
+
+14 Findings of the datasheet review
+===================================
+
+A reading of the datasheets against steady-regulation and array runs found
+the case in the following table. No requirement is missed by it.
+
+.. list-table:: Findings of the datasheet review
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - Datasheets called pump ripple and boost met, and omitted when EN may
+       rise, the column's short reset sample and the pixel's image lag.
+     - minor
+     - Each datasheet states the miss or condition of use.
+     - none, a change of documents

@@ -17,6 +17,11 @@ every pixel at once. In the row read SF2 and M_SEL put N2 on the column,
 first as the reset level and then after M_S2 has shared the charge of C1
 and C2, so the column sees half of the held difference.
 
+FD and PD are reset in subthreshold (a soft reset), so each frame keeps
+part of the previous frame's level (image lag). A dark frame after a
+saturated one reads a false signal. Lag has no row in the locked pixel
+table and has not been characterised.
+
 The schematic is cells/pixel8t.spice, and licop.blocks.pixel draws it from
 the primitives with the sizes that the schematic gives. The devices are
 listed in the following table.
@@ -234,6 +239,10 @@ at about 1.83 us, from the route alone (Design review of the plan, Section
 Transfer in an array must therefore wait until the loaded S2 line is below
 50 mV. Otherwise M_S2 still conducts as N1 falls, N2 follows it down and a
 saturated pixel reads dark.
+
+The S1 and S2 lines also rise through the VDD route in an array, so the
+reset sample must last until they have settled. The row-driver column's
+1.5 us is too short (failing).
 
 4 Layout
 ========

@@ -39,7 +39,7 @@ The ports are listed in the following table.
      - boosted level, about VDD less a native threshold while EN is low
    * - EN
      - input
-     - enable, 3.3 V logic
+     - enable, 3.3 V logic; held low until VDD has settled
    * - CLK
      - input
      - 20 MHz master clock
@@ -149,8 +149,9 @@ transient and the start-up at the highest code (doc/stress.rst).
 ``taskset -c 0,1 signoff run signoff/pump.toml`` ended in SIGNOFF PASS,
 with DRC clean in both decks, LVS matched, every gating row met and both
 faults caught. Its figures at the nine points are given in the following
-table. The drain-to-source stress equals the gate stress at every point
-(4.45 V to 4.85 V against 10.5 V).
+table. The code is chosen at each corner and temperature; a code held over
+temperature is not covered. The drain-to-source stress equals the gate
+stress at every point (4.45 V to 4.85 V against 10.5 V).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +271,8 @@ The rows are judged as follows.
      - at least 3.9 V
      - 3.945 V
      - ss, 85 C
-     - met
+     - met at the ends of the three load phases; between pulses in steady
+       regulation below 3.9 V at ss, 85 C and ff, -40 C (failing)
    * - vout_window (stretch)
      - 3.9 V to 4.1 V
      - 4.134 V
@@ -280,7 +282,13 @@ The rows are judged as follows.
      - at most 20 mV
      - 3.8 mV
      - ss, -40 C
-     - met, read in idle only
+     - missed: in steady regulation every pulse lifts VBOOST by a pulse step
+       (finding N8); the 0.3 us idle window, 2 mV to 4 mV, holds no pulse
+   * - vout_window_high (stretch)
+     - at most 4.1 V
+     - -
+     - -
+     - not built: no bench prints pump.vout_max_v yet (signoff/pending)
    * - settling (stretch)
      - at most 5 us
      - 1.76 us
@@ -302,7 +310,12 @@ The rows are judged as follows.
      - ss, -40 C
      - met
 
-Row boost holds with 45 mV to spare. The level of a code comes out
+Row boost holds at the ends of the three load phases. These begin 0.4 us
+into a run that starts 0.1 V under the code's level, shortly after VBOOST
+has climbed to it, and not in steady regulation. In steady idle regulation
+with the stated 2 uA, VBOOST decays between regulation pulses and falls
+below 3.9 V before a pulse at ss, 85 C and ff, -40 C, so the row fails at
+those two points. The level of a code comes out
 anywhere within one pulse step (about 80 mV) above the divider's trip,
 because VBOOST climbs by a step per pulse and the comparator answers a
 clock period later (finding N8 of doc/design_review.rst). The trim search
@@ -364,8 +377,10 @@ Section 13 of doc/design_review.rst (findings N1 to N10), with what covers
 each. The ones that changed the circuit are the native precharge (K6), the
 wider enable inverter (N5), the 2 um level-shifter PMOS (N4) and the four
 delay inverters of each bottom plate (N9). The one left open is N8, the
-pulse step of about 80 mV, which makes the regulated level coarse and
-leaves the stretch window missed at four points.
+pulse step of about 80 mV, which makes the regulated level coarse, leaves
+the stretch window missed at four points, misses the ripple row in steady
+regulation and takes VBOOST below 3.9 V between pulses at two points
+(Section 4).
 
 7 Faults
 ========

@@ -59,9 +59,12 @@ The blocks are the following.
   fall before the bottom plate rises.
 - Precharge: two native NMOS (nfet_05v0_nvt, 10/0.9, the binned size) from
   VDD to VBOOST, gated by the inverse of EN. They hold only n+ junctions on
-  the substrate, so nothing forward biases while VDD comes up with VBOOST
-  at 0 V (finding K6 of doc/design_review.rst). With EN high their gates
-  are at 0 V and both ends are at 3.3 V or above, so they are off.
+  the substrate, so nothing forward biases while VDD comes up with EN low
+  and VBOOST at 0 V (finding K6 of doc/design_review.rst). With EN high
+  their gates are at 0 V and both ends are at 3.3 V or above, so they are
+  off. With EN high during the ramp the precharge is off and the output
+  PMOS junctions are forward biased past junction_fwd (failing), so EN is
+  held low until VDD has settled.
 
 The device widths scale with the flying capacitance Cf: cross-coupled NMOS
 3 um per pF, output PMOS 16 um per pF and the last driver NMOS 0.3 um per
@@ -114,7 +117,8 @@ figures are given in the following table.
    * - vout_v
      - least VBOOST at the ends of the PD reset, FD reset and transfer phases
    * - ripple_mv
-     - VBOOST peak to peak over the last 0.3 us of idle
+     - VBOOST peak to peak over the last 0.3 us of idle, a window that holds
+       no regulation pulse
    * - settle_us
      - from EN to the last crossing of 99 % of the final level, at the
        highest code in the start-up run
@@ -450,11 +454,13 @@ cores. The drain-to-source stress equals the gate stress at every point.
 4.1 Rows
 --------
 
-boost (at least 3.9 V) is met at every point on the schematic, worst
-3.951 V at tt, -40 C. The window (3.9 V to 4.1 V), ripple (at most 20 mV,
-worst 4.1 mV, read in idle only) and settling (at most 5 us, worst 1.73 us)
-are met as well. The rows are signed off on the extracted pump, whose
-figures are given in doc/pump.rst, Section 4.
+boost (at least 3.9 V) is met at the ends of the load phases at every
+point on the schematic, worst 3.951 V at tt, -40 C. The window (3.9 V to
+4.1 V) and settling (at most 5 us, worst 1.73 us) are met as well. The
+ripple row (at most 20 mV) is missed, because in steady regulation every
+pulse lifts VBOOST by a pulse step (finding N8 of doc/design_review.rst).
+Its 4.1 mV is read in idle, where no pulse falls. The rows are signed off
+on the extracted pump, whose figures are given in doc/pump.rst, Section 4.
 
 4.2 Device stress
 -----------------

@@ -211,8 +211,11 @@ copy of the pixel's sink bias.
 
 The sequence in microseconds is: PD reset to 0.9, exposure from 1 to 2.5,
 FD reset to 3, reset sample from 3.1 with S2 falling at 4.6, transfer from
-9.6 to 10.4, and S1 and PC falling together at 15.5. The benches print the
-following figures, for the worst row.
+9.6 to 10.4, and S1 and PC falling together at 15.5. This reset sample is
+too short for a 2000-row column: S2 reaches only about 2.6 V, so the reset
+level is sampled short (failing), and the held levels given above are lower
+than the pixel's. The benches print the following figures, for the worst
+row.
 
 .. list-table::
    :header-rows: 1
@@ -377,8 +380,8 @@ figures within 1.2 ns.
 
 In the column, S1 and S2 fall at the pace of the route instead, and the
 S1, S2 and PC lines that rise together at the reset sample pull VDD down
-through its route, so S2 reaches only about 2.6 V in the 1.5 us before it
-falls.
+through its route. S2 therefore reaches only about 2.6 V in the 1.5 us
+before it falls, so the reset level on N2 is sampled short.
 
 The S2 line and the held differential of row 15 at tt, 27 C are plotted
 below, from ``make doc`` (doc/plot_rowdrv.py on signoff sim runs of both
