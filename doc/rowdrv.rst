@@ -238,6 +238,11 @@ row.
      - highest S2 line when transfer starts; a run above 50 mV prints none
        of the figures above
 
+The locked table counts every global falling edge after the reset sample as
+an aggressor, the TG fall at the end of transfer included, against a twin
+whose S2 gate is held low. atten_mv still counts the S1 and PC edge alone,
+and loss_transfer_mv gives the TG fall's loss apart.
+
 The waits are long enough for the shared rail, where the S2 lines share the
 route with the TG and SEL lines: 5 us after S2 falls they still stand at
 23 mV to 25 mV, where the split column's are at 0.1 mV. A run also prints
