@@ -288,7 +288,8 @@ The rows are judged as follows.
      - at most 4.1 V
      - -
      - -
-     - not built: no bench prints pump.vout_max_v yet (signoff/pending)
+     - not built: no bench prints pump.vout_max_v yet, and signoff notes
+       the row as not measured (item:vout_window_high of signoff/pending)
    * - settling (stretch)
      - at most 5 us
      - 1.76 us

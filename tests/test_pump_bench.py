@@ -2,6 +2,7 @@
 # test_pump_bench.py   pump bench load against charge sharing
 # ----------------------------------------------------------------------------
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -75,3 +76,44 @@ meas tran last find v(vboost) at=100n
     step = (figures["last"] - figures["first"]) / (80e-9 * clock)
     assert step > 0.005, "the pump did not climb, so the step was not measured"
     assert step <= 0.020
+
+
+# ============================================================================
+# Locked figures printed by the deck
+# ============================================================================
+# signoff passes a stretch row whose figure no run printed, so the missing
+# vout_max_v of vout_window_high is kept visible here (item:vout_window_high
+# of signoff/pending).
+
+UNBUILT = {"vout_max_v": "item:vout_window_high of signoff/pending: the steady-regulation "
+                         "bench that prints pump.vout_max_v is not written yet"}
+
+
+def locked_figures():
+    limits = tomllib.loads((ROOT / "signoff" / "pump.limits.toml").read_text())
+    return sorted({row["figure"].split(".", 1)[1] for row in limits["spec"]
+                   if row["figure"].startswith("pump.")})
+
+
+def printed(deck, figure):
+    return any(line.split()[:1] == ["print"] and figure in line.split()[1:]
+               for line in deck.splitlines())
+
+
+def test_printed_reads_print_lines_only():
+    assert printed("print droop settle_us\n", "settle_us")
+    assert not printed("* print settle_us\nlet settle_us = 1\n", "settle_us")
+    assert not printed("print settle_us_max\n", "settle_us")
+    assert not printed("", "settle_us")
+
+
+def test_locked_table_names_the_figures():
+    assert {"vout_v", "vout_max_v", "ripple_mv", "settle_us"} <= set(locked_figures())
+
+
+@pytest.mark.parametrize("figure", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=UNBUILT[name]))
+    if name in UNBUILT else name
+    for name in locked_figures()])
+def test_deck_prints_every_locked_figure(figure):
+    assert printed((ROOT / "benches" / "pump.sp").read_text(), figure)
