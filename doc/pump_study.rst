@@ -61,10 +61,10 @@ The blocks are the following.
   VDD to VBOOST, gated by the inverse of EN. They hold only n+ junctions on
   the substrate, so nothing forward biases while VDD comes up with EN low
   and VBOOST at 0 V (finding K6 of doc/design_review.rst). With EN high
-  their gates are at 0 V and both ends are at 3.3 V or above, so they are
-  off. With EN high during the ramp the precharge is off and the output
-  PMOS junctions are forward biased past junction_fwd (failing), so EN is
-  held low until VDD has settled.
+  and VDD settled their gates are at 0 V and both ends are at 3.3 V or
+  above, so they are off. With EN high during the ramp the precharge is
+  off as well, and the output PMOS junctions are forward biased past
+  junction_fwd (failing), so EN is held low until VDD has settled.
 
 The device widths scale with the flying capacitance Cf: cross-coupled NMOS
 3 um per pF, output PMOS 16 um per pF and the last driver NMOS 0.3 um per
