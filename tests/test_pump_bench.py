@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_pump_bench.py   pump bench load against charge sharing
+# test_pump_bench.py   pump bench load, pulse step and printed figures
 # ----------------------------------------------------------------------------
 import re
 import tomllib
